@@ -1,0 +1,36 @@
+CELLS := ctat_weak ctat_strong mirror_sub res_array trim_ladder startup
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
+CONFIG := signoff/gayvar.toml
+
+SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
+LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
+
+.PHONY: all netlists test clean
+
+all: netlists
+	signoff sim $(CONFIG) startup --corner tt
+
+netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
+
+# xschem comments out the top cell's .subckt line; restore it for our own decks
+build/sim/%.spice: cells/%.sch cells/%.sym | build/sim
+	@mkdir -p $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory' -o build/sim -N $*.raw.spice $< >build/sim/$*.log 2>&1
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/sim/$*.raw.spice >$@
+	rm -f build/sim/$*.raw.spice
+
+build/lvs/%.spice: cells/%.sch cells/%.sym | build/lvs
+	@mkdir -p $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1; set lvs_ignore 1' -o build/lvs -N $*.raw.spice $< >build/lvs/$*.log 2>&1
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/lvs/$*.raw.spice >$@
+	rm -f build/lvs/$*.raw.spice
+
+build/sim build/lvs:
+	mkdir -p $@
+
+test:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build
