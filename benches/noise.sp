@@ -1,0 +1,44 @@
+Gayvar output noise density at 10 kHz
+
+.include "$ROOT/spice/gayvar.spice"
+.include "$ROOT/spice/bench_load.spice"
+
+* .noise fails to converge when its input source has no AC value
+VSUP vsup 0 dc {vdd} ac 1
+RSUP vsup vdd 10
+VEN enx 0 {vdd}
+REN enx en 1k
+VT5 t5x 0 {vdd}
+RT5 t5x t5 1k
+RT0 t0 0 1k
+RT1 t1 0 1k
+RT2 t2 0 1k
+RT3 t3 0 1k
+RT4 t4 0 1k
+
+Xdut vdd 0 en t0 t1 t2 t3 t4 t5 vref gayvar
+Xload vref 0 vref_load
+
+.control
+set num_threads=1
+op
+let inside = (v(vref) gt 0.43) and (v(vref) lt 0.57)
+let quiet = (v(vdd) - v(xdut.xcore.xstart.k1) lt 0.15) and (v(vdd) - v(xdut.xcore.xstart.k2) lt 0.15)
+let alive = (v(xdut.xcore.sr1) gt 0.15) and (v(xdut.xcore.sr2) gt 0.22)
+let running = inside and quiet and alive
+set running = "$&running"
+
+* the supply is the input; only the output density is used
+noise v(vref) vsup dec 10 100 100k
+setplot noise1
+let density = onoise_spectrum
+let vn_10k_uv = density[20]*1e6
+let vn_1k_uv = density[10]*1e6
+let at_hz = real(frequency[20])
+if $running = 0
+  echo "note: the operating point is out of the VREF window, kick or generator check"
+  let vn_10k_uv = 1e4
+end
+print vn_10k_uv vn_1k_uv at_hz
+.endc
+.end

@@ -1,0 +1,56 @@
+Gayvar trim: VREF at every code of TRIM5..TRIM0
+
+.include "$ROOT/spice/gayvar.spice"
+.include "$ROOT/spice/bench_load.spice"
+
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 10
+BEN enx 0 V = v(vsup)
+REN enx en 1k
+* trim code as a voltage, split into bits; 0.5 keeps floor() off the step edges
+VCODE code 0 0
+BT0 t0x 0 V = v(vsup)*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
+BT1 t1x 0 V = v(vsup)*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+BT2 t2x 0 V = v(vsup)*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+BT3 t3x 0 V = v(vsup)*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+BT4 t4x 0 V = v(vsup)*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+BT5 t5x 0 V = v(vsup)*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
+RT0 t0x t0 1k
+RT1 t1x t1 1k
+RT2 t2x t2 1k
+RT3 t3x t3 1k
+RT4 t4x t4 1k
+RT5 t5x t5 1k
+
+Xdut vdd 0 en t0 t1 t2 t3 t4 t5 vref gayvar
+Xload vref 0 vref_load
+
+.control
+set num_threads=1
+dc vcode 0 63 1
+let vrefs = v(vref)
+
+* window: VREF in range, both kicks off, both generators above half current
+let inside = (v(vref) gt 0.43) and (v(vref) lt 0.57)
+let quiet = (v(vdd) - v(xdut.xcore.xstart.k1) lt 0.15) and (v(vdd) - v(xdut.xcore.xstart.k2) lt 0.15)
+let alive = (v(xdut.xcore.sr1) gt 0.15) and (v(xdut.xcore.sr2) gt 0.22)
+let running = inside and quiet and alive
+
+* figures, failing unless every code ran
+let steps = abs(vrefs[1,63] - vrefs[0,62]) / vrefs[0,62]
+let error = abs(vrefs - 0.5) / 0.5
+let failed = 64 - 64*mean(running)
+if failed > 0
+  echo "note: $&failed codes out of the VREF window, kick or generator check"
+  let vrefs[32] = 0
+  let error = 1 + error
+  let steps = 1 + steps
+end
+let vref_untrimmed_mv = vrefs[32]*1000
+let trimmed_error_pct = vecmin(error)*100
+let step_pct = vecmax(steps)*100
+let code_low_mv = vrefs[0]*1000
+let code_high_mv = vrefs[63]*1000
+print vref_untrimmed_mv trimmed_error_pct step_pct code_low_mv code_high_mv
+.endc
+.end
