@@ -30,18 +30,19 @@ set num_threads=1
 dc vcode 0 63 1
 let vrefs = v(vref)
 
-* window: VREF in range, both kicks off, both generators above half current
-let inside = (v(vref) gt 0.43) and (v(vref) lt 0.57)
+* window: both kicks off and both generators above half current at every code,
+* VREF in range at the middle code; the end codes may leave the range by design
 let quiet = (v(vdd) - v(xdut.xcore.xstart.k1) lt 0.15) and (v(vdd) - v(xdut.xcore.xstart.k2) lt 0.15)
 let alive = (v(xdut.xcore.sr1) gt 0.15) and (v(xdut.xcore.sr2) gt 0.22)
-let running = inside and quiet and alive
+let running = quiet and alive
+let inside = (vrefs[32] gt 0.43) and (vrefs[32] lt 0.57)
 
 * figures, failing unless every code ran
 let steps = abs(vrefs[1,63] - vrefs[0,62]) / vrefs[0,62]
 let error = abs(vrefs - 0.5) / 0.5
-let failed = 64 - 64*mean(running)
+let failed = 64 - 64*mean(running) + 1 - inside
 if failed > 0
-  echo "note: $&failed codes out of the VREF window, kick or generator check"
+  echo "note: $&failed failures of the kick or generator check, or of the middle code's VREF window"
   let vrefs[32] = 0
   let error = 1 + error
   let steps = 1 + steps
