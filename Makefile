@@ -13,6 +13,11 @@ all: netlists
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
 
+# schematics and symbols are generated from the device lists
+.PRECIOUS: cells/%.sch cells/%.sym
+cells/%.sch cells/%.sym: cells/src/%.cell scripts/mkschem.py
+	python3 scripts/mkschem.py $<
+
 # xschem comments out the top cell's .subckt line; restore it for our own decks
 build/sim/%.spice: cells/%.sch cells/%.sym | build/sim
 	@mkdir -p $(HOME)/.xschem
