@@ -1,4 +1,5 @@
 Gayvar TC: best code at 40 C, then box TC from -40 to 85 C
+* The tc row is judged on extracted ctat_weak, ctat_strong and res_array only: the bench's post step fails on schematic netlists.
 
 .include "$ROOT/spice/gayvar.spice"
 .include "$ROOT/spice/bench_load.spice"

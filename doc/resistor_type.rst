@@ -56,8 +56,10 @@ would therefore look flat in temperature while the real resistor moves by
 about -2.5e-3/K. The card value would have to be patched in by hand for
 every bench.
 
-``res_xhigh_po`` has further costs in simulation. Its behavioural body is slow
-to converge in larger decks, and it can settle on a false operating point.
+The team's "Kit and tool notes" (section SKY130 devices) also warn that the behavioural body is
+slow in larger decks and can settle on a false operating point of hundreds of
+volts. We did not measure either here: on a lone resistor the run time is
+mostly the loading of the models.
 
 Noise check
 -----------
@@ -94,12 +96,12 @@ The output depends on resistor ratios, and with one type and one width
 throughout, the TC and the process spread track from resistor to resistor and
 largely cancel in those ratios. ``res_xhigh_po`` would save area, but
 its TC is about five times larger, of opposite sign and invisible in simulation,
-and it slows the benches down. We give up the area.
+and the warnings above come with it. We give up the area.
 
 Reproducing
 -----------
 
-Both decks run from any folder with ``ngspice -b``, one thread each::
+Both decks run from the project's root with ``ngspice -b``, one thread each::
 
-   ngspice -b /work/main/benches/restype.sp
-   ngspice -b /work/main/benches/restype_noise.sp
+   ngspice -b benches/restype.sp
+   ngspice -b benches/restype_noise.sp

@@ -13,6 +13,8 @@ VREF_RANGE = (0.430, 0.570)
 BAND = 0.01
 FINAL_WINDOW = 10e-6
 CHECK_WINDOW = 5e-6
+EDGE_GUARD = 1e-6
+LEAST_ENABLED = 300e-6
 
 
 class BadWaveform(Exception):
@@ -100,14 +102,24 @@ def enabled_intervals(wave):
     intervals.append((begin, time[-1]))
     if len(intervals) != len(INTERVALS):
         raise BadWaveform(f"EN gives {len(intervals)} enabled intervals where the bench makes {len(INTERVALS)}")
+
+    # a slow start must have time to show itself as a failing figure
+    for name, (begin, end) in zip(INTERVALS, intervals):
+        if end - begin < LEAST_ENABLED:
+            raise BadWaveform(f"the {name} interval lasts {(end - begin) * 1e6:.3g} us, "
+                              f"less than {LEAST_ENABLED * 1e6:g} us")
     return intervals
 
 
 def window_mean(time, values, span, width, label):
-    """Time-weighted mean over the last width of span; transient steps are not uniform."""
-    begin, end = span[1] - width, span[1]
+    """Time-weighted mean over the last width of span; transient steps are not uniform.
+
+    The window stops EDGE_GUARD short of the span's end, so that the next EN edge is not in it.
+    """
+    begin, end = span[1] - EDGE_GUARD - width, span[1] - EDGE_GUARD
     if begin < span[0]:
-        raise BadWaveform(f"the {label} interval lasts {(span[1] - span[0]) * 1e6:.3g} us, less than {width * 1e6:g} us")
+        raise BadWaveform(f"the {label} interval lasts {(span[1] - span[0]) * 1e6:.3g} us, "
+                          f"less than {(width + EDGE_GUARD) * 1e6:g} us")
     inner = (time > begin) & (time < end)
     t = np.concatenate(([begin], time[inner], [end]))
     y = np.concatenate(([np.interp(begin, time, values)], values[inner], [np.interp(end, time, values)]))

@@ -249,3 +249,15 @@ def test_missing_edges_fail(tmp_path, shape):
     else:
         wave = {name: values[time < 600e-6] for name, values in wave.items()}
     failed(run(write(tmp_path / "startup.dat", wave)))
+
+
+def test_short_enabled_interval_fails(tmp_path):
+    wave, _ = build()
+    time = wave["time"]
+
+    # EN falls at 250 us instead of 350 us, so the supply-ramp start has less than 300 us
+    early = (time > 250e-6) & (time < FALL1)
+    wave["v(en)"][early] = 0
+    done = run(write(tmp_path / "startup.dat", wave))
+    failed(done)
+    assert "less than 300 us" in done.stderr

@@ -1,0 +1,11 @@
+* core cells as schematic netlists
+.subckt ctat_weak VSS G S SR DA DB NB
+XM4 X X VSS VSS sky130_fd_pr__nfet_01v8_lvt L=10 W=3
+XCS S VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=2 m=2
+.ends
+.subckt ctat_strong VSS G S SR DA DB NB
+XM4 X X VSS VSS sky130_fd_pr__nfet_01v8_lvt L=10 W=3
+.ends
+.subckt res_array SR1 SR2 VREF RT VSS
+XR1 SR1 VSS VSS sky130_fd_pr__res_high_po_1p41 L=10
+.ends
