@@ -6,7 +6,7 @@ CONFIG := signoff/gayvar.toml
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists test clean
+.PHONY: all netlists test clean plots
 
 all: netlists
 	signoff sim $(CONFIG) startup --corner tt
@@ -39,3 +39,10 @@ test:
 
 clean:
 	rm -rf build
+
+# datasheet plots from the last sign-off run
+RUN := build/signoff/gayvar/spec
+plots:
+	python3 scripts/plot_curves.py --out doc/plots \
+	  --tc tt=$(RUN)/tc/tt/tc.dat slow=$(RUN)/tc/slow/tc.dat fast=$(RUN)/tc/fast/tc.dat \
+	  --startup $(RUN)/startup/slow/startup.dat

@@ -65,6 +65,7 @@ let tc_code = $code
 let vref_cold_mv = vrefs[0]*1000
 let vref_hot_mv = vrefs[length(vrefs) - 1]*1000
 print tc_ppm tc_code vref_40_mv vref_cold_mv vref_hot_mv
+set wr_vecnames
 wrdata tc.dat v(vref)
 .endc
 .end

@@ -15,16 +15,26 @@ class BadData(Exception):
     pass
 
 
+def is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
 def read_table(path, columns):
-    """Numeric columns of an ngspice wrdata file with a header line."""
+    """Numeric columns of an ngspice wrdata file, with or without a header line."""
     try:
         lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     except OSError as error:
         raise BadData(f"cannot read {path}: {error}") from None
-    if len(lines) < 3:
+    if lines and not all(is_number(word) for word in lines[0]):
+        lines = lines[1:]
+    if len(lines) < 2:
         raise BadData(f"{path} holds too few lines")
     try:
-        table = np.array([[float(word) for word in words] for words in lines[1:]])
+        table = np.array([[float(word) for word in words] for words in lines])
     except ValueError:
         raise BadData(f"{path}: a value is not a number") from None
     if table.ndim != 2 or table.shape[1] < columns or not np.all(np.isfinite(table)):

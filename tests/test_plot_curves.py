@@ -40,3 +40,11 @@ def test_garbled_file_fails(tmp_path, capsys):
 def test_missing_file_fails(tmp_path, capsys):
     assert plot_curves.main(["--startup", str(tmp_path / "none.dat"), "--out", str(tmp_path)]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_file_without_header_keeps_first_row(tmp_path):
+    path = tmp_path / "tc.dat"
+    path.write_text("-40 0.504\n40 0.500\n85 0.505\n")
+    table = plot_curves.read_table(path, 2)
+    assert table.shape == (3, 2)
+    assert table[0, 0] == -40
