@@ -1,14 +1,11 @@
 Gayvar trim ladder alone: switch on-resistance against one step
 
+.include "$ROOT/spice/trim_code.spice"
+
 VSUP vdd 0 {vdd}
 ITEST vdd rt 1u
 VCODE code 0 0
-BT0 t0 0 V = {vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
-BT1 t1 0 V = {vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
-BT2 t2 0 V = {vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
-BT3 t3 0 V = {vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
-BT4 t4 0 V = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
-BT5 t5 0 V = {vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
+Xcode code vdd t0 t1 t2 t3 t4 t5 trim_code
 VREFX vref 0 0.5
 
 Xladder rt vref 0 vdd t0 t1 t2 t3 t4 t5 trim_ladder

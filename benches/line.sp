@@ -2,25 +2,15 @@ Gayvar line regulation: VREF from 1.4 to 1.8 V at the middle code
 
 .include "$ROOT/spice/gayvar.spice"
 .include "$ROOT/spice/bench_load.spice"
+.include "$ROOT/spice/trim_code.spice"
 
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 10
 BEN enx 0 V = v(vsup)
 REN enx en 1k
-* trim code as a voltage, split into bits; 0.5 keeps floor() off the step edges
+* trim code as a voltage
 VCODE code 0 32
-BT0 t0x 0 V = v(vsup)*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
-BT1 t1x 0 V = v(vsup)*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
-BT2 t2x 0 V = v(vsup)*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
-BT3 t3x 0 V = v(vsup)*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
-BT4 t4x 0 V = v(vsup)*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
-BT5 t5x 0 V = v(vsup)*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
-RT0 t0x t0 1k
-RT1 t1x t1 1k
-RT2 t2x t2 1k
-RT3 t3x t3 1k
-RT4 t4x t4 1k
-RT5 t5x t5 1k
+Xcode code vsup t0 t1 t2 t3 t4 t5 trim_code
 
 Xdut vdd 0 en t0 t1 t2 t3 t4 t5 vref gayvar
 Xload vref 0 vref_load

@@ -2,19 +2,15 @@ Gayvar output noise density at 10 kHz
 
 .include "$ROOT/spice/gayvar.spice"
 .include "$ROOT/spice/bench_load.spice"
+.include "$ROOT/spice/trim_code.spice"
 
 * .noise fails to converge when its input source has no AC value
 VSUP vsup 0 dc {vdd} ac 1
 RSUP vsup vdd 10
 VEN enx 0 {vdd}
 REN enx en 1k
-VT5 t5x 0 {vdd}
-RT5 t5x t5 1k
-RT0 t0 0 1k
-RT1 t1 0 1k
-RT2 t2 0 1k
-RT3 t3 0 1k
-RT4 t4 0 1k
+VCODE code 0 32
+Xcode code vsup t0 t1 t2 t3 t4 t5 trim_code
 
 Xdut vdd 0 en t0 t1 t2 t3 t4 t5 vref gayvar
 Xload vref 0 vref_load

@@ -2,19 +2,15 @@ Gayvar start-up: supply ramp with EN high, EN restart and a 2 us EN pulse
 
 .include "$ROOT/spice/gayvar.spice"
 .include "$ROOT/spice/bench_load.spice"
+.include "$ROOT/spice/trim_code.spice"
 
 * supply and pins through source resistance
 VSUP vsup 0 PWL(0 0 10u {vdd})
 RSUP vsup vdd 10
 VEN enx 0 PWL(0 0 10u {vdd} 350u {vdd} 350.1u 0 450u 0 450.1u {vdd} 800u {vdd} 800.1u 0 802u 0 802.1u {vdd})
 REN enx en 1k
-VT5 t5x 0 PWL(0 0 10u {vdd})
-RT5 t5x t5 1k
-RT0 t0 0 1k
-RT1 t1 0 1k
-RT2 t2 0 1k
-RT3 t3 0 1k
-RT4 t4 0 1k
+VCODE code 0 32
+Xcode code vsup t0 t1 t2 t3 t4 t5 trim_code
 
 Xdut vdd 0 en t0 t1 t2 t3 t4 t5 vref gayvar
 Xload vref 0 vref_load

@@ -55,7 +55,26 @@ def parse(path):
                         "comment": comment.strip()})
     if not ports:
         raise BadCell(f"{path}: no ports line")
+    check_case(path, ports, devices)
     return ports, devices, notes
+
+
+def net_names(label):
+    """Base names of a label such as SR1,ra[208:0]."""
+    return {re.sub(r"\[.*\]$", "", part) for part in label.split(",")}
+
+
+def check_case(path, ports, devices):
+    """SPICE names are case blind, so two spellings of one name join two nets."""
+    spelled = {}
+    names = set(ports)
+    for device in devices:
+        for pin in PINS[device["kind"]]:
+            names |= net_names(device["fields"][pin])
+    for name in sorted(names):
+        other = spelled.setdefault(name.lower(), name)
+        if other != name:
+            raise BadCell(f"{path}: nets {other} and {name} differ only in case, and SPICE joins them")
 
 
 def properties(device):

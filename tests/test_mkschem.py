@@ -53,3 +53,8 @@ def test_committed_schematic_is_generated(tmp_path, source):
     for suffix in (".sch", ".sym"):
         committed = (ROOT / "cells" / f"{source.stem}{suffix}").read_text()
         assert (tmp_path / f"{source.stem}{suffix}").read_text() == committed
+
+
+def test_names_differing_in_case_are_refused(tmp_path, capsys):
+    assert mkschem.main([str(CASES / "case_clash.cell"), "--out", str(tmp_path)]) == 1
+    assert "T4 and t4 differ only in case" in capsys.readouterr().err

@@ -18,4 +18,5 @@ Fix
 
 The segment nodes are now n4 to n0. The trim bench sweeps all 64 codes and
 prints the lowest and highest code's VREF, so a short of this kind shows as a
-step far above the 0.5% limit.
+step far above the 0.5% limit. The schematic generator now refuses any two
+net names in a cell that differ only in case.

@@ -1,7 +1,7 @@
 * core cells as schematic netlists
 .subckt ctat_weak VSS G S SR DA DB NB
 XM4 X X VSS VSS sky130_fd_pr__nfet_01v8_lvt L=10 W=3
-XCS S VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=2 m=2
+XCS S VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=2
 .ends
 .subckt ctat_strong VSS G S SR DA DB NB
 XM4 X X VSS VSS sky130_fd_pr__nfet_01v8_lvt L=10 W=3

@@ -73,9 +73,9 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 | `cells/src/*.cell` | device list of each leaf cell, with the reason for each size beside it (hand-written) |
 | `cells/*.sch`, `cells/*.sym` | xschem schematics and symbols, generated from the device lists by `scripts/mkschem.py` |
 | `spice/gayvar.spice` | hand-written top: `gayvar_core` with the six leaves and named wire loads, and `gayvar`, which joins S to G of each generator |
-| `spice/bench_load.spice` | VREF load of the benches: an nfet_01v8 input pair and its wire |
+| `spice/bench_load.spice`, `spice/trim_code.spice` | stimulus and load of the benches: an nfet_01v8 input pair with its wire on VREF, and the trim pins driven from a code through 1 kohm |
 | `benches/` | ngspice benches, one a figure group (startup, trim, tc, line, loop, ladder, noise) and the resistor-type decks |
-| `scripts/` | start-up figures, the TC bench's extracted-netlist check, the schematic generator and the datasheet plots |
+| `scripts/` | start-up figures, the TC bench's extracted-netlist check, the schematic generator (which also refuses net names that differ only in case) and the datasheet plots |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `doc/` | design review table, sizing and K sweep records, resistor choice and the notes on each design failure |
 | `tests/` | tests of the scripts, their cases and the planted fault |
