@@ -46,3 +46,24 @@ plots:
 	python3 scripts/plot_curves.py --out doc/plots \
 	  --tc tt=$(RUN)/tc/tt/tc.dat slow=$(RUN)/tc/slow/tc.dat fast=$(RUN)/tc/fast/tc.dat \
 	  --startup $(RUN)/startup/slow/startup.dat
+
+# extractor cells drawn in Magic Tcl
+CTAT_LAYOUTS := build/layout/ctat_weak.mag build/layout/ctat_strong.mag
+CTAT_PLOTS := doc/plots/ctat_weak.png doc/plots/ctat_strong.png
+CTAT_MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-plots
+
+layout: $(CTAT_LAYOUTS)
+
+# Magic exits 0 after a script error, so only a written .mag counts
+build/layout/ctat_%.mag: layout/ctat_%.tcl layout/ctat_common.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(CTAT_MAGIC) $< </dev/null >build/layout/ctat_$*.log 2>&1
+	@test -s $@ || { tail -n 5 build/layout/ctat_$*.log; echo "$< wrote no $@"; exit 1; }
+
+layout-plots: $(CTAT_PLOTS)
+
+doc/plots/ctat_%.png: build/layout/ctat_%.mag scripts/plot_layout.py
+	python3 scripts/plot_layout.py $< $@ --title "ctat_$* from layout/ctat_$*.tcl"

@@ -1,0 +1,38 @@
+ctat_weak closed in its extractor loop, V(SR) against kit replicas of M4 and M1
+
+.include "$ROOT/spice/extractor_fixture.spice"
+
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 10
+Xdut 0 g g sr da db nb ctat_weak
+
+* R equal to R1 (210 units of L=10) at tt, 24 units of M4
+Xfixture vdd 0 g sr da db nb extractor_fixture r_length=2352 m4_units=24
+
+* kick out of the zero-current state
+.nodeset v(g)=1.0
+
+.control
+set num_threads=1
+op
+let ib_na = i(v.xfixture.vib)*1e9
+let vsr_mv = v(sr)*1000
+let vg_mv = v(g)*1000
+let load_mv = (v(xfixture.m1a) - v(xfixture.m1b))*1000
+let error_mv = (v(sr) - v(xfixture.m4))*1000 - load_mv
+
+* The loop must run and balance, with I_A within 15% of N I_B. This catches
+* what the replicas would follow, such as a mirror wired the wrong way round.
+let ratio_error_pct = 999
+let running = (ib_na gt 5) and (v(g) lt v(vdd) - 0.15) and (v(sr) gt 0.05)
+if running
+  let ratio_error_pct = (i(v.xfixture.vua)/i(v.xfixture.vib) - 1)*100
+  let running = abs(ratio_error_pct) lt 15
+end
+if running = 0
+  echo "note: the loop does not run or does not balance"
+  let error_mv = 999
+end
+print error_mv load_mv ratio_error_pct vsr_mv vg_mv ib_na
+.endc
+.end
