@@ -46,3 +46,17 @@ plots:
 	python3 scripts/plot_curves.py --out doc/plots \
 	  --tc tt=$(RUN)/tc/tt/tc.dat slow=$(RUN)/tc/slow/tc.dat fast=$(RUN)/tc/fast/tc.dat \
 	  --startup $(RUN)/startup/slow/startup.dat
+
+# drawn layouts
+# Magic exits 0 even when a script stops on an error, so the rule checks that the cell was saved.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/res_array.mag
+
+.PHONY: layout
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { echo "$@ was not written, see build/layout/$*.log"; exit 1; }
