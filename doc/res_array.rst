@@ -1,0 +1,117 @@
+Resistor array layout
+=====================
+
+The res_array cell holds R1 (210 units, SR1 to VSS), R2 (216 units, SR2 to
+VSS) and the fixed part of R3 (245 units, VREF to RT). Every unit is one
+``sky130_fd_pr__res_high_po_1p41`` with L = 10 um, drawn by the kit's Magic
+device generator, with its body on the substrate. ``layout/res_array.tcl``
+draws the cell and ``make layout`` writes ``build/layout/res_array.mag``.
+The unit counts are variables at the top of the script, and the placement and
+wiring follow them, so a re-tuned R1 or R2 only needs new counts there, in the
+device list and in the ratio bench. ``tests/test_res_array_counts.py`` fails
+when the three disagree, because neither LVS nor the bench would see it.
+
+Placement
+---------
+
+The 671 active units sit in 4 rows of 168 at a pitch of 1.89 um, with the
+rows 19 um apart so that each row has its own wiring channel above and below.
+Each row ends in a dummy at both sides. The last row has one position left
+over, and it holds a ninth dummy next to the edge dummy. All dummies are tied
+to VSS at both ends. LVS drops shorted dummies, so the schematic's 8 match
+the drawn 9.
+
+The three strings are interleaved along one sequence in proportion to their
+counts. At each position we place the string that lags furthest behind its
+share, which gives R3 R2 R1 R3 R2 R1 and so on, with an extra R3 or R2 wherever
+the counts call for it. The sequence is laid out as a serpentine, left to
+right in rows 0 and 2 and right to left in rows 1 and 3. Every row then holds
+52 or 53 R1 units, 54 R2 units and 61 or 62 R3 units, and each string's
+centroid lies within 0.41 um of the array centre in x and 0.09 um in y.
+
+Wiring
+------
+
+Each unit has a metal1 pad at both ends. Within a row a string is linked in
+series with alternate top and bottom links, entered at the bottom of its first
+unit. Each link is a metal1 stub from the pad to a metal2 track, and every
+string has its own track in each channel, so the three strings cross freely.
+A string leaves a row at its far end and climbs to the next row on a metal3
+column outside the end dummies. R1 and R2 begin on the guard ring (VSS) at the
+bottom left. R3 begins at the VREF pin there, and R1, R2 and R3 end at the
+SR1, SR2 and RT pins at the top left.
+
+A p+ substrate ring with li and metal1 runs round the whole cell and carries
+VSS. It is the cell's only substrate tap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - SR1, SR2, RT
+     - metal2
+     - left edge, top row
+   * - VREF
+     - metal2
+     - left edge, bottom row
+   * - VSS
+     - metal1
+     - guard ring, label on its left side
+
+The cell measures 331.5 um by 78.75 um (26108 um²).
+
+Results
+-------
+
+The figures come from ``signoff run signoff/res_array.toml``, whose benches
+simulate the netlist that Magic extracts from the layout (capacitance only).
+Its bench ``benches/res_array_ratio.sp`` holds SR1, SR2 and VREF at 500 mV
+with RT and VSS at 0 V and prints the worst relative error of R2/R1 and R3/R1
+against 216/210 and 245/210. The limit of 0.1 % is about a fifth of one R1 unit
+(0.48 %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Status
+   * - resistor_ratio, extracted (%)
+     - at most 0.1
+     - 4.9e-10
+     - 2.8e-10
+     - 1.5e-10
+     - met
+   * - DRC, KLayout deck and Magic's full rules
+     - no error
+     -
+     -
+     -
+     - met
+   * - LVS against build/lvs/res_array.spice
+     - match
+     -
+     -
+     -
+     - met
+
+R1 reads 542 kohm at tt, 596 kohm at slow and 481 kohm at fast. The ratio
+errors are rounding, since all units are drawn alike and the extraction
+gives no wire resistance. The run ends SIGNOFF PASS in about 12 s.
+
+The planted fault ``tests/faults/r2_unit_in_r1.patch`` wires the first R2
+unit into R1's string. LVS still matches, because series resistors are merged
+and their bodies are not compared. The ratio row reads 0.93 % at every corner
+and fails, so the fault is caught.
+
+.. figure:: plots/res_array.png
+
+   res_array as drawn, KLayout's view of the GDS that
+   ``signoff extract signoff/res_array.toml res_array`` writes from
+   ``build/layout/res_array.mag``. Rows of units with their metal2 tracks in
+   between, metal3 columns at both ends and the guard ring round the cell.
