@@ -47,21 +47,29 @@ plots:
 	  --tc tt=$(RUN)/tc/tt/tc.dat slow=$(RUN)/tc/slow/tc.dat fast=$(RUN)/tc/fast/tc.dat \
 	  --startup $(RUN)/startup/slow/startup.dat
 
-# extractor cells drawn in Magic Tcl
+# drawn layouts
+# Magic exits 0 even when a script stops on an error, so the rule checks that the cell was saved.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/res_array.mag
+
+.PHONY: layout
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { echo "$@ was not written, see build/layout/$*.log"; exit 1; }
+
+# extractor cells, whose scripts share layout/ctat_common.tcl
 CTAT_LAYOUTS := build/layout/ctat_weak.mag build/layout/ctat_strong.mag
 CTAT_PLOTS := doc/plots/ctat_weak.png doc/plots/ctat_strong.png
-CTAT_MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout layout-plots
+.PHONY: layout-plots
 
 layout: $(CTAT_LAYOUTS)
 
-# Magic exits 0 after a script error, so only a written .mag counts
-build/layout/ctat_%.mag: layout/ctat_%.tcl layout/ctat_common.tcl
-	@mkdir -p build/layout
-	rm -f $@
-	$(CTAT_MAGIC) $< </dev/null >build/layout/ctat_$*.log 2>&1
-	@test -s $@ || { tail -n 5 build/layout/ctat_$*.log; echo "$< wrote no $@"; exit 1; }
+$(CTAT_LAYOUTS): layout/ctat_common.tcl
 
 layout-plots: $(CTAT_PLOTS)
 

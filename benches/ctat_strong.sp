@@ -6,8 +6,12 @@ VSUP vsup 0 {vdd}
 RSUP vsup vdd 10
 Xdut 0 g g sr da db nb ctat_strong
 
-* R equal to R2 (216 units of L=10) at tt, one unit of M4
-Xfixture vdd 0 g sr da db nb extractor_fixture r_length=2419 m4_units=1
+* R equal to R2 (205 units of L=10) at tt
+Xfixture vdd 0 g sr da db nb replica extractor_fixture r_length=2296
+
+* replica of M4, two in series by three in parallel
+XM4A replica replica middle 0 sky130_fd_pr__nfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 mult=3 m=3
+XM4B middle replica 0 0 sky130_fd_pr__nfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 mult=3 m=3
 
 * kick out of the zero-current state
 .nodeset v(g)=1.0
@@ -19,7 +23,7 @@ let ib_na = i(v.xfixture.vib)*1e9
 let vsr_mv = v(sr)*1000
 let vg_mv = v(g)*1000
 let load_mv = (v(xfixture.m1a) - v(xfixture.m1b))*1000
-let error_mv = (v(sr) - v(xfixture.m4))*1000 - load_mv
+let error_mv = (v(sr) - v(replica))*1000 - load_mv
 
 * The loop must run and balance, with I_A within 15% of N I_B. This catches
 * what the replicas would follow, such as a mirror wired the wrong way round.

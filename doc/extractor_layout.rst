@@ -20,7 +20,9 @@ gate bus runs over them and their gate, source and drain all sit on the VSS
 bus. Sources on VSS drop straight onto that bus. Every other source or drain
 goes up to a metal2 track over the row, one track a net. Tracks and gate buses
 end on metal3 columns in a channel at the left, one column a net, and the
-ports are labelled on those columns (VSS on the ring).
+ports are labelled on those columns (VSS on the ring). The M1 row is 40 um
+tall, so it also has a tap column in every gap between units to keep every
+n-diffusion within 15 um of a p-tap (rule LU.2).
 
 .. list-table::
    :header-rows: 1
@@ -28,25 +30,27 @@ ports are labelled on those columns (VSS on the ring).
    * - Row
      - ctat_weak
      - ctat_strong
-   * - M4, nfet_01v8_lvt W=3 L=10
-     - three rows of ``D M M M M M M M M D``
-     - ``D M D``
-   * - M1a (A) and M1b (B), nfet_01v8_lvt W=10 L=4
+   * - M4, nfet_01v8_lvt W=1.5 L=20
+     - six rows of ``D M M M M D``
+     - M4a (A) over M4b (B) at node Y, interleaved as ``D A B B D`` and ``D A A B D``
+   * - M1a (A) and M1b (B), nfet_01v8_lvt W=40 L=4
      - ``D A A B A A D``, common centroid
      - the same
-   * - M2a (A) and M2b (B), nfet_01v8 W=4 L=8
+   * - M2a (A) and M2b (B), nfet_01v8 W=8 L=16
      - ``D A B D``
      - the same
    * - CS, cap_mim_m3_1 W=50 L=50
      - two units side by side
-     - two units stacked
+     - the same
 
 The MIM bottom plates are one metal3 plate, tied to the ring's bottom side by
 a row of via stacks. Each top plate goes up on a metal4 strap to a metal4 bus
 and through a via3 to the S column.
 
-The cells measure 125.4 x 93.1 um (ctat_weak, 11675 um^2) and 66.9 x 134.3 um
-(ctat_strong, 8979 um^2) over the ring.
+The cells measure 140.7 x 134.3 um (ctat_weak, 18893 um^2) and 121.2 x 118.7
+um (ctat_strong, 14389 um^2) over the ring. About a fifth of each is the empty
+band to the right of the M1 row, which is 40 um tall and only seven units
+wide.
 
 .. figure:: plots/ctat_weak.png
 
@@ -68,7 +72,10 @@ placement and wiring follow from them.
    * - Variable
      - Meaning
    * - ``m4_w``, ``m4_l``, ``m4_units``
-     - M4 unit and its count
+     - M4 unit and its count (ctat_weak)
+   * - ``m4_w``, ``m4_l``, ``m4a_units``, ``m4b_units``
+     - M4 unit and the counts of the upper and lower halves of the stack
+       (ctat_strong, equal counts)
    * - ``m4_per_row``
      - M4 units a row, which sets the cell's width
    * - ``m1_w``, ``m1_l``, ``m1a_units``, ``m1b_units``
@@ -80,11 +87,12 @@ placement and wiring follow from them.
 
 A row has one metal2 track for each net of its sources and drains, spread
 over the unit's W, so W must leave 0.54 um a track (M1 has four tracks and
-needs W of at least 2.2 um). The script stops with a message otherwise.
+needs W of at least 2.2 um). The script stops with a message otherwise. A new
+internal net needs a column in ``channel_nets``, as Y has in ctat_strong.
 
 The bench's fixture, ``spice/extractor_fixture.spice``, also holds the unit
-sizes of the M4 and M1 replicas and N, and each deck gives the number of M4
-units and the length of R.
+size of the M1 replica, the load's devices and N, and each deck holds its M4
+replica and the length of R.
 
 Bench
 -----
@@ -92,14 +100,14 @@ Bench
 Bench ``extractor`` (``benches/ctat_weak.sp`` and ``benches/ctat_strong.sp``)
 closes the cell's loop as the top cell does, with S joined to G and a
 ``.nodeset`` on G as its kick. The fixture is the load that mirror_sub gives:
-pfet_01v8_lvt W=20 L=20 diodes PA (four units) and PB, copies PC into S and PN
-into NB, and one res_high_po_1p41 whose length matches R1 (210 units) or R2
-(216 units) at tt.
+pfet_01v8_lvt W=80 L=10 diodes PA (8 units) and PB (2 units), copies PC (2
+units) into S and PN (2 units) into NB, and one res_high_po_1p41 whose length
+matches R1 (252 units) or R2 (205 units) at tt.
 
 At balance V(SR) equals V_G4 at the loop's current, which is the cell's whole
 job. The figure ``error_mv`` is V(SR) less V_G4 of a kit replica of M4 carrying
 the same I_B. The load's own error, I_A a few percent above N I_B because PC and
-PA sit at different drain voltages, moves V(SR) by up to 1.7 mV. A replica pair
+PA sit at different drain voltages, moves V(SR) by up to 2.1 mV. A replica pair
 of M1 at the cell's gate and drain voltages measures that part (``load_mv``)
 and the figure removes it. The figure is forced to 999 unless I_B is above
 5 nA, G is 0.15 V below the supply, SR is above 50 mV and I_A is within 15% of
@@ -116,20 +124,20 @@ the schematic netlist (``signoff sim ... --schematic``, outside CI):
      - ctat_weak error_mv (tt, slow, fast)
      - ctat_strong error_mv (tt, slow, fast)
    * - none
-     - -0.0006, -0.0004, 0.0095
-     - -0.0065, -0.0063, -0.0063
+     - -0.0010, -0.0007, 0.0038
+     - -0.012, -0.012, -0.012
    * - M1b drain open
      - 999 at each corner (I_B = 0)
      - 999 at each corner
    * - M2 diode moved to S (M2a gate on S, M2b diode)
      - 999 at each corner
      - 999 at each corner
-   * - one M4 unit missing (23 units)
-     - 1.57, 1.35, 1.79
-     - M4 open: 999 at each corner
+   * - one M4 unit missing (23 units, or 2 in M4a)
+     - 1.72, 1.51, 1.94
+     - 18.4, 15.6, 20.7
    * - one M1a unit missing (3 units)
-     - -9.52, -8.54, -10.54
-     - -9.87, -8.70, -11.00
+     - -8.57, -7.51, -9.75
+     - -8.99, -7.90, -10.21
 
 Swapping the drains of M2a and M2b changes nothing, because the two units are
 alike, so that case is not in the table.
@@ -138,7 +146,7 @@ Results
 -------
 
 ``signoff run signoff/ctat_weak.toml`` and ``signoff run
-signoff/ctat_strong.toml`` each end SIGNOFF PASS in about 14 s, with zero DRC
+signoff/ctat_strong.toml`` each end SIGNOFF PASS in about 11 s, with zero DRC
 errors in the kit's KLayout deck and Magic's full rules and an LVS match
 against ``build/lvs/CELL.spice``. The figures below are theirs, on the
 extracted layout.
@@ -156,57 +164,57 @@ extracted layout.
      - I_B (nA)
    * - ctat_weak
      - tt
-     - -0.0006
-     - -0.67
-     - 2.1%
-     - 334.2
-     - 767.3
-     - 151.0
+     - -0.0009
+     - -0.88
+     - 3.0%
+     - 386.6
+     - 775.6
+     - 144.2
    * - ctat_weak
      - slow
-     - -0.0004
-     - -1.13
-     - 3.9%
-     - 418.2
-     - 948.4
-     - 169.2
+     - -0.0007
+     - -1.44
+     - 5.7%
+     - 462.2
+     - 950.6
+     - 153.1
    * - ctat_weak
      - fast
-     - -0.0037
-     - -0.37
-     - 1.0%
-     - 257.9
-     - 605.4
-     - 132.6
+     - -0.0137
+     - -0.51
+     - 1.5%
+     - 319.7
+     - 621.7
+     - 136.4
    * - ctat_strong
      - tt
-     - -0.0065
-     - -1.14
-     - 3.4%
-     - 483.4
-     - 956.6
-     - 209.7
+     - -0.0123
+     - -1.51
+     - 5.0%
+     - 564.0
+     - 1005.0
+     - 253.9
    * - ctat_strong
      - slow
-     - -0.0062
-     - -1.66
-     - 5.5%
-     - 544.9
-     - 1104.9
-     - 211.2
+     - -0.0115
+     - -2.09
+     - 7.9%
+     - 611.4
+     - 1139.7
+     - 244.0
    * - ctat_strong
      - fast
-     - -0.0091
-     - -0.90
-     - 2.4%
-     - 432.1
-     - 834.3
-     - 213.2
+     - -0.0249
+     - -1.23
+     - 3.5%
+     - 525.1
+     - 894.0
+     - 270.0
 
-The extracted netlist of ctat_weak has 43 devices (30 M4 units with 6
+The extracted netlist of ctat_weak has 49 devices (36 M4 units with 12
 dummies, 7 M1 units with 2 dummies, 4 M2 units with 2 dummies, 2 MIM units),
-that of ctat_strong 16. Extraction adds this capacitance (fF, to every other
-net):
+that of ctat_strong 23 (10 M4 units with 4 dummies). Extraction adds this
+capacitance (fF, to every other net):
 
 .. list-table::
    :header-rows: 1
@@ -215,34 +223,53 @@ net):
      - ctat_weak
      - ctat_strong
    * - S
-     - 455
-     - 449
+     - 458
+     - 458
    * - G
-     - 23
-     - 23
+     - 49
+     - 49
    * - SR
-     - 13
-     - 13
+     - 35
+     - 35
    * - DA
-     - 13
-     - 13
+     - 35
+     - 35
    * - DB
-     - 5
-     - 5
+     - 10
+     - 10
    * - NB
-     - 13
-     - 13
+     - 24
+     - 24
    * - X (M4 diode)
-     - 139
-     - 19
+     - 271
+     - 92
+   * - Y (inside the M4 stack)
+     -
+     - 23
 
 About 420 fF of the figure on S is metal4 over metal3 inside the MIM units,
 which the kit's Magic extraction rules count on top of the MIM device, so S
 reads about 4% above its 10 pF. That errs towards more phase margin. With both
-cells extracted in the top cell, bench ``loop`` at tt gives 83.8 and 82.4
-degrees (82.8 and 81.4 on the schematic).
+cells extracted in the top cell and the other leaves on their schematics,
+bench ``loop`` gives these phase margins (degrees, weak and strong):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of ctat_weak and ctat_strong
+     - tt
+     - slow
+     - fast
+   * - extracted
+     - 71.6, 78.3
+     - 73.2, 78.5
+     - 70.3, 77.2
+   * - schematic
+     - 69.0, 76.6
+     - 70.8, 78.5
+     - 70.0, 75.4
 
 Under ngspice's ``ngbehavior=hsa``, which the sign-off runs use, a kit FET
 whose W and L are given as expressions simulates differently at ss and ff from
-one with literal W and L (0.15 mV in V_GS of the M4 replica at slow). The
+one with literal W and L (0.15 mV in V_GS of a W=3 L=10 replica at slow). The
 fixture therefore writes its replica sizes out.

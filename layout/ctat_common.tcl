@@ -86,10 +86,22 @@ proc draw_columns {columns} {
     }
 }
 
+# Units of a row stand 0.6 um apart. A row taller than 12 um also gets a tap
+# column in every gap, since LU.2 wants a p-tap within 15 um of all n-diffusion.
+proc unit_gap {w} {
+    return [expr {$w > 12 ? 1.4 : 0.6}]
+}
+
+proc row_width {pattern w l} {
+    set gap [unit_gap $w]
+    return [expr {[llength $pattern] * ($l + 0.58 + $gap) - $gap}]
+}
+
 # Row of nf=1 units, gate centres at height yc. Pattern letters name units in
 # roles (drain gate source); D is a dummy with every terminal on VSS. Returns
 # the right end of the row.
-proc draw_row {device w l gap pattern roles yc x0 columns vss_left vss_right} {
+proc draw_row {device w l pattern roles yc x0 columns vss_left vss_right} {
+    set gap [unit_gap $w]
     set pitch [expr {$l + 0.58 + $gap}]
     set active [unit_cell $device $w $l 1]
     set dummy [unit_cell $device $w $l 0]
@@ -115,6 +127,14 @@ proc draw_row {device w l gap pattern roles yc x0 columns vss_left vss_right} {
         incr index
     }
     set right [expr {$x0 + $index * $pitch - $gap}]
+    if {$gap > 1} {
+        for {set i 1} {$i < $index} {incr i} {
+            set x [expr {$x0 + $i * $pitch - $gap / 2.0}]
+            rect psd [expr {$x - 0.205}] $tap_y [expr {$x + 0.205}] [expr {$yc + $w / 2.0}]
+            rect li [expr {$x - 0.085}] $tap_y [expr {$x + 0.085}] [expr {$yc + $w / 2.0}]
+            rect psc [expr {$x - 0.085}] [expr {$tap_y + 0.5}] [expr {$x + 0.085}] [expr {$yc + $w / 2.0 - 0.2}]
+        }
+    }
     if {[llength [lsort -unique $gates]] != 1} {
         error "a row takes one gate net, got $gates"
     }

@@ -1,34 +1,40 @@
-# ctat_strong layout: M4 diode, M1 pair, M2 mirror and the MIM on S
+# ctat_strong layout: M4 diode stack, M1 pair, M2 mirror and the MIM on S
 
 # sizes from cells/src/ctat_strong.cell
-set m4_w 3
-set m4_l 10
-set m4_units 1
-set m4_per_row 1
-set m1_w 10
+set m4_w 1.5
+set m4_l 20
+set m4a_units 3
+set m4b_units 3
+set m4_per_row 3
+set m1_w 40
 set m1_l 4
 set m1a_units 4
 set m1b_units 1
-set m2_w 4
-set m2_l 8
+set m2_w 8
+set m2_l 16
 set m2_units 1
 set cap_w 50
 set cap_l 50
 set cap_units 2
-set cap_columns 1
+set cap_columns 2
 
 set cell ctat_strong
-set unit_gap 0.6
 set row_gap 0.6
 set ports {VSS G S SR DA DB NB}
-set channel_nets {X G SR DA DB NB S}
+set channel_nets {X Y G SR DA DB NB S}
 
 source [file join [file dirname [info script]] ctat_common.tcl]
 
-# placement patterns, D for a dummy
+# placement patterns, D for a dummy. M4a (A) stands on M4b (B) at Y, and
+# the two are interleaved before the units are cut into rows.
+if {$m4a_units != $m4b_units} {error "M4a and M4b need equal unit counts"}
+set m4_units {}
+for {set i 0} {$i < $m4a_units} {incr i} {
+    lappend m4_units {*}[expr {$i % 2 ? {B A} : {A B}}]
+}
 set m4_rows {}
-for {set left $m4_units} {$left > 0} {incr left -$m4_per_row} {
-    lappend m4_rows [concat D [lrepeat [expr {min($left, $m4_per_row)}] M] D]
+for {set first 0} {$first < [llength $m4_units]} {incr first $m4_per_row} {
+    lappend m4_rows [concat D [lrange $m4_units $first [expr {$first + $m4_per_row - 1}]] D]
 }
 if {$m1a_units % 2} {error "M1a needs an even unit count for a common centroid"}
 set half [lrepeat [expr {$m1a_units / 2}] A]
@@ -92,18 +98,17 @@ set rows [list \
     nfet_01v8 $m2_w $m2_l $m2_pattern {A {NB NB VSS} B {S NB VSS}} \
     nfet_01v8_lvt $m1_w $m1_l $m1_pattern {A {DA G SR} B {DB G X}}]
 foreach pattern $m4_rows {
-    lappend rows nfet_01v8_lvt $m4_w $m4_l $pattern {M {X X VSS}}
+    lappend rows nfet_01v8_lvt $m4_w $m4_l $pattern {A {X X Y} B {Y X VSS}}
 }
 
 # the ring's right side follows the widest row, so measure the rows first
 foreach {device w l pattern roles} $rows {
-    set width [expr {[llength $pattern] * ($l + 0.58 + $unit_gap) - $unit_gap}]
-    set ring_right [expr {max($ring_right, $row_x + $width + 1.2)}]
+    set ring_right [expr {max($ring_right, $row_x + [row_width $pattern $w $l] + 1.2)}]
 }
 set y [expr {$bus_y + 1.5}]
 foreach {device w l pattern roles} $rows {
     set yc [expr {$y + [row_below $w]}]
-    draw_row $device $w $l $unit_gap $pattern $roles $yc $row_x $columns 0 $ring_right
+    draw_row $device $w $l $pattern $roles $yc $row_x $columns 0 $ring_right
     set y [expr {$yc + [row_above $w] + $row_gap}]
 }
 set ring_top [expr {$y - $row_gap + 1.0}]

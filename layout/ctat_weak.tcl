@@ -1,16 +1,16 @@
 # ctat_weak layout: M4 diode rows, M1 pair, M2 mirror and the MIM on S
 
 # sizes from cells/src/ctat_weak.cell
-set m4_w 3
-set m4_l 10
+set m4_w 1.5
+set m4_l 20
 set m4_units 24
-set m4_per_row 8
-set m1_w 10
+set m4_per_row 4
+set m1_w 40
 set m1_l 4
 set m1a_units 4
 set m1b_units 1
-set m2_w 4
-set m2_l 8
+set m2_w 8
+set m2_l 16
 set m2_units 1
 set cap_w 50
 set cap_l 50
@@ -18,7 +18,6 @@ set cap_units 2
 set cap_columns 2
 
 set cell ctat_weak
-set unit_gap 0.6
 set row_gap 0.6
 set ports {VSS G S SR DA DB NB}
 set channel_nets {X G SR DA DB NB S}
@@ -97,13 +96,12 @@ foreach pattern $m4_rows {
 
 # the ring's right side follows the widest row, so measure the rows first
 foreach {device w l pattern roles} $rows {
-    set width [expr {[llength $pattern] * ($l + 0.58 + $unit_gap) - $unit_gap}]
-    set ring_right [expr {max($ring_right, $row_x + $width + 1.2)}]
+    set ring_right [expr {max($ring_right, $row_x + [row_width $pattern $w $l] + 1.2)}]
 }
 set y [expr {$bus_y + 1.5}]
 foreach {device w l pattern roles} $rows {
     set yc [expr {$y + [row_below $w]}]
-    draw_row $device $w $l $unit_gap $pattern $roles $yc $row_x $columns 0 $ring_right
+    draw_row $device $w $l $pattern $roles $yc $row_x $columns 0 $ring_right
     set y [expr {$yc + [row_above $w] + $row_gap}]
 }
 set ring_top [expr {$y - $row_gap + 1.0}]
