@@ -2,9 +2,9 @@
 
 # unit counts, as in cells/src/res_array.cell
 set strings {R1 R2 R3}
-set count(R1) 210
-set count(R2) 216
-set count(R3) 245
+set count(R1) 252
+set count(R2) 205
+set count(R3) 246
 set rows 4
 
 # chain ends, first unit then last unit
