@@ -6,7 +6,7 @@ CONFIG := signoff/gayvar.toml
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists test clean plots
+.PHONY: all netlists test clean plots design
 
 all: netlists
 	signoff sim $(CONFIG) startup --corner tt
@@ -39,6 +39,10 @@ test:
 
 clean:
 	rm -rf build
+
+# ACM fits, curvature null, Pelgrom shares and headroom from the device lists and the kit's models
+design:
+	python3 -m acm --out doc/design_table.rst
 
 # datasheet plots from the last sign-off run
 RUN := build/signoff/gayvar/spec

@@ -1,0 +1,1 @@
+"""ACM and Pelgrom design tool of the Gayvar reference."""

@@ -75,9 +75,10 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 | `spice/gayvar.spice` | hand-written top: `gayvar_core` with the six leaves and named wire loads, and `gayvar`, which joins S to G of each generator |
 | `spice/bench_load.spice`, `spice/trim_code.spice` | stimulus and load of the benches: an nfet_01v8 input pair with its wire on VREF, and the trim pins driven from a code through 1 kohm |
 | `benches/` | ngspice benches, one a figure group (startup, trim, tc, line, loop, ladder, noise) and the resistor-type decks |
+| `acm/` | the ACM and Pelgrom design tool, `python3 -m acm`: fits of the kit's devices, extractor and VREF predictions, sigma shares, headroom at slow and cold, and proposed sizes |
 | `scripts/` | start-up figures, the TC bench's extracted-netlist check, the schematic generator (which also refuses net names that differ only in case) and the datasheet plots |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
-| `doc/` | design review table, sizing and K sweep records, resistor choice and the notes on each design failure |
+| `doc/` | design review table, the design tool's generated table, sizing and K sweep records, resistor choice and the notes on each design failure |
 | `tests/` | tests of the scripts, their cases and the planted fault |
 
 ## Benches
@@ -102,10 +103,11 @@ The project needs the SKY130 kit under `PDK_ROOT`, ngspice, xschem, Python 3 wit
 make          # netlists, then the start-up bench at typical, which prints VREF (vref_mv) and IQ (iq_ua)
 make test     # tests of the scripts
 make plots    # the PNG plots in doc/plots, from the last sign-off run
+make design   # doc/design_table.rst: ACM fits, curvature null, Pelgrom shares and headroom, about a minute
 ```
 
 A whole sign-off is `signoff run signoff/gayvar.toml` from the project's root, and `.ci/run` does all of it as CI does.
 
 ## Not built yet
 
-The drawn and extracted core (ctat_weak, ctat_strong and res_array in Magic Tcl), the ACM and Pelgrom design tool, the crossings run, the SystemVerilog model with its bench and fault, the layout fault and the datasheet. The model must hold a supply term fitted at 1.4 and 1.8 V and start its delay only when EN is high and VDD is valid.
+The drawn and extracted core (ctat_weak, ctat_strong and res_array in Magic Tcl), the crossings run, the SystemVerilog model with its bench and fault, the layout fault and the datasheet. The model must hold a supply term fitted at 1.4 and 1.8 V and start its delay only when EN is high and VDD is valid.
