@@ -15,8 +15,8 @@ def grid(header, rows, widths=None):
         lines.append("   :widths: " + " ".join(str(width) for width in widths))
     lines.append("")
     for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
+        lines.append(f"   * - {row[0]}".rstrip())
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
     return "\n".join(lines) + "\n"
 
 
@@ -32,15 +32,18 @@ def size(device):
     return device.label()
 
 
-def fits(results):
+def fit_entries(results):
     present = results.present
     mirror = results.point["PA2"]
-    entries = [("M4 unit, weak generator's density", present.weak.fit),
-               ("M4 unit, strong generator's density", present.strong.fit),
-               ("mirror unit, strong generator's density",
-                extract.fit(results.tt[geometry(mirror.device)], mirror.current / mirror.device.ratio))]
+    return [("M4 unit, weak generator's density", present.weak.fit),
+            ("M4 unit, strong generator's density", present.strong.fit),
+            ("mirror unit, strong generator's density",
+             extract.fit(results.tt[geometry(mirror.device)], mirror.current / mirror.device.ratio))]
+
+
+def fits(results):
     rows = []
-    for label, fit in entries:
+    for label, fit in fit_entries(results):
         n, vt0, sheet = fit.at(np.array([-40.0, 40.0, 85.0]))
         kprime = model.kprime(sheet[1], n[1], model.thermal_voltage(40.0))
         rows.append([f"{fit.geometry.label()}, {label}",
@@ -66,9 +69,13 @@ def resistor_tc(resistor, celsius=30.0):
     return 1e6 * np.polyval(np.polyder(resistor.coefficients), celsius) / resistor.at(celsius)
 
 
-def coefficients(fit):
-    names = ("n", "V_T0 (V)", "I_SQ (A)")
-    return [[name] + [f"{value:.4g}" for value in fit.coefficients[k]] for k, name in enumerate(names)]
+def coefficients(results):
+    rows = []
+    for label, fit in fit_entries(results):
+        for k, name in enumerate(("n", "V_T0 (V)", "I_SQ (A)")):
+            rows.append([f"{fit.geometry.label()}, {label}" if k == 0 else "", name]
+                        + [f"{value:.4g}" for value in fit.coefficients[k]])
+    return rows
 
 
 def generator_rows(prediction):
@@ -231,9 +238,8 @@ def document(results):
            "-40 / 40 / 85 C, and the residual is the largest relative miss of a quadratic in temperature.\n",
            grid(["Device", "n", "V_T0 (mV)", "I_SQ (nA)", "K' at 40 C (uA/V2)", "anchor (nA/sq)",
                  "residual (%)"], fits(results)),
-           "Quadratics in temperature (C) of the M4 unit at the strong generator's density, "
-           "p2 T^2 + p1 T + p0:\n",
-           grid(["Parameter", "p2", "p1", "p0"], coefficients(present.strong.fit)),
+           "The same fits as quadratics in temperature (C), p2 T^2 + p1 T + p0:\n",
+           grid(["Device", "Parameter", "p2", "p1", "p0"], coefficients(results)),
            f"The unit resistor reads {results.tt_resistor.at(40.0):.0f} ohm at 40 C, with "
            f"{resistor_tc(results.tt_resistor):.0f} ppm/C at 30 C.\n",
            heading("Present sizes at tt"),
@@ -276,6 +282,7 @@ def document(results):
            "at 100 nA in diode connection, so its figure has a sampling error of about 6 %:\n",
            grid(["Device", "Typed in (mV um)", "Pair run (mV um)"], matching_rows(results)),
            heading("Headroom on the present sizes at ss, -40 C, 1.4 V"),
+           "The kit's ss section keeps the resistors nominal. "
            f"Node voltages from the ss fits: {node_text(results.cold)}. Every device must sit "
            f"{1e3 * headroom.MARGIN:.0f} mV past V_DSsat = U_T (sqrt(1 + i_f) + 3), and S and G at most "
            f"VDD - {headroom.NODE_ROOM:g} V (least room {1e3 * results.cold.node_room:.0f} mV).\n",
