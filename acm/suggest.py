@@ -58,11 +58,9 @@ def candidates(design, sweeps, resistor, units):
                                  Device("M4", unit.model, unit.width, unit.length, count))
         try:
             prediction = reference.predict(changed, sweeps[unit], sweeps[unit], resistor)
-        except (ToolError, model.NoSolution):
-            continue
+        except (ToolError, model.NoSolution) as problem:
+            raise ToolError(f"strong M4 unit {unit.label()} near the null: {problem}") from problem
         found.append(Candidate(unit, count, changed, prediction))
-    if not found:
-        raise ToolError("no strong M4 unit near the null could be solved")
     return sorted(found, key=lambda item: abs(item.prediction.curvature))
 
 

@@ -114,8 +114,7 @@ def scan_rows(results):
     ratios, values = results.scan
     rows = []
     for ratio, value in zip(ratios, values):
-        if np.isfinite(value):
-            rows.append([f"{ratio:.4f}", f"{value:+.2f}"])
+        rows.append([f"{ratio:.4f}", f"{value:+.2f}" if np.isfinite(value) else "no solution in the sweep"])
     return rows
 
 
