@@ -146,7 +146,7 @@ Results
 -------
 
 ``signoff run signoff/ctat_weak.toml`` and ``signoff run
-signoff/ctat_strong.toml`` each end SIGNOFF PASS in about 11 s, with zero DRC
+signoff/ctat_strong.toml`` each end SIGNOFF PASS in about 14 s, with zero DRC
 errors in the kit's KLayout deck and Magic's full rules and an LVS match
 against ``build/lvs/CELL.spice``. The figures below are theirs, on the
 extracted layout.
@@ -249,9 +249,13 @@ capacitance (fF, to every other net):
 
 About 420 fF of the figure on S is metal4 over metal3 inside the MIM units,
 which the kit's Magic extraction rules count on top of the MIM device, so S
-reads about 4% above its 10 pF. That errs towards more phase margin. With both
-cells extracted in the top cell and the other leaves on their schematics,
-bench ``loop`` gives these phase margins (degrees, weak and strong):
+reads about 4% above its 10 pF. That errs towards more phase margin.
+
+We also ran the top cell's benches with both cells extracted, beside the
+extracted res_array that ``signoff/gayvar.toml`` already takes, and the other
+leaves on their schematics (``signoff sim`` on a copy of that configuration
+with the two ``[[cell]]`` entries added). Bench ``loop`` gives these phase
+margins (degrees, weak and strong):
 
 .. list-table::
    :header-rows: 1
@@ -261,13 +265,16 @@ bench ``loop`` gives these phase margins (degrees, weak and strong):
      - slow
      - fast
    * - extracted
-     - 71.6, 78.3
-     - 73.2, 78.5
-     - 70.3, 77.2
+     - 71.4, 78.1
+     - 72.9, 78.3
+     - 70.0, 76.9
    * - schematic
-     - 69.0, 76.6
-     - 70.8, 78.5
-     - 70.0, 75.4
+     - 68.8, 76.3
+     - 70.6, 78.3
+     - 69.7, 75.1
+
+Bench ``tc`` on that extracted core gives 5.9 ppm/C at tt, 7.9 at slow and
+34.9 at fast, against the specification's 175.
 
 Under ngspice's ``ngbehavior=hsa``, which the sign-off runs use, a kit FET
 whose W and L are given as expressions simulates differently at ss and ff from
