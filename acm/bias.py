@@ -30,9 +30,13 @@ class Bias:
         """|V_G| against the bulk with the source at |V_S| (eq. 1.1 with V_S)."""
         return float(model.gate_voltage(self.level, self.vt0, self.n, self.ut, source))
 
+    def source(self, gate):
+        """|V_S| against the bulk that carries this current at a gate |V_G| against the bulk."""
+        return float((gate - self.vt0) / self.n - self.ut * model.f_function(self.level))
+
 
 def geometry(device):
-    return extract.Geometry(device.model, device.width, device.length)
+    return extract.Geometry(device.model, device.width, device.length, device.series)
 
 
 def bias(sweeps, device, current, celsius, fit=None, cache=None):
@@ -53,7 +57,7 @@ def bias(sweeps, device, current, celsius, fit=None, cache=None):
 
 
 def operating_point(design, weak, strong, sweeps, celsius, cache=None):
-    """Biases keyed by name: M4, M1 and M2 of each generator, and the mirror_sub devices."""
+    """Biases keyed by name: M4, M1 and M2 of each generator, and the mirror_sub devices with the cascodes."""
     mirror = design.mirror
     found = {}
     for prefix, cells, state, digit in (("weak", design.weak, weak, "1"), ("strong", design.strong, strong, "2")):
@@ -62,20 +66,28 @@ def operating_point(design, weak, strong, sweeps, celsius, cache=None):
         found[f"{prefix} M4"] = bias(sweeps, cells.m4, current, celsius, state.fit)
         found[f"{prefix} M1a"] = bias(sweeps, cells.m1a, loop, celsius, cache=cache)
         found[f"{prefix} M1b"] = bias(sweeps, cells.m1b, current, celsius, cache=cache)
-        found[f"{prefix} M2a"] = bias(sweeps, cells.m2a, current, celsius, cache=cache)
-        found[f"{prefix} M2b"] = bias(sweeps, cells.m2b, current * cells.m2b.ratio / cells.m2a.ratio, celsius,
-                                      cache=cache)
         diode = mirror[f"PA{digit}"]
-        for name, share in ((f"PA{digit}", 1.0), (f"PC{digit}", mirror[f"PC{digit}"].units / diode.units),
-                            (f"PO{digit}", mirror[f"PO{digit}"].units / diode.units)):
-            found[name] = bias(sweeps, mirror[name], loop * share, celsius, cache=cache)
+        for name in (f"PA{digit}", f"PC{digit}", f"PO{digit}"):
+            found[name] = bias(sweeps, mirror[name], loop * mirror[name].ratio / diode.ratio, celsius, cache=cache)
         found[f"PB{digit}"] = bias(sweeps, mirror[f"PB{digit}"], current, celsius, cache=cache)
-        copy = current * mirror[f"PN{digit}"].units / mirror[f"PB{digit}"].units
+        copy = current * mirror[f"PN{digit}"].ratio / mirror[f"PB{digit}"].ratio
         found[f"PN{digit}"] = bias(sweeps, mirror[f"PN{digit}"], copy, celsius, cache=cache)
+        found[f"{prefix} M2a"] = bias(sweeps, cells.m2a, copy, celsius, cache=cache)
+        found[f"{prefix} M2b"] = bias(sweeps, cells.m2b, copy * cells.m2b.ratio / cells.m2a.ratio, celsius,
+                                      cache=cache)
     flip = found["PO1"].current
     found["M5a"] = bias(sweeps, mirror["M5a"], flip, celsius, cache=cache)
     found["M5b"] = bias(sweeps, mirror["M5b"], flip * mirror["M5b"].ratio / mirror["M5a"].ratio, celsius,
                         cache=cache)
+
+    cascode = design.cascode
+    if cascode is not None:
+        for digit, device in cascode.outputs.items():
+            found[device.name] = bias(sweeps, device, found[f"PO{digit}"].current, celsius, cache=cache)
+        copied = found["weak M2a" if cascode.copies == "1" else "strong M2a"]
+        current = copied.current * cascode.sink.ratio / copied.device.ratio
+        found[cascode.sink.name] = bias(sweeps, cascode.sink, current, celsius, cache=cache)
+        found[cascode.diode.name] = bias(sweeps, cascode.diode, current, celsius, cache=cache)
     for name, item in found.items():
         if not np.isfinite(item.level) or item.level <= 0.0:
             raise ToolError(f"{name} has no valid inversion level")

@@ -31,20 +31,27 @@ class ExtractionError(ToolError):
 
 @dataclass(frozen=True)
 class Geometry:
+    """One unit device, or a chain of `series` units with one gate, swept as one device."""
     model: str
     width: float
     length: float
+    series: int = 1
 
     @property
     def ratio(self):
-        return self.width / self.length
+        return self.width / (self.series * self.length)
 
     @property
     def pmos(self):
         return self.model.startswith("pfet")
 
+    @property
+    def unit(self):
+        return Geometry(self.model, self.width, self.length)
+
     def label(self):
-        return f"{self.model} W={self.width:g} L={self.length:g}"
+        chain = f", {self.series} in series" if self.series != 1 else ""
+        return f"{self.model} W={self.width:g} L={self.length:g}{chain}"
 
 
 @dataclass
@@ -96,8 +103,10 @@ def sweep_deck(kit, section, geometries, temperatures=TEMPERATURES):
     for index, geometry in enumerate(geometries):
         gate, drain = ("gp", -DRAIN) if geometry.pmos else ("gn", DRAIN)
         lines.append(f"VD{index} d{index} 0 {drain}")
-        lines.append(f"XM{index} d{index} {gate} 0 0 sky130_fd_pr__{geometry.model} "
-                     f"W={geometry.width:g} L={geometry.length:g} nf=1")
+        nodes = [f"d{index}"] + [f"c{index}_{level}" for level in range(1, geometry.series)] + ["0"]
+        for level in range(geometry.series):
+            lines.append(f"XM{index}_{level} {nodes[level]} {gate} {nodes[level + 1]} 0 "
+                         f"sky130_fd_pr__{geometry.model} W={geometry.width:g} L={geometry.length:g} nf=1")
     vectors = " ".join(["i(vr)"] + [f"i(vd{index})" for index in range(len(geometries))])
     lines += [".control", "set num_threads=1",
               f"dc vg 0 {GATE_TOP} {GATE_STEP} temp {temperatures[0]:g} {temperatures[-1]:g} {step:g}",

@@ -42,7 +42,7 @@ class Headroom:
         return all(row.ok for row in self.rows) and self.node_room >= NODE_ROOM
 
 
-def stacks(point, weak, strong, supply=SUPPLY, celsius=TEMPERATURE, vref=VREF):
+def stacks(point, weak, strong, cascode=None, supply=SUPPLY, celsius=TEMPERATURE, vref=VREF):
     """Each drain-source voltage from the ACM gate voltages at the currents of `point`."""
     nodes, rows = {}, []
     for prefix, state, digit in (("weak", weak, "1"), ("strong", strong, "2")):
@@ -61,6 +61,20 @@ def stacks(point, weak, strong, supply=SUPPLY, celsius=TEMPERATURE, vref=VREF):
             rows.append(Row(name, voltage, point[name].saturation))
     flip = point["M5a"].gate()
     nodes["F"] = flip
-    for name, voltage in (("PO1", supply - flip), ("PO2", supply - vref), ("M5a", flip), ("M5b", vref)):
+    loads = {"1": flip, "2": vref}
+    if cascode is None:
+        outputs = {digit: supply - load for digit, load in loads.items()}
+    else:
+        # the cascode's source sits where its V_SG, raised by body effect, meets the diode's gate
+        diode = point[cascode.diode.name]
+        nodes["VC"] = supply - diode.gate()
+        outputs = {}
+        for digit, device in cascode.outputs.items():
+            outputs[digit] = point[device.name].source(diode.gate())
+            nodes[f"P{digit}"] = supply - outputs[digit]
+            rows.append(Row(device.name, nodes[f"P{digit}"] - loads[digit], point[device.name].saturation))
+        rows.append(Row(cascode.diode.name, diode.gate(), diode.saturation))
+        rows.append(Row(cascode.sink.name, nodes["VC"], point[cascode.sink.name].saturation))
+    for name, voltage in (("PO1", outputs["1"]), ("PO2", outputs["2"]), ("M5a", flip), ("M5b", vref)):
         rows.append(Row(name, voltage, point[name].saturation))
     return Headroom(nodes, rows)

@@ -37,6 +37,7 @@ class Share:
 
 
 def transistor_sigma(device):
+    # a stack counts the area of all its units, as one device of the same W/L would
     return MATCHING[device.model] * 1e-3 / np.sqrt(device.area)
 
 

@@ -155,7 +155,7 @@ def strong_curvature(design, weak, sweep, ratio, resistor):
 
 
 def curvature_null(design, weak, sweep, resistor, low=0.05, high=2.0, points=24, rounds=30):
-    """Strong M4 W/L where the curvature at the least-TC K crosses zero, on the unit's own per-square fit.
+    """Strong M4 W/L where the curvature at the least-TC K crosses zero, on the per-square fit of the sweep given.
 
     The search runs from low to high times the present W/L; the crossing nearest the present
     W/L wins. Returns the W/L and its prediction, or None without a crossing.

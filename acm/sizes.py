@@ -19,21 +19,25 @@ class SizeError(Exception):
 
 @dataclass(frozen=True)
 class Device:
+    """One transistor of `units` parallel unit devices, or a stack of `series` such levels."""
     name: str
     model: str
     width: float
     length: float
     units: int = 1
+    series: int = 1
 
     @property
     def ratio(self):
-        return self.units * self.width / self.length
+        return self.units * self.width / (self.series * self.length)
 
     @property
     def area(self):
-        return self.units * self.width * self.length
+        return self.units * self.series * self.width * self.length
 
     def label(self):
+        if self.series != 1:
+            return f"W={self.width:g} L={self.length:g}, {self.series} in series by {self.units}"
         units = f" x{self.units}" if self.units != 1 else ""
         return f"W={self.width:g} L={self.length:g}{units}"
 
@@ -48,7 +52,21 @@ class Generator:
 
     @property
     def n(self):
-        return self.m1a.units / self.m1b.units
+        return self.m1a.ratio / self.m1b.ratio
+
+
+@dataclass(frozen=True)
+class Cascode:
+    """Cascodes of the output fingers, with the PMOS diode on their gate and the NMOS copy feeding it."""
+    outputs: dict
+    diode: Device
+    sink: Device
+    copies: str
+
+    def devices(self):
+        yield from ((device.name, device) for device in self.outputs.values())
+        yield self.diode.name, self.diode
+        yield self.sink.name, self.sink
 
 
 @dataclass(frozen=True)
@@ -61,14 +79,20 @@ class Design:
     r3_units: int
     ladder_units: int
     resistor_length: float
+    cascode: Cascode = None
+
+    def gain(self, digit):
+        """Output finger over the generator current, the loop diode carrying N times that current."""
+        generator = self.weak if digit == "1" else self.strong
+        return self.mirror[f"PO{digit}"].ratio / (self.mirror[f"PA{digit}"].ratio / generator.n)
 
     @property
     def a1(self):
-        return self.mirror["PO1"].units / self.mirror["PA1"].units * self.weak.n
+        return self.gain("1")
 
     @property
     def a2(self):
-        return self.mirror["PO2"].units / self.mirror["PA2"].units * self.strong.n
+        return self.gain("2")
 
     @property
     def k(self):
@@ -85,6 +109,8 @@ class Design:
             for key in ("m4", "m1a", "m1b", "m2a", "m2b"):
                 yield f"{prefix} {getattr(generator, key).name}", getattr(generator, key)
         yield from self.mirror.items()
+        if self.cascode is not None:
+            yield from self.cascode.devices()
 
 
 def bus_count(name):
@@ -100,10 +126,10 @@ def base_name(name):
 
 def read_cell(path):
     try:
-        _, devices, _ = mkschem.parse(path)
+        ports, devices, _ = mkschem.parse(path)
     except (mkschem.BadCell, ValueError, OSError) as problem:
         raise SizeError(f"cannot read {path}: {problem}") from problem
-    return {device["name"]: device for device in devices}
+    return set(ports), {device["name"]: device for device in devices}
 
 
 def number(device, key, path):
@@ -113,19 +139,71 @@ def number(device, key, path):
         raise SizeError(f"{path}: {device['name']} has no numeric {key}") from None
 
 
-def transistor(devices, name, path):
-    if name not in devices:
-        raise SizeError(f"{path}: no device {name}")
-    device = devices[name]
-    if device["kind"] not in ("nmos", "pmos"):
-        raise SizeError(f"{path}: {name} is not a transistor")
+def count(device, path):
     units = number(device, "mult", path) if "mult" in device["fields"] else 1
     if units != int(units) or units < 1:
-        raise SizeError(f"{path}: {name} has mult={units}, not a whole count")
-    return Device(name, device["model"], number(device, "W", path), number(device, "L", path), int(units))
+        raise SizeError(f"{path}: {device['name']} has mult={units}, not a whole count")
+    return int(units)
 
 
-def resistor_units(devices, name, path):
+def transistor(cell, name, path):
+    """A device by name, or the stack of NAMEa, NAMEb, ... when NAME itself is not in the cell."""
+    ports, devices = cell
+    if name in devices:
+        device = devices[name]
+        if device["kind"] not in ("nmos", "pmos"):
+            raise SizeError(f"{path}: {name} is not a transistor")
+        return Device(name, device["model"], number(device, "W", path), number(device, "L", path),
+                      count(device, path))
+    parts = [device for key, device in devices.items() if re.fullmatch(re.escape(name) + r"[a-z]", key)]
+    if not parts:
+        raise SizeError(f"{path}: no device {name}")
+    return stack(name, parts, cell, path)
+
+
+def stack(name, parts, cell, path):
+    """Series levels of parallel units with one gate, joined by nets that nothing else touches."""
+    ports, devices = cell
+    names = ", ".join(part["name"] for part in parts)
+    shape = {(part["kind"], part["model"], number(part, "W", path), number(part, "L", path), part["fields"]["G"])
+             for part in parts}
+    if len(shape) != 1 or parts[0]["kind"] not in ("nmos", "pmos"):
+        raise SizeError(f"{path}: {names} differ in model, size or gate, so they are not one stack")
+
+    levels = {}
+    for part in parts:
+        key = frozenset((part["fields"]["D"], part["fields"]["S"]))
+        levels[key] = levels.get(key, 0) + count(part, path)
+    uses = {}
+    for key in levels:
+        for net in key:
+            uses[net] = uses.get(net, 0) + 1
+    ends = [net for net, used in uses.items() if used == 1]
+    if len(ends) != 2 or any(used > 2 for used in uses.values()) or any(len(key) != 2 for key in levels):
+        raise SizeError(f"{path}: {names} do not form one series chain")
+
+    # walk the chain from one end, so that a chain with a separate loop beside it is refused
+    net, seen = ends[0], set()
+    while net != ends[1]:
+        step = [key for key in levels if net in key and key not in seen]
+        seen.add(step[0])
+        net = next(iter(step[0] - {net}))
+    if len(seen) != len(levels):
+        raise SizeError(f"{path}: {names} do not form one series chain")
+
+    inner = set(uses) - set(ends)
+    others = [device for device in devices.values() if device not in parts]
+    touched = {device["fields"].get(pin) for device in others for pin in ("D", "G", "S")}
+    if inner & (ports | touched):
+        raise SizeError(f"{path}: a net inside the stack {names} is used outside it")
+    if len(set(levels.values())) != 1:
+        raise SizeError(f"{path}: {names} hold unequal unit counts in series, not a uniform stack")
+    model, width, length = parts[0]["model"], *(number(parts[0], key, path) for key in ("W", "L"))
+    return Device(name, model, width, length, next(iter(levels.values())), len(levels))
+
+
+def resistor_units(cell, name, path):
+    _, devices = cell
     found = [device for key, device in devices.items() if base_name(key) == name and device["kind"] == "res"]
     if not found:
         raise SizeError(f"{path}: no resistor {name}")
@@ -133,11 +211,44 @@ def resistor_units(devices, name, path):
 
 
 def read_generator(path):
-    devices = read_cell(path)
-    return Generator(*(transistor(devices, name, path) for name in ("M4", "M1a", "M1b", "M2a", "M2b")))
+    cell = read_cell(path)
+    return Generator(*(transistor(cell, name, path) for name in ("M4", "M1a", "M1b", "M2a", "M2b")))
 
 
 MIRROR = ("PA1", "PC1", "PB1", "PN1", "PA2", "PC2", "PB2", "PN2", "PO1", "PO2", "M5a", "M5b")
+
+
+def read_cascode(cell, path):
+    """The PMOS on each output finger's drain, the diode on their gate and the NMOS that feeds it, or None."""
+    ports, devices = cell
+    outputs = {}
+    for digit in "12":
+        drain = devices[f"PO{digit}"]["fields"]["D"]
+        found = [device for device in devices.values()
+                 if device["kind"] == "pmos" and device["fields"]["S"] == drain]
+        if len(found) > 1:
+            raise SizeError(f"{path}: more than one device cascodes PO{digit}")
+        if found:
+            outputs[digit] = found[0]
+    if not outputs:
+        return None
+    if len(outputs) != 2:
+        raise SizeError(f"{path}: only one output finger is cascoded")
+    gates = {device["fields"]["G"] for device in outputs.values()}
+    if len(gates) != 1:
+        raise SizeError(f"{path}: the two cascodes do not share one gate")
+    gate = gates.pop()
+    diodes = [device for device in devices.values() if device["kind"] == "pmos"
+              and device["fields"]["D"] == gate and device["fields"]["G"] == gate]
+    sinks = [device for device in devices.values() if device["kind"] == "nmos" and device["fields"]["D"] == gate]
+    if len(diodes) != 1 or len(sinks) != 1:
+        raise SizeError(f"{path}: the cascode gate {gate} needs one PMOS diode and one NMOS copy")
+    copies = re.fullmatch(r"NB([12])", sinks[0]["fields"]["G"])
+    if not copies:
+        raise SizeError(f"{path}: {sinks[0]['name']} copies neither NB1 nor NB2")
+    return Cascode({digit: transistor(cell, device["name"], path) for digit, device in outputs.items()},
+                   transistor(cell, diodes[0]["name"], path), transistor(cell, sinks[0]["name"], path),
+                   copies.group(1))
 
 
 def read_design(cells=CELLS):
@@ -145,26 +256,26 @@ def read_design(cells=CELLS):
     weak = read_generator(cells / "ctat_weak.cell")
     strong = read_generator(cells / "ctat_strong.cell")
     path = cells / "mirror_sub.cell"
-    devices = read_cell(path)
-    mirror = {name: transistor(devices, name, path) for name in MIRROR}
+    cell = read_cell(path)
+    mirror = {name: transistor(cell, name, path) for name in MIRROR}
+    cascode = read_cascode(cell, path)
 
     path = cells / "res_array.cell"
-    devices = read_cell(path)
-    r1, length = resistor_units(devices, "R1", path)
-    r2, _ = resistor_units(devices, "R2", path)
-    r3, _ = resistor_units(devices, "R3", path)
+    cell = read_cell(path)
+    r1, length = resistor_units(cell, "R1", path)
+    r2, _ = resistor_units(cell, "R2", path)
+    r3, _ = resistor_units(cell, "R3", path)
 
     path = cells / "trim_ladder.cell"
-    segments = [bus_count(name) for name, device in read_cell(path).items() if device["kind"] == "res"]
+    segments = [bus_count(name) for name, device in read_cell(path)[1].items() if device["kind"] == "res"]
     if not segments:
         raise SizeError(f"{path}: no ladder segments")
 
-    design = Design(weak, strong, mirror, r1, r2, r3, max(segments), length)
-    for generator, label in ((weak, "ctat_weak"), (strong, "ctat_strong")):
-        diode = mirror["PA1" if generator is weak else "PA2"].units
-        copy = mirror["PC1" if generator is weak else "PC2"].units
-        if diode != generator.n * copy:
-            raise SizeError(f"{label}: the loop diode to copy ratio {diode}:{copy} is not N = {generator.n:g}")
+    design = Design(weak, strong, mirror, r1, r2, r3, max(segments), length, cascode)
+    for generator, digit, label in ((weak, "1", "ctat_weak"), (strong, "2", "ctat_strong")):
+        diode, copy = mirror[f"PA{digit}"].ratio, mirror[f"PC{digit}"].ratio
+        if abs(diode / copy - generator.n) > 1e-9:
+            raise SizeError(f"{label}: the loop diode to copy ratio {diode / copy:g} is not N = {generator.n:g}")
     return design
 
 
@@ -179,7 +290,10 @@ def resized(device, width, length, units=None):
 
 
 def with_mirror_sizes(design, pmos=None, m1=None, m2=None, m5=None):
-    """All PMOS units, both M1 pairs, both M2 pairs or the M5 pair at a new (W, L), counts kept."""
+    """All PMOS units, both M1 pairs, both M2 pairs or the M5 pair at a new (W, L), counts kept.
+
+    The cascodes keep their sizes, and the cascode's NMOS copy follows the M2 pairs.
+    """
     mirror = dict(design.mirror)
     if pmos is not None:
         mirror = {name: resized(device, *pmos) if device.model.startswith("pfet") else device
@@ -193,15 +307,19 @@ def with_mirror_sizes(design, pmos=None, m1=None, m2=None, m5=None):
         if m2 is not None:
             generator = replace(generator, m2a=resized(generator.m2a, *m2), m2b=resized(generator.m2b, *m2))
         generators.append(generator)
-    return replace(design, weak=generators[0], strong=generators[1], mirror=mirror)
+    cascode = design.cascode
+    if m2 is not None and cascode is not None:
+        cascode = replace(cascode, sink=resized(cascode.sink, *m2))
+    return replace(design, weak=generators[0], strong=generators[1], mirror=mirror, cascode=cascode)
 
 
 def with_ratio(design, a1=None, a2=None, r2_units=None, r3_units=None):
-    """Output fingers a1 and a2 (PO units at the loop diode's density), R2 and the fixed part of R3."""
+    """Output gains a1 and a2 in whole PO units, R2 and the fixed part of R3."""
     mirror = dict(design.mirror)
     for name, value, generator in (("1", a1, design.weak), ("2", a2, design.strong)):
         if value is not None:
-            units = value * mirror[f"PA{name}"].units / generator.n
+            output = mirror[f"PO{name}"]
+            units = round(value * mirror[f"PA{name}"].ratio / generator.n * output.length / output.width, 9)
             if units != int(units):
                 raise SizeError(f"a{name} = {value} needs a fraction of an output unit")
             mirror[f"PO{name}"] = replace(mirror[f"PO{name}"], units=int(units))

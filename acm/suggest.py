@@ -2,6 +2,9 @@
 
 import itertools
 from dataclasses import dataclass
+from fractions import Fraction
+
+import numpy as np
 
 from . import bias, extract, headroom, mismatch, model, reference
 from .ngspice import ToolError
@@ -10,6 +13,9 @@ from .sizes import Device, with_mirror_sizes, with_ratio, with_strong_m4
 GRID = 0.05
 UNIT_LENGTHS = (10.0, 15.0, 20.0)
 SIGMA_TARGET = (0.010, 0.012)
+MAX_SERIES = 3
+MAX_PARALLEL = 6
+STACK_SPAN = 1.5
 
 # mirror options: every PMOS unit, the M1 pairs, the M2 pairs and the M5 pair
 PMOS_UNITS = [(width, length) for width in (20.0, 40.0, 80.0, 160.0, 240.0, 320.0)
@@ -37,10 +43,35 @@ def unit_geometries(ratio):
     return found
 
 
+def stacks(unit, ratio, span=STACK_SPAN):
+    """Series-parallel stacks of one unit within a factor `span` of a W/L, the least area for each W/L."""
+    found = {}
+    for series in range(1, MAX_SERIES + 1):
+        for units in range(1, MAX_PARALLEL + 1):
+            shape = Fraction(units, series)
+            if abs(np.log(float(shape) * unit.ratio / ratio)) <= np.log(span) and shape not in found:
+                found[shape] = (series, units)
+    return [(series, units) for series, units in found.values()]
+
+
+def arrangements(design, ratio):
+    """(strong M4, weak M4) pairs near a strong W/L: stacks of the present unit with the weak M4 kept,
+    and one whole unit of each grid geometry with the weak M4 at the count that keeps its W/L."""
+    unit = design.strong.m4
+    found = [(Device("M4", unit.model, unit.width, unit.length, units, series), design.weak.m4)
+             for series, units in stacks(bias.geometry(unit).unit, ratio)]
+    for geometry in unit_geometries(ratio):
+        strong = Device("M4", geometry.model, geometry.width, geometry.length)
+        if all(strong != item for item, _ in found):
+            weak = Device("M4", geometry.model, geometry.width, geometry.length, weak_units_for(design, geometry))
+            found.append((strong, weak))
+    return found
+
+
 @dataclass
 class Candidate:
-    unit: extract.Geometry
-    weak_units: int
+    strong: Device
+    weak: Device
     design: object
     prediction: reference.Prediction
 
@@ -50,17 +81,16 @@ def weak_units_for(design, unit):
     return max(1, int(round(design.weak.m4.ratio / unit.ratio)))
 
 
-def candidates(design, sweeps, resistor, units):
+def candidates(design, sweeps, resistor, pairs):
     found = []
-    for unit in units:
-        count = weak_units_for(design, unit)
-        changed = with_strong_m4(design, Device("M4", unit.model, unit.width, unit.length, 1),
-                                 Device("M4", unit.model, unit.width, unit.length, count))
+    for strong, weak in pairs:
+        changed = with_strong_m4(design, strong, weak)
         try:
-            prediction = reference.predict(changed, sweeps[unit], sweeps[unit], resistor)
+            prediction = reference.predict(changed, sweeps[bias.geometry(weak)], sweeps[bias.geometry(strong)],
+                                           resistor)
         except (ToolError, model.NoSolution) as problem:
-            raise ToolError(f"strong M4 unit {unit.label()} near the null: {problem}") from problem
-        found.append(Candidate(unit, count, changed, prediction))
+            raise ToolError(f"strong M4 {strong.label()} near the null: {problem}") from problem
+        found.append(Candidate(strong, weak, changed, prediction))
     return sorted(found, key=lambda item: abs(item.prediction.curvature))
 
 
@@ -105,27 +135,30 @@ class Retune:
     chosen: Ratio
 
 
-def retune(design, present, candidate, sweeps, resistor, outputs=range(1, 9)):
-    """a1 and a2 in output fingers, R2 and R3 in units for the candidate, scaled from the present sizes.
+def retune(design, present, candidate, sweeps, resistor, outputs=range(1, 17)):
+    """a1 and a2 in output units, R2 and R3 in resistor units for the candidate, scaled from the present sizes.
 
-    R1 and the loop diodes stay. For each a1, the a2 whose whole R2 lands nearest the present R2
-    is taken and R3 is set for 500 mV. The pick keeps R3 nearest its present length, because the
-    ladder's unit is one resistor unit and its step is a share of R3.
+    R1 and the loop diodes stay. For each PO1 count, the PO2 count whose whole R2 lands nearest the
+    present R2 is taken and R3 is set for 500 mV. The pick keeps R3 nearest its present length, because
+    the ladder's unit is one resistor unit and its step is a share of R3.
     """
     k_gain, vref_gain = calibration(design, present)
     target = candidate.prediction.k_best * k_gain
-    unit = bias.geometry(candidate.design.strong.m4)
+    geometry = bias.geometry(candidate.design.strong.m4)
+    steps = {digit: design.gain(digit) / design.mirror[f"PO{digit}"].units for digit in "12"}
     options = []
-    for a1 in outputs:
+    for units in outputs:
+        a1 = units * steps["1"]
         changed = with_ratio(candidate.design, a1=a1)
         choices = []
-        for a2 in range(a1, 6 * a1 + 1):
+        for count in range(units, 6 * units + 1):
+            a2 = count * steps["2"]
             r2 = int(round(a2 * changed.r1_units * changed.weak.n / (a1 * changed.strong.n * target)))
             if r2 > 0:
                 choices.append((abs(r2 - design.r2_units), a2, r2))
         _, a2, r2 = min(choices)
         changed = with_ratio(changed, a2=a2, r2_units=r2)
-        strong = reference.extractor(sweeps[unit], changed.strong.m4.ratio, changed.strong.n, r2, resistor)
+        strong = reference.extractor(sweeps[geometry], changed.strong.m4.ratio, changed.strong.n, r2, resistor)
         vref = vref_gain * modelled_vref(changed, candidate.prediction.weak, strong, k_gain)
         output = int(round(changed.output_units * reference.TARGET / vref))
         vref *= output / changed.output_units
@@ -149,18 +182,18 @@ class Option:
 
 
 def gate_area(design):
-    return sum(device.area for _, device in design.devices() if not _.endswith("M4"))
+    return sum(device.area for name, device in design.devices() if not name.endswith("M4"))
 
 
 def mirror_options(design, tt, tt_resistor, ss, ss_resistor):
     """Every combination of the mirror options, with its sigma at tt, 40 C and headroom at ss, -40 C."""
-    weak_unit, strong_unit = bias.geometry(design.weak.m4), bias.geometry(design.strong.m4)
+    weak_geometry, strong_geometry = bias.geometry(design.weak.m4), bias.geometry(design.strong.m4)
     states = {}
     for name, sweeps, resistor, anchor in (("tt", tt, tt_resistor, reference.TRIM_TEMPERATURE),
                                            ("ss", ss, ss_resistor, headroom.TEMPERATURE)):
-        states[name] = (reference.extractor(sweeps[weak_unit], design.weak.m4.ratio, design.weak.n,
+        states[name] = (reference.extractor(sweeps[weak_geometry], design.weak.m4.ratio, design.weak.n,
                                             design.r1_units, resistor, anchor=anchor),
-                        reference.extractor(sweeps[strong_unit], design.strong.m4.ratio, design.strong.n,
+                        reference.extractor(sweeps[strong_geometry], design.strong.m4.ratio, design.strong.n,
                                             design.r2_units, resistor, anchor=anchor))
     cache = {}
     found = []
@@ -172,7 +205,7 @@ def mirror_options(design, tt, tt_resistor, ss, ss_resistor):
         weak, strong = states["ss"]
         point = bias.operating_point(changed, weak, strong, ss, headroom.TEMPERATURE, cache)
         found.append(Option({"PMOS unit": pmos, "M1": m1, "M2": m2, "M5": m5}, changed,
-                            mismatch.total(shares), shares, headroom.stacks(point, weak, strong),
+                            mismatch.total(shares), shares, headroom.stacks(point, weak, strong, changed.cascode),
                             gate_area(changed)))
     return found
 

@@ -35,8 +35,8 @@ def size(device):
 def fit_entries(results):
     present = results.present
     mirror = results.point["PA2"]
-    return [("M4 unit, weak generator's density", present.weak.fit),
-            ("M4 unit, strong generator's density", present.strong.fit),
+    return [("weak M4, its own density", present.weak.fit),
+            ("strong M4, its own density", present.strong.fit),
             ("mirror unit, strong generator's density",
              extract.fit(results.tt[geometry(mirror.device)], mirror.current / mirror.device.ratio))]
 
@@ -63,6 +63,25 @@ def anchor_miss(results):
     currents = currents * sweep.geometry.ratio / strong.ratio
     return tuple(1e3 * np.max(np.abs(extract.gate_error(sweep, fitted, currents)))
                  for fitted in (extract.fit(sweep), strong.fit))
+
+
+def stack_miss(results):
+    """Largest V_G miss in mV of the unit's per-square fit at the strong M4's density against the stack's sweep."""
+    strong = results.present.strong
+    sweep = results.tt[strong.fit.geometry]
+    currents = np.interp(sweep.temperatures, strong.temperatures, strong.current) * sweep.geometry.ratio / strong.ratio
+    unit = extract.fit(results.tt[sweep.geometry.unit], strong.fit.density)
+    return 1e3 * np.max(np.abs(extract.gate_error(sweep, unit, currents)))
+
+
+def stack_note(results):
+    strong = results.design.strong.m4
+    if strong.series == 1:
+        return ""
+    return (f"The strong M4 is a stack, so it is swept as {strong.series} units in series and fitted per square "
+            f"of W/(L x {strong.series}). The unit's own per-square fit at the same density misses the stack's "
+            f"V_G by up to {stack_miss(results):.1f} mV, and solved on it the reference would move to a least-TC "
+            f"K of {results.on_unit.k_best:.4f} and a curvature of {results.on_unit.curvature:+.2f} ppm/C2.\n")
 
 
 def resistor_tc(resistor, celsius=30.0):
@@ -123,8 +142,7 @@ def candidate_rows(results):
     for item in results.candidates:
         prediction = item.prediction
         _, level, _ = prediction.strong.at(40.0)
-        rows.append([f"W={item.unit.width:g} L={item.unit.length:g}", f"{item.unit.ratio:.4f}",
-                     str(item.weak_units),
+        rows.append([size(item.strong), f"{item.strong.ratio:.4f}", size(item.weak),
                      f"{prediction.curvature:+.3f}", f"{prediction.tc_best:.1f}", f"{prediction.k_best:.3f}",
                      f"{level:.1f}", f"{prediction.strong.gm_over_id(40.0):.1f}"])
     return rows
@@ -191,9 +209,10 @@ def node_text(cold):
 def choice_rows(results):
     choice = results.choice
     design = choice.design
-    return [["PMOS unit (every pfet_01v8_lvt of mirror_sub)", size(design.mirror["PA1"]).split(" x")[0]],
+    return [["PMOS unit (every mirror unit of mirror_sub, cascodes kept)",
+             size(design.mirror["PA1"]).split(" x")[0]],
             ["M1a / M1b, both generators", size(design.weak.m1b)],
-            ["M2a / M2b, both generators", size(design.weak.m2a)],
+            ["M2a / M2b, both generators, and the cascode's NMOS copy", size(design.weak.m2a)],
             ["M5a / M5b", size(design.mirror["M5a"])],
             ["sensitivity sum, tt, 40 C (%)", percent(choice.sigma)],
             ["least margin past V_DSsat, ss, -40 C, 1.4 V (mV)",
@@ -209,6 +228,33 @@ def target_note(results):
         return ""
     return (f"No combination with a sum from {percent(low, 1)} to {percent(high, 1)} % keeps the headroom: "
             "the PMOS unit is set by V_SG at the slow corner, which leaves the sum lower.\n")
+
+
+def cascode_text(design):
+    cascode = design.cascode
+    if cascode is None:
+        return "The output fingers are not cascoded."
+    names = " and ".join(device.name for device in cascode.outputs.values())
+    return (f"The output fingers are cascoded by {names} ({size(cascode.outputs['1']).split(' x')[0]}), "
+            f"biased by the diode {cascode.diode.name} ({size(cascode.diode)}) on a copy of NB{cascode.copies} "
+            f"through {cascode.sink.name}.")
+
+
+def cascode_note(design):
+    cascode = design.cascode
+    if cascode is None:
+        return ""
+    names = ", ".join(name for name, _ in cascode.devices())
+    return (f"{names} carry no share: a cascode passes its finger's current whatever its V_T, and its bias "
+            "only moves the fingers' V_SD, which is second order.\n")
+
+
+def headroom_note(design):
+    cascode = design.cascode
+    if cascode is None:
+        return "The output fingers see VDD - VREF and VDD - V(F)."
+    return (f"Each output finger's V_SD is the drop from VDD to its cascode's source, which sits where the "
+            f"cascode's V_SG, raised by its body effect, meets the gate that {cascode.diode.name} sets.")
 
 
 def document(results):
@@ -235,6 +281,7 @@ def document(results):
            f"strong M4's swept V_G at its own current by up to {anchor_miss(results)[0]:.1f} mV between -40 and "
            f"85 C, against {anchor_miss(results)[1]:.1f} mV for the fit anchored there. Values are at "
            "-40 / 40 / 85 C, and the residual is the largest relative miss of a quadratic in temperature.\n",
+           stack_note(results),
            grid(["Device", "n", "V_T0 (mV)", "I_SQ (nA)", "K' at 40 C (uA/V2)", "anchor (nA/sq)",
                  "residual (%)"], fits(results)),
            "The same fits as quadratics in temperature (C), p2 T^2 + p1 T + p0:\n",
@@ -242,9 +289,12 @@ def document(results):
            f"The unit resistor reads {results.tt_resistor.at(40.0):.0f} ohm at 40 C, with "
            f"{resistor_tc(results.tt_resistor):.0f} ppm/C at 30 C.\n",
            heading("Present sizes at tt"),
-           f"Strong M4 is {size(design.strong.m4)}, weak M4 {size(design.weak.m4)}, N = {design.weak.n:g}, "
-           f"R1 = {design.r1_units}, R2 = {design.r2_units} and R3 = {design.r3_units} + {design.ladder_units} "
-           f"units at the middle code, a1 = {design.a1:g} and a2 = {design.a2:g}.\n",
+           f"Strong M4 is {size(design.strong.m4)} (W/L {design.strong.m4.ratio:.4f}), weak M4 "
+           f"{size(design.weak.m4)}, N = {design.weak.n:g}, R1 = {design.r1_units}, R2 = {design.r2_units} and "
+           f"R3 = {design.r3_units} + {design.ladder_units} units at the middle code. The loop diodes are "
+           f"{size(design.mirror['PA1'])} and the output fingers {size(design.mirror['PO1'])} and "
+           f"{size(design.mirror['PO2'])}, so a1 = {design.a1:g} and a2 = {design.a2:g} in generator currents. "
+           f"{cascode_text(design)}\n",
            grid(["Generator", "-40 C (mV)", "40 C (mV)", "85 C (mV)", "i_f at 40 C", "g_m/I_D at 40 C (1/V)",
                  "I at 40 C (nA)"], generator_rows(present)),
            grid(["Figure", "Model"], present_rows(results), [70, 30]),
@@ -252,21 +302,26 @@ def document(results):
            "The curvature is the second derivative of a quadratic fitted to VREF(T) / VREF(40 C). A quadratic "
            "coefficient, as the design review's finding 14 quotes, is half of it.\n",
            heading("Curvature null of the strong M4"),
-           f"With the strong M4 scaled from the present unit's per-square fit, the curvature at the least-TC "
+           f"With the strong M4 scaled from the per-square fit of its own sweep, the curvature at the least-TC "
            f"K crosses zero at W/L = {ratio:.4f}, where M4 runs at i_f = {level:.1f} and g_m/I_D = "
            f"{prediction.strong.gm_over_id(40.0):.1f} /V at 40 C, K = {prediction.k_best:.3f} and the box TC "
            f"floor is {prediction.tc_best:.1f} ppm/C. Eq. 2.10 gives W/L = {level_ratio(results):.4f} for that "
            "level, as a check of the solver.\n",
            grid(["Strong M4 W/L", "Curvature (ppm/C2)"], scan_rows(results)),
-           "Whole-unit strong M4 near that W/L, each solved on its own unit's sweeps for both generators, "
-           "with the weak M4 at the unit count that keeps its present W/L:\n",
-           grid(["Unit", "W/L", "Weak units", "Curvature (ppm/C2)", "TC floor (ppm/C)", "K", "i_f2", "g_m/I_D2"],
-                candidate_rows(results)),
-           f"The best is one unit of W={best.unit.width:g} L={best.unit.length:g} for the strong M4 and "
-           f"{best.weak_units} of them for the weak M4. K must move to about {results.retune.k_target:.3f} in "
+           "The mirrors are ideal here. In the transistors each output copy's gain follows the V_SD difference "
+           "to its loop diode, which drifts with temperature, so it adds slope and curvature to VREF that this "
+           "null leaves out.\n",
+           f"Strong M4 near that W/L, each solved on its own sweeps: stacks of the present unit of up to "
+           f"{suggest.MAX_SERIES} in series by {suggest.MAX_PARALLEL} with the weak M4 kept, and one whole unit "
+           "of each grid geometry with the weak M4 at the unit count that keeps its present W/L:\n",
+           grid(["Strong M4", "W/L", "Weak M4", "Curvature (ppm/C2)", "TC floor (ppm/C)", "K", "i_f2",
+                 "g_m/I_D2"], candidate_rows(results)),
+           f"The best is {size(best.strong)} for the strong M4 with {size(best.weak)} for the weak M4. "
+           f"K must move to about {results.retune.k_target:.3f} in "
            "the sizes' terms, which is the model's least-TC K scaled by the present sizes' K over the "
-           "model's. R3 follows for 500 mV at 40 C in the same way. Each a1 below takes the a2 whose R2 lands "
-           "nearest the present R2, and the one whose R3 stays nearest its present length is taken, since "
+           "model's. R3 follows for 500 mV at 40 C in the same way. a1 and a2 step by one output unit. Each a1 below "
+           "takes the a2 whose R2 lands nearest the present R2, and the one whose R3 stays nearest its present "
+           "length is taken, since "
            "the ladder's step is one unit against R3.\n",
            grid(["a1", "a2", "R2 (units)", "K of the sizes", "R3 fixed (units)", "largest step (%)",
                  "reach against the middle code"], ratio_rows(results)),
@@ -277,6 +332,7 @@ def document(results):
                        for name, names in GROUPS) + " of the variance.\n",
            grid(["Device", "Size", "g_m/I_D (1/V)", "sigma_VT (mV)", "VREF share of sigma (%)",
                  "Share of variance (%)"], share_rows(results)),
+           cascode_note(results.design),
            "The matching constants are typed into acm/mismatch.py. The pair run reads each device's V_GS "
            "at 100 nA in diode connection, so its figure has a sampling error of about 6 %:\n",
            grid(["Device", "Typed in (mV um)", "Pair run (mV um)"], matching_rows(results)),
@@ -284,10 +340,11 @@ def document(results):
            "The kit's ss section keeps the resistors nominal. "
            f"Node voltages from the ss fits: {node_text(results.cold)}. Every device must sit "
            f"{1e3 * headroom.MARGIN:.0f} mV past V_DSsat = U_T (sqrt(1 + i_f) + 3), and S and G at most "
-           f"VDD - {headroom.NODE_ROOM:g} V (least room {1e3 * results.cold.node_room:.0f} mV).\n",
+           f"VDD - {headroom.NODE_ROOM:g} V (least room {1e3 * results.cold.node_room:.0f} mV). "
+           f"{headroom_note(design)}\n",
            grid(["Device", "V_DS (mV)", "V_DSsat (mV)", "Margin (mV)", ""], headroom_rows(results.cold)),
            heading("Proposed mirror sizes"),
-           f"With the strong M4 at the null unit, a1 = {chosen.a1:g}, a2 = {chosen.a2:g}, R2 = "
+           f"With the best strong M4 near the null, a1 = {chosen.a1:g}, a2 = {chosen.a2:g}, R2 = "
            f"{chosen.r2_units} and R3 = {chosen.r3_units} + {chosen.ladder_units} units, "
            f"{len(results.options)} combinations of the mirror options in acm/suggest.py were solved. "
            + ("The one with the least gate area whose sensitivity sum is at most 1.2 % and whose every "

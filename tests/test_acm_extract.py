@@ -75,3 +75,18 @@ def test_falling_current_fails():
     sweep.current[3, 400:] = sweep.current[3, 400]
     with pytest.raises(extract.ExtractionError, match="does not rise"):
         extract.fit(sweep)
+
+
+class Kit:
+    def header(self, section, title):
+        return f"* {title}\n.lib \"models\" {section}\n"
+
+
+def test_stack_is_swept_as_a_chain():
+    stack = extract.Geometry("nfet_01v8_lvt", 1.5, 20.0, 2)
+    assert stack.ratio == pytest.approx(1.5 / 40.0)
+    assert stack.unit == extract.Geometry("nfet_01v8_lvt", 1.5, 20.0)
+    deck = extract.sweep_deck(Kit(), "tt", [GEOMETRY, stack]).splitlines()
+    devices = [line.split()[:5] for line in deck if line.startswith("XM")]
+    assert devices == [["XM0_0", "d0", "gn", "0", "0"], ["XM1_0", "d1", "gn", "c1_1", "0"],
+                       ["XM1_1", "c1_1", "gn", "0", "0"]]

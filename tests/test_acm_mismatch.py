@@ -22,9 +22,11 @@ def test_shares_rank_and_add_up():
 
 
 def test_pelgrom_sigma_of_a_device():
-    device = read_design().mirror["PA1"]
-    # 10.9 mV um over sqrt(20 * 20 * 4)
-    assert mismatch.transistor_sigma(device) == pytest.approx(10.9e-3 / 40.0)
+    design = read_design()
+    # 10.9 mV um over sqrt(80 * 10 * 8)
+    assert mismatch.transistor_sigma(design.mirror["PA1"]) == pytest.approx(10.9e-3 / 80.0)
+    # the strong M4 stack: 5.46 mV um over sqrt(6 units of 1.5 * 20)
+    assert mismatch.transistor_sigma(design.strong.m4) == pytest.approx(5.46e-3 / 180.0 ** 0.5)
     assert mismatch.resistor_sigma(210, 10.0) == pytest.approx(0.0206 / (210 * 14.1) ** 0.5)
 
 
@@ -58,3 +60,4 @@ def test_propagation_known_answer():
     assert terms["weak M1a"] == pytest.approx(0.5 / 0.25)
     assert terms["R2"] == pytest.approx(-1.5 * 0.5 / 0.45)
     assert terms["R3"] == pytest.approx(1.0)
+    assert not {"PQ1", "PQ2", "PK", "M2c"} & set(terms)
