@@ -79,3 +79,14 @@ layout-plots: $(CTAT_PLOTS)
 
 doc/plots/ctat_%.png: build/layout/ctat_%.mag scripts/plot_layout.py
 	python3 scripts/plot_layout.py $< $@ --title "ctat_$* from layout/ctat_$*.tcl"
+
+# the array's units are generator subcells, so its plot is drawn from a flat copy
+layout-plots: doc/plots/res_array.png
+
+build/layout/res_array_flat.mag: build/layout/res_array.mag layout/flatten.tcl
+	rm -f $@
+	cd build/layout && CELL=res_array magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flatten.tcl </dev/null >res_array_flat.log 2>&1
+	@test -s $@ || { echo "$@ was not written, see build/layout/res_array_flat.log"; exit 1; }
+
+doc/plots/res_array.png: build/layout/res_array_flat.mag scripts/plot_layout.py
+	python3 scripts/plot_layout.py $< $@ --title "res_array from layout/res_array.tcl"

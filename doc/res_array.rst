@@ -1,8 +1,8 @@
 Resistor array layout
 =====================
 
-The res_array cell holds R1 (210 units, SR1 to VSS), R2 (216 units, SR2 to
-VSS) and the fixed part of R3 (245 units, VREF to RT). Every unit is one
+The res_array cell holds R1 (252 units, SR1 to VSS), R2 (205 units, SR2 to
+VSS) and the fixed part of R3 (246 units, VREF to RT). Every unit is one
 ``sky130_fd_pr__res_high_po_1p41`` with L = 10 um, drawn by the kit's Magic
 device generator, with its body on the substrate. ``layout/res_array.tcl``
 draws the cell and ``make layout`` writes ``build/layout/res_array.mag``.
@@ -14,7 +14,7 @@ when the three disagree, because neither LVS nor the bench would see it.
 Placement
 ---------
 
-The 671 active units sit in 4 rows of 168 at a pitch of 1.89 um, with the
+The 703 active units sit in 4 rows of 176 at a pitch of 1.89 um, with the
 rows 19 um apart so that each row has its own wiring channel above and below.
 Each row ends in a dummy at both sides. The last row has one position left
 over, and it holds a ninth dummy next to the edge dummy. All dummies are tied
@@ -23,11 +23,10 @@ the drawn 9.
 
 The three strings are interleaved along one sequence in proportion to their
 counts. At each position we place the string that lags furthest behind its
-share, which gives R3 R2 R1 R3 R2 R1 and so on, with an extra R3 or R2 wherever
-the counts call for it. The sequence is laid out as a serpentine, left to
-right in rows 0 and 2 and right to left in rows 1 and 3. Every row then holds
-52 or 53 R1 units, 54 R2 units and 61 or 62 R3 units, and each string's
-centroid lies within 0.41 um of the array centre in x and 0.09 um in y.
+share, so every stretch of the array holds R1, R2 and R3 in the ratio of
+their counts. The sequence is laid out as a serpentine, left to right in rows
+0 and 2 and right to left in rows 1 and 3, which puts each string's centroid
+near the centre of the array in both directions.
 
 Wiring
 ------
@@ -60,7 +59,7 @@ VSS. It is the cell's only substrate tap.
      - metal1
      - guard ring, label on its left side
 
-The cell measures 331.5 um by 78.75 um (26108 um²).
+The cell measures 346.5 um by 78.5 um (27299 um² as signoff reports it).
 
 Results
 -------
@@ -69,8 +68,8 @@ The figures come from ``signoff run signoff/res_array.toml``, whose benches
 simulate the netlist that Magic extracts from the layout (capacitance only).
 Its bench ``benches/res_array_ratio.sp`` holds SR1, SR2 and VREF at 500 mV
 with RT and VSS at 0 V and prints the worst relative error of R2/R1 and R3/R1
-against 216/210 and 245/210. The limit of 0.1 % is about a fifth of one R1 unit
-(0.48 %).
+against 205/252 and 246/252. The limit of 0.1 % is about a quarter of one R1
+unit (0.40 %).
 
 .. list-table::
    :header-rows: 1
@@ -83,9 +82,9 @@ against 216/210 and 245/210. The limit of 0.1 % is about a fifth of one R1 unit
      - Status
    * - resistor_ratio, extracted (%)
      - at most 0.1
-     - 4.9e-10
-     - 2.8e-10
-     - 1.5e-10
+     - 6.0e-10
+     - 3.9e-10
+     - 3.2e-10
      - met
    * - DRC, KLayout deck and Magic's full rules
      - no error
@@ -100,18 +99,18 @@ against 216/210 and 245/210. The limit of 0.1 % is about a fifth of one R1 unit
      -
      - met
 
-R1 reads 542 kohm at tt, 596 kohm at slow and 481 kohm at fast. The ratio
+R1 reads 650 kohm at tt, 715 kohm at slow and 577 kohm at fast. The ratio
 errors are rounding, since all units are drawn alike and the extraction
-gives no wire resistance. The run ends SIGNOFF PASS in about 12 s.
+gives no wire resistance. The run ends SIGNOFF PASS in about 20 s.
 
 The planted fault ``tests/faults/r2_unit_in_r1.patch`` wires the first R2
 unit into R1's string. LVS still matches, because series resistors are merged
-and their bodies are not compared. The ratio row reads 0.93 % at every corner
+and their bodies are not compared. The ratio row reads 0.88 % at every corner
 and fails, so the fault is caught.
 
 .. figure:: plots/res_array.png
 
-   res_array as drawn, KLayout's view of the GDS that
-   ``signoff extract signoff/res_array.toml res_array`` writes from
-   ``build/layout/res_array.mag``. Rows of units with their metal2 tracks in
-   between, metal3 columns at both ends and the guard ring round the cell.
+   res_array as drawn, from a flat copy of ``build/layout/res_array.mag``
+   drawn by ``scripts/plot_layout.py`` (``make layout-plots``). Rows of units
+   with their metal2 tracks in between, metal3 columns at both ends and the
+   guard ring round the cell.

@@ -11,6 +11,7 @@ GROUPS = [
     ("diffusion", ("ndiff", "ndiffc", "nmos", "nmoslvt", "pdiff", "pdiffc", "pmos", "pmoslvt"), "#2e8b2e", 0.6),
     ("tap", ("psubdiff", "psubdiffcont", "nsubdiff", "nsubdiffcont"), "#c89a10", 0.8),
     ("poly", ("poly", "polycont"), "#d02020", 0.6),
+    ("poly resistor", ("ppolyres", "xpolycontact"), "#b03060", 0.5),
     ("li", ("locali",), "#7050c0", 0.35),
     ("metal1", ("metal1",), "#1f6fd0", 0.45),
     ("metal2", ("metal2",), "#d040b0", 0.55),
