@@ -148,3 +148,63 @@ All three are from bench tc on the final schematic netlists. They meet the tc
 row (175 ppm/C). The stretch row tc_typical (50 ppm/C) is still missed. At
 tt, 40 C, bench trim gives an untrimmed VREF of 500.15 mV at the middle
 code.
+
+Redesign at the curvature null
+------------------------------
+
+The sweep above left a U-shaped VREF(T), curvature-limited near 70 ppm/C.
+In the redesign the strong M4 moved to the curvature null, the mirror units
+became W=80 L=10 with cascoded outputs, and K and R3 were set again. Each
+step below was run as a DC temperature sweep from -40 to 85 C at the middle
+code, tt, 1.8 V, on the schematic netlists. The box TC at the middle code
+equals the trimmed one to within the ladder's own temperature drift. The
+curvature is the second derivative of VREF(T) over VREF at 40 C, from a
+quadratic fit, at the K of least box TC.
+
+To find that K without a run per setting, the bench also wrote the two
+output currents a1 I1 and a2 I2. Scaling a2 I2 by a factor k gives the VREF(T)
+of another a2 or R2 to first order, since both R1 and R2 track. The setting
+picked from that scan was then run on transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strong M4 (W=1.5 L=20 units)
+     - Weak M4 (units)
+     - Outputs
+     - Curvature (ppm/C2)
+     - Least box TC (ppm/C)
+   * - 1
+     - 24
+     - plain
+     - -0.33
+     - 7.1
+   * - 1
+     - 48
+     - plain
+     - +0.10
+     - 4.1
+   * - 1
+     - 24
+     - cascoded
+     - -1.25
+     - 21.1
+   * - 2 in parallel
+     - 24
+     - cascoded
+     - +0.59
+     - 12.3
+   * - 2 in series by 3 in parallel
+     - 24
+     - cascoded
+     - +0.09
+     - 5.5
+
+The cascodes moved the null because the plain output fingers' DIBL had been
+adding curvature of its own. The last row is the design. With a1 = 2.5 and
+a2 = 4 (an output finger is half a generator current), R1 = 252, R2 = 205
+and R3 = 246 units, bench tc gives 5.9 ppm/C at tt, 7.9 at slow and 34.8 at
+fast (schematic core), and the middle code gives 499.5 mV at tt and 40 C.
+The design tool's ideal-mirror model puts the null at a strong M4 W/L of
+0.087 against the 0.1125 used here. Its design table explains the gap, which
+comes from the mirror gain drifting with temperature.

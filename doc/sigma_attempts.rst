@@ -141,3 +141,41 @@ both far from their limits. Bench line at slow gives 13.70 mV/V at -40 C and
 Bench startup at tt, 40 C gives 500.15 mV and 4.68 uA.
 Bench startup at slow, 1.4 V, with 10 mismatch samples at each temperature end
 meets the startup row, with settle_us from 130.38 to 137.19.
+
+Redesign from the Pelgrom shares
+--------------------------------
+
+The row's 40 samples had found a lucky draw: with the sizes above, 200
+samples read 1.48 % and 1.68 % on two seeds, and the sensitivity sum 1.62 %.
+The redesign sized for margin from the shares of the design tool
+(``make design``) and of the same gate-source sensitivity run as above:
+
+- every pfet_01v8_lvt unit went to W=80 L=10, with 8 units in each loop diode
+  and 2 in each copy, four times the gate area per generator current;
+- M2a/M2b went from W=4 L=8 to W=8 L=16, and M5a/M5b from W=20 L=10 to
+  W=40 L=20, four times the area at the same W/L;
+- M1a/M1b went to W=40 L=4, and the strong M4 became a stack of six units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, 40 C, middle code)
+     - Run
+     - Value
+   * - Sensitivity sum
+     - gate-source sensitivity run, schematic
+     - 0.83 %
+   * - Sensitivity sum
+     - design tool, Pelgrom shares
+     - 0.88 %
+   * - Sigma/mean, 40 samples (the row)
+     - bench trim, the landing's sign-off run
+     - see the README
+   * - Sigma/mean, 200 samples
+     - ``signoff sim signoff/gayvar.toml trim --corner tt --samples 200 --at temp=40``,
+       extracted res_array, other cells schematic
+     - 0.744 %
+
+The largest shares in the sensitivity run are PA2 33 %, PO2 21 %, the
+strong M2a and M2b 6 % each and PC2 5 %. The same 200 samples give a worst
+trim_reach of 0.173 % and a worst trim_step of 0.419 %.

@@ -1,58 +1,90 @@
 # Gayvar
 
-Gayvar is a 500 mV voltage reference for a low-power radio SoC on SKY130, built from MOSFETs and poly resistors only. Two NMOS V_T-extractor generators make CTAT currents at different inversion levels, one in weak inversion (ctat_weak) and one in moderate-to-strong inversion (ctat_strong). A pfet_01v8_lvt mirror array subtracts a1 I1 from a2 I2 and drives the difference into R3, so that VREF = R3 (a2 I2 - a1 I1). The ratio of the two slopes is set by a2/a1 in whole output fingers and by R1/R2 in single resistor units. R3 ends in a 6-bit trim ladder at its ground end, and a 29 pF MIM capacitor filters VREF. An EN-gated start-up cell kicks each generator out of its zero-current state and holds both off while EN is low.
+Gayvar is a 500 mV voltage reference for a low-power radio SoC on SKY130, built from MOSFETs and poly resistors only. Two NMOS V_T-extractor generators make CTAT currents at different inversion levels, one in weak inversion (ctat_weak) and one in moderate-to-strong inversion (ctat_strong). A pfet_01v8_lvt mirror array subtracts a1 I1 from a2 I2 and drives the difference into R3, so that VREF = R3 (a2 I2 - a1 I1). The strong generator's M4 sits at the curvature null of VREF(T), and the weight K between the two slopes is set by a2/a1 in half-current output fingers and by R1/R2 in single resistor units. The output fingers are cascoded. R3 ends in a 6-bit trim ladder at its ground end, and a 29 pF MIM capacitor filters VREF. An EN-gated start-up cell kicks each generator until it carries about a third of its current, and holds both off while EN is low.
 
 ```
                    VDD
                     |
-      +-------------+----------------------------------+
-      | mirror_sub: pfet_01v8_lvt units, W=20 L=20     |
-      |  loop diodes and copies     a1 = 4     a2 = 6  |
-      +--+--------+--------+--------+---+---------+----+
-         |DA1 DB1 |S1 NB1  |DA2 DB2 |S2 |a1 I1    |a2 I2
-         |        |        |        |   v         |
-   +-----+--------+--+  +--+--------+--+ M5 flip --+---------+----> VREF
-   | ctat_weak       |  | ctat_strong  |  (sinks a1 I1)       |
-   | M4 = 24 units   |  | M4 = 1 unit  |                  R3 fixed, 245 u
-   | i_f near 0.2    |  | i_f near 6   |                      |  RT
-   +-----+-----------+  +------+-------+                  trim_ladder
-         | SR1                 | SR2                     6 bits, 1..32 u
-       R1, 210 u             R2, 216 u                  29 pF on VREF
-         |                     |                            |
-   -----+---------------------+----------------------------+----- VSS
+      +-------------+-----------------------------------------+
+      | mirror_sub: pfet_01v8_lvt units W=80 L=10             |
+      |  loop diodes 8 units, copies 2   a1 = 2.5   a2 = 4    |
+      |  outputs cascoded (PQ, biased by PK)                  |
+      +--+--------+--------+--------+---+----------+----------+
+         |DA1 DB1 |S1 NB1  |DA2 DB2 |S2 |a1 I1     |a2 I2
+         |        |        |        |   v          |
+   +-----+--------+--+  +--+--------+--+ M5 flip --+----------+----> VREF
+   | ctat_weak       |  | ctat_strong  |  (sinks a1 I1)        |
+   | M4 = 24 units   |  | M4 = 2 x 3   |                   R3 fixed, 246 u
+   | weak inversion  |  | stack, null  |                       |  RT
+   +-----+-----------+  +------+-------+                   trim_ladder
+         | SR1                 | SR2                      6 bits, 1..32 u
+       R1, 252 u             R2, 205 u                   29 pF on VREF
+         |                     |                             |
+   -----+---------------------+-----------------------------+----- VSS
 
-   startup: EN buffer, power-down of G1 G2 DA DB, kick into S1 and S2
-            until the sense PMOS on DA1 and DA2 reports current
-   (u = one res_high_po_1p41 L=10 unit, about 2.6 kohm)
+   startup: EN buffer, power-down of G1 G2 DA DB, a kick into S1 and S2
+            until a copy of each generator's I_A beats a copy of the other's
+   (u = one res_high_po_1p41 L=10 unit, about 2.6 kohm; M4 unit nfet_01v8_lvt W=1.5 L=20)
 ```
+
+ctat_weak, ctat_strong and res_array are drawn in Magic Tcl and every bench simulates them extracted (capacitance). mirror_sub, trim_ladder and startup stay schematic.
 
 ## Results
 
-Figures from this landing's `signoff run signoff/gayvar.toml` on the schematic netlists of the six leaf cells (source: schematic). No figure comes from an extracted layout or from the model yet. Where a row takes mismatch samples, the worst sample of that corner is given.
+Figures from this landing's `signoff run signoff/gayvar.toml`. Its benches simulate the extracted core (ctat_weak, ctat_strong and res_array from their layouts, capacitance only) with mirror_sub, trim_ladder and startup as schematic netlists. signoff's own table calls every figure of a configuration of kind models "met on the schematic", whatever the cells. No figure comes from the model yet. Where a row takes mismatch samples, the worst sample of that corner is given.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| tc, box TC -40 to 85 C after trim at 40 C (ppm/C) | at most 175, extracted core | 70.4 | 65.6 | 92.8 | pending: the row is judged on the extracted core only, which is not drawn yet; figures are the schematic's |
-| tc_typical (stretch, ppm/C) | at most 50 | 70.4 | | | pending with tc; missed on the schematic |
-| sigma, untrimmed VREF sigma/mean, 40 samples, 40 C | at most 0.015 | 0.0141 | | | met |
-| trim_reach, error at the best code, 20 samples, 40 C (%) | at most 0.25 | 0.174 | 0.163 | 0.150 | met |
-| trim_step, largest step, 20 samples, 40 C (%) | at most 0.5 | 0.404 | 0.402 | 0.406 | met |
+| tc, box TC -40 to 85 C after trim at 40 C (ppm/C) | at most 175 | 5.88 | 7.9 | 34.85 | met |
+| tc_typical (stretch, ppm/C) | at most 50 | 5.88 | | | met |
+| sigma, untrimmed VREF sigma/mean, 40 samples, 40 C | at most 0.015 | 0.0090 | | | met |
+| trim_reach, error at the best code, 20 samples, 40 C (%) | at most 0.25 | 0.164 | 0.170 | 0.169 | met |
+| trim_step, largest step, 20 samples, 40 C (%) | at most 0.5 | 0.408 | 0.407 | 0.408 | met |
 | trim_switch, worst RON over one step | at most 0.25 | | 0.085 | | met |
-| line, 1.4 to 1.8 V, worst of -40 and 85 C (mV/V) | at most 50 | 12.2 | 13.7 | 10.6 | met |
+| line, 1.4 to 1.8 V, worst of -40 and 85 C (mV/V) | at most 50 | 1.60 | 1.82 | 1.29 | met |
 | iq, 1.8 V, 27 C (uA) | at most 8 | 4.82 | | | met |
-| startup, settling after the supply ramp, -40 and 85 C, 10 samples each (us) | at most 200 | | 137.2 | | met |
-| function_typical, untrimmed VREF at 40 C (mV) | 490 to 510 | 500.1 | | | met |
-| function_corners, untrimmed VREF (mV) | 430 to 570 | 499.9 | 506.3 | 500.5 | met |
-| stability_weak, phase margin (deg) | at least 45 | 82.8 | 84.6 | 83.7 | met |
-| stability_strong, phase margin (deg) | at least 45 | 81.4 | 83.9 | 79.7 | met |
+| startup, settling after the supply ramp, -40 and 85 C, 10 samples each (us) | at most 200 | | 155.4 | | met |
+| function_typical, untrimmed VREF at 40 C (mV) | 490 to 510 | 499.4 | | | met |
+| function_corners, untrimmed VREF (mV) | 430 to 570 | 499.5 | 503.9 | 499.0 | met |
+| stability_weak, phase margin (deg) | at least 45 | 71.4 | 72.9 | 70.0 | met |
+| stability_strong, phase margin (deg) | at least 45 | 78.1 | 78.3 | 76.9 | met |
 | model_agreement (mV) | at most 2 | | | | pending: the model is not built yet |
-| noise (stretch), at 10 kHz (uV/rtHz) | at most 1 | 0.760 | | | met |
+| noise (stretch), at 10 kHz (uV/rtHz) | at most 1 | 0.52 | | | met |
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, high resistors and capacitors) and fast (ff, 1.8 V, 85 C, low resistors and capacitors). A row with its own temperature or supply runs there at each of its corners. The planted fault (the weak generator without its kick) turns the startup row into a failing one, and signoff's fault check passes.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, high resistors and capacitors) and fast (ff, 1.8 V, 85 C, low resistors and capacitors). A row with its own temperature or supply runs there at each of its corners. The planted fault (the weak generator without its kick) turns the startup row into a failing one (1149 us, the run length, at slow), and signoff's fault check passes.
 
-![VREF against temperature after trim, bench tc, schematic](doc/plots/vref_temperature.png)
+Outside CI, a 200-sample run of bench trim at tt and 40 C gives a sigma/mean of 0.744 %, and the sensitivity sum of every device's V_T mismatch is 0.83 % (see doc/sigma_attempts.rst).
 
-![Start-up at slow, 1.4 V, -40 C: supply ramp, EN restart and a 2 us EN pulse, bench startup, schematic](doc/plots/startup.png)
+### Crossings and blocks
+
+`signoff/crossings.toml` keeps the crossings of the ranges that once failed and were mended, and runs on the same extracted core. `signoff/headroom.toml` holds the headroom of the core at slow and cold on the schematic netlists, since its bench probes each device by its schematic name.
+
+| Configuration | Row | Corner | Limit | Figure | Status |
+| --- | --- | --- | --- | --- | --- |
+| crossings | startup_fs_hot, 10 samples (us) | fs, 1.4 V, 85 C | at most 200 | 151.1 | met |
+| crossings | line_kick_floor (mV/V) | sf, 1.8 V, 85 C and ff with high resistors, 1.8 V, 85 C | at most 50 | 0.53 | met |
+| headroom | headroom_margin, least V_DS past V_DSsat (mV) | slow | at least 50 | 145.3 | met |
+| headroom | headroom_droop, VREF from 1.8 to 1.3 V (%) | slow | at most 1 | 0.33 | met |
+
+The other crossings were run once with benches startup, line and loop and met every limit on the schematic core: ss at 85 C, ff at -40 and 85 C at 1.4 V, sf and fs at both ends at 1.4 V, ss with low resistors and ff with high resistors at both ends. The worst were 146 us of settling (ss, 85 C), 2.2 mV/V of line regulation (ss, low resistors, -40 C) and 67 deg of phase margin.
+
+Each drawn cell also signs off alone, on its extracted layout, with zero DRC errors and an LVS match:
+
+| Configuration | Row | tt | slow | fast |
+| --- | --- | --- | --- | --- |
+| signoff/ctat_weak.toml | extractor.error_mv, V(SR) against a replica M4 (mV, -0.5 to 0.5) | -0.0009 | -0.0007 | -0.0137 |
+| signoff/ctat_strong.toml | extractor.error_mv (mV, -0.5 to 0.5) | -0.0123 | -0.0115 | -0.0249 |
+| signoff/res_array.toml | resistor_ratio, worst R2/R1 and R3/R1 error (%, at most 0.1) | 6.0e-10 | 3.9e-10 | 3.2e-10 |
+
+The layout fault (one R2 unit wired into R1's string) passes LVS, since series resistors merge, and is caught by resistor_ratio at 0.88 %.
+
+![VREF against temperature after trim, bench tc, extracted core](doc/plots/vref_temperature.png)
+
+![Start-up at slow, 1.4 V, -40 C: supply ramp, EN restart and a 2 us EN pulse, bench startup, extracted core](doc/plots/startup.png)
+
+![ctat_weak as drawn](doc/plots/ctat_weak.png) ![ctat_strong as drawn](doc/plots/ctat_strong.png)
+
+![res_array as drawn](doc/plots/res_array.png)
 
 Everything not yet built or met is listed, with its reason, in `signoff/pending`, which CI prints.
 
@@ -72,15 +104,15 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 | --- | --- |
 | `cells/src/*.cell` | device list of each leaf cell, with the reason for each size beside it (hand-written) |
 | `cells/*.sch`, `cells/*.sym` | xschem schematics and symbols, generated from the device lists by `scripts/mkschem.py` |
-| `spice/gayvar.spice` | hand-written top: `gayvar_core` with the six leaves and named wire loads, and `gayvar`, which joins S to G of each generator |
-| `spice/bench_load.spice`, `spice/trim_code.spice` | stimulus and load of the benches: an nfet_01v8 input pair with its wire on VREF, and the trim pins driven from a code through 1 kohm |
-| `benches/` | ngspice benches, one a figure group (startup, trim, tc, line, loop, ladder, noise) and the resistor-type decks |
-| `layout/` | Magic Tcl scripts of the drawn cells, run by `make layout` (res_array so far, see doc/res_array.rst) |
+| `spice/gayvar.spice` | hand-written top: `gayvar_core` with the six leaves and named wire loads between blocks, and `gayvar`, which joins S to G of each generator |
+| `spice/bench_load.spice`, `spice/trim_code.spice`, `spice/extractor_fixture.spice` | stimulus and loads of the benches: an nfet_01v8 input pair with its wire on VREF, the trim pins driven from a code through 1 kohm, and the PMOS load and replicas of the extractor benches |
+| `benches/` | ngspice benches, one a figure group, and the resistor-type decks |
+| `layout/` | Magic Tcl scripts of the drawn cells (ctat_weak, ctat_strong with their shared procs, res_array), run by `make layout` |
 | `acm/` | the ACM and Pelgrom design tool, `python3 -m acm`: fits of the kit's devices, extractor and VREF predictions, sigma shares, headroom at slow and cold, and proposed sizes |
-| `scripts/` | start-up figures, the TC bench's extracted-netlist check, the schematic generator (which also refuses net names that differ only in case) and the datasheet plots |
-| `signoff/` | the locked limits, the sign-off configuration and the pending list |
-| `doc/` | design review table, the design tool's generated table, sizing and K sweep records, resistor choice and the notes on each design failure |
-| `tests/` | tests of the scripts, their cases and the planted fault |
+| `scripts/` | start-up figures, the TC bench's extracted-netlist check, the schematic generator (which also refuses net names that differ only in case), the datasheet plots and the layout plots |
+| `signoff/` | the locked limits, the configurations (gayvar, crossings, headroom and one for each drawn cell) and the pending list |
+| `doc/` | design review table, the design tool's generated table, sizing and K sweep records, resistor choice, the layout notes and the notes on each design failure |
+| `tests/` | tests of the scripts and the design tool, their cases and the planted faults |
 
 ## Benches
 
@@ -93,24 +125,27 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 | loop | pm_weak_deg, pm_strong_deg | each loop broken from S to G by voltage and current injection with the DC loop closed |
 | ladder | ron_over_step | trim_ladder alone, every pass and bypass switch against one LSB |
 | noise | vn_10k_uv | .noise at the middle code |
+| headroom | margin_mv, gate_room_mv, droop_pct | least V_DS past V_DSsat of the core devices that are not diode-connected, room of G under VDD, and the fall of VREF from 1.8 to 1.3 V |
+| ctat_weak, ctat_strong | error_mv | one extracted generator with S joined to G, a kit PMOS load and R: V(SR) against a replica of M4 at the loop's I_B, corrected for the load's own error |
+| res_array_ratio | ratio_error_pct, r1_kohm | the extracted array with every string at 500 mV: R2/R1 and R3/R1 against their unit counts |
 
-The line, tc, loop and noise benches apply the same window at their operating point and print a failing figure outside it.
+The line, tc, loop, noise and headroom benches apply the same window at their operating point and print a failing figure outside it.
 
 ## Use
 
-The project needs the SKY130 kit under `PDK_ROOT`, ngspice, xschem, Python 3 with NumPy, pytest and matplotlib, and the sign-off tool `signoff`. `signoff` judges every row of the specification over the corners and mismatch samples. Its last line gives the verdict, and only SIGNOFF PASS is signed off. This landing ends SIGNOFF OPEN, since the rows in `signoff/pending` are still open.
+The project needs the SKY130 kit under `PDK_ROOT`, ngspice, xschem, Magic, Python 3 with NumPy, pytest and matplotlib, and the sign-off tool `signoff`. `signoff` judges every row of the specification over the corners and mismatch samples, and checks DRC and LVS of the drawn cells. Its last line gives the verdict, and only SIGNOFF PASS is signed off. `signoff/gayvar.toml` ends SIGNOFF OPEN in this landing, since the rows in `signoff/pending` are still open.
 
 ```
-make          # netlists, then the start-up bench at typical, which prints VREF (vref_mv) and IQ (iq_ua)
-make test     # tests of the scripts
-make layout   # build/layout/res_array.mag from its Magic script
-make plots    # the PNG plots in doc/plots, from the last sign-off run
-make design   # doc/design_table.rst: ACM fits, curvature null, Pelgrom shares and headroom, about a minute
+make               # netlists, then the start-up bench at typical, which prints VREF (vref_mv) and IQ (iq_ua)
+make test          # tests of the scripts and the design tool
+make layout        # build/layout/*.mag from the Magic scripts
+make design        # doc/design_table.rst: ACM fits, curvature null, Pelgrom shares and headroom, about a minute
+make plots         # the curve plots in doc/plots, from the last sign-off run
+make layout-plots  # the layout plots in doc/plots
 ```
 
-A whole sign-off is `signoff run signoff/gayvar.toml` from the project's root, and `.ci/run` does all of it as CI does.
+A whole sign-off is `signoff run signoff/NAME.toml` from the project's root for each configuration, and `.ci/run` does all of it as CI does.
 
 ## Not built yet
 
-The drawn and extracted ctat_weak and ctat_strong in Magic Tcl, the ACM and Pelgrom design tool, the crossings run, the SystemVerilog model with its bench and fault, and the datasheet. res_array is drawn and signs off alone in `signoff/res_array.toml`, with the layout fault, but `signoff/gayvar.toml` does not use its layout yet. The model must hold a supply term fitted at 1.4 and 1.8 V and start its delay only when EN is high and VDD is valid.
-The drawn and extracted core (ctat_weak, ctat_strong and res_array in Magic Tcl), the crossings run, the SystemVerilog model with its bench and fault, the layout fault and the datasheet. The model must hold a supply term fitted at 1.4 and 1.8 V and start its delay only when EN is high and VDD is valid.
+The SystemVerilog model with its bench and its circuit fault, and the datasheet. The model must hold a supply term fitted at 1.4 and 1.8 V and start its delay only when EN is high and VDD is valid.
