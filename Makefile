@@ -65,7 +65,7 @@ build/layout/%.mag: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { echo "$@ was not written, see build/layout/$*.log"; exit 1; }
 
-# extractor cells, whose scripts share layout/ctat_common.tcl
+# extractor cells, whose scripts share layout/ctat_common.tcl and layout/ctat_body.tcl
 CTAT_LAYOUTS := build/layout/ctat_weak.mag build/layout/ctat_strong.mag
 CTAT_PLOTS := doc/plots/ctat_weak.png doc/plots/ctat_strong.png
 
@@ -73,7 +73,7 @@ CTAT_PLOTS := doc/plots/ctat_weak.png doc/plots/ctat_strong.png
 
 layout: $(CTAT_LAYOUTS)
 
-$(CTAT_LAYOUTS): layout/ctat_common.tcl
+$(CTAT_LAYOUTS): layout/ctat_common.tcl layout/ctat_body.tcl
 
 layout-plots: $(CTAT_PLOTS)
 

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed from the specification and the plan alone, before any
 design work, and each finding was fixed in the plan. The table keeps each
 failing case with the run that covers it now. Unless a line says otherwise,
-a run is ``signoff run signoff/gayvar.toml`` of this landing on the schematic
-netlists of the six leaf cells, and its figures are in the README's results
+a run is ``signoff run signoff/gayvar.toml`` of this landing, whose benches
+simulate the extracted ctat_weak, ctat_strong and res_array with the other
+three cells as schematic netlists, and its figures are in the README's results
 table.
 
 Findings of the plan's review
@@ -25,21 +26,22 @@ Findings of the plan's review
        model bins, so K from one fit is about 5% off and TC at tt lands near
        200 ppm/C.
      - serious
-     - Both M4 are the nfet_01v8_lvt unit W=3 L=10, 24 units in ctat_weak and
-       one in ctat_strong.
-     - Bench tc at tt gives 70.4 ppm/C on the schematic, with K from a
-       transistor sweep, not from a fit. The design tool's fit at the unit
-       geometry is not built yet (pending). The tc row itself waits for the
-       extracted core.
+     - Both M4 are built from the nfet_01v8_lvt unit W=1.5 L=20, 24 units
+       in parallel in ctat_weak and a stack of 2 in series by 3 in parallel
+       in ctat_strong.
+     - The design tool fits the unit and sweeps the stack as drawn (its design
+       table). Bench tc gives 5.9 ppm/C at tt, 7.9 at slow and 34.9 at fast,
+       with K set by a transistor sweep.
    * - 2
      - TC is steep in K (2% error gives about 110 ppm/C), and whole fingers
        alone can't set K closely enough.
      - serious
      - a2/a1 in fingers, then R2 against R1 in single units, from a
        transistor TC sweep at tt.
-     - The K sweep note: a2 = 5, 6, 7 fingers, then R2 from 200 to 225
-       units, bench tc at tt. The pick, R2 = 216, gives 70.4 ppm/C at tt,
-       65.6 at slow and 92.8 at fast.
+     - The K sweep note. Output fingers are half a generator current, so
+       a2/a1 = 4/2.5 moves in steps of an eighth of a finger pair, and R2 in
+       single units sets the rest. The pick, R1 = 252 and R2 = 205, gives the
+       tc figures of finding 1.
    * - 3
      - With G and S on one net, the loop bench can only open the positive
        path and its phase margin means nothing.
@@ -47,7 +49,7 @@ Findings of the plan's review
      - The ctat cells have separate ports G and S, joined in the thin
        ``gayvar`` wrapper over ``gayvar_core``.
      - Bench loop breaks each loop from S to G with voltage and current
-       injection: 82.8 and 81.4 deg at tt, at least 79.7 deg at any corner.
+       injection: 71.4 and 78.1 deg at tt, at least 70.0 deg at any corner.
    * - 4
      - A generator stuck at zero current, or a kick that never releases, gives
        a VREF that still settles and passes a loose test, and a DC sweep of
@@ -56,71 +58,78 @@ Findings of the plan's review
      - settle_us is the run length unless VREF lies in 430 to 570 mV, both
        kick gates are off and both generators carry half their current; the
        other benches apply the same window.
-     - The window in the startup, trim, tc, line, loop and noise benches.
-       The planted fault removes the weak generator's kick: VREF then
-       settles at 939 mV (bench startup, tt, schematic, run on a patched copy) and
-       signoff's fault check sees the startup row fail.
+     - The window in the startup, trim, tc, line, loop, noise and headroom
+       benches. The planted fault removes the weak generator's kick, and
+       signoff's fault check sees the startup row fail at slow with the run
+       length, 1149 us, in all 20 samples.
    * - 5
      - At slow, -40 C, 1.4 V the generator 2 drain stack needs up to 1.50 V
        and M1 enters triode.
      - serious
      - M4 and M1 are nfet_01v8_lvt, PMOS diodes in moderate inversion.
-     - function_corners at slow, 506.3 mV, and line at slow, 13.7 mV/V at
-       -40 C. The crossings run and the design tool's headroom check are
-       pending.
+     - The headroom configuration: at slow, -40 C and 1.4 V the least margin
+       past V_DSsat is 145 mV (strong M1a) and VREF falls 0.33 % from 1.8 to
+       1.3 V. function_corners at slow reads 503.9 mV. The design tool's
+       headroom check is in its design table.
    * - 6
      - pfet_01v8_lvt mismatch (10.9 mV um) amplified by the subtraction
        gives about 3% sigma at 100 um2 a unit.
      - serious
      - Mirror units of 300 um2 or more.
-     - The sigma row, 1.41% on 40 samples at tt and 40 C with 400 um2 units
-       (W=20 L=20) and M1 at W=10 L=4. The attempts are in the note on the
-       untrimmed VREF spread. The Pelgrom areas of the design tool are
-       pending.
+     - The sigma row, 0.90 % on 40 samples at tt and 40 C, with 800 um2
+       units (W=80 L=10) at eight to a loop diode. The sensitivity sum is
+       0.83 % on transistors and 0.88 % in the design tool's Pelgrom shares,
+       and 200 samples give 0.744 % (the note on the untrimmed VREF
+       spread).
    * - 7
      - Short PMOS output fingers give V_A near 4 V and about 100 mV/V of
        line regulation.
      - serious
-     - PMOS L of 10 um or more.
+     - PMOS L of 10 um and cascoded output fingers. The Early voltage of the
+       kit's PMOS follows the overdrive, not the length, so the cascodes do
+       the work once the units run in weak inversion (the note on line
+       regulation in weak inversion).
      - The line row at both temperature ends of every corner: at most
-       13.7 mV/V (slow, -40 C) with L=20.
+       1.8 mV/V (slow, -40 C).
    * - 8
      - A 0.69 um ladder unit fails trim_step in most 20-sample sets.
      - serious
      - LSB near 0.37% of R3, unit 1.41 um wide.
-     - trim_step with 20 samples at each corner, worst 0.406%, and
-       trim_reach, worst 0.174%.
+     - trim_step with 20 samples at each corner, worst 0.408 %, and
+       trim_reach, worst 0.170 %. Over 200 samples at tt they reach 0.419 %
+       and 0.173 %.
    * - 9
      - With EN low, the sense PMOS reads no current and turns its kick on
        against the power-down devices; no bench drives EN.
      - serious
      - Kicks and their bias gated by EN; the startup bench drives EN.
-     - Bench startup holds EN low for 100 us and pulses it for 2 us.
-       The worst settling after an EN edge is 129 us (slow, 85 C, one of
-       the mismatch samples), and the EN-low supply current is at most
-       0.0072 uA (fast). The model's
-       delay is pending with the model.
+     - Bench startup holds EN low for 100 us and pulses it for 2 us. The
+       worst settling after an EN edge is 146 us (slow, -40 C, one of the
+       mismatch samples). The EN-low supply current is at most 0.094 uA
+       (fast), leakage of the large lvt mirror at 85 C. The model's delay is
+       pending with the model.
    * - 10
      - 10 to 20 pF on R3 removes little noise at 10 kHz.
      - minor
      - Filter near 30 pF.
-     - The noise stretch row, 0.76 uV/rtHz at 10 kHz, and the startup row,
+     - The noise stretch row, 0.52 uV/rtHz at 10 kHz, and the startup row,
        which carries the filter's RC.
    * - 11
      - Budget currents imply n near 1.0, and R3 from them lands outside the
        trim reach.
      - minor
      - Currents corrected.
-     - function_typical, 500.1 mV at tt and 40 C, with R3 set from the
+     - function_typical, 499.4 mV at tt and 40 C, with R3 set from the
        transistor run.
    * - 12
      - 80 trim runs of 64 operating points each take far longer than the
        plan's estimate.
      - minor
      - Trim budget of 30 s a run.
-     - The trim bench sweeps its 64 codes in one DC analysis. A whole
-       sign-off spends about 80 s in the spec check on 8 cores, and .ci/run
-       prints its own run time.
+     - The trim bench sweeps its 64 codes in one DC analysis. With the
+       extracted res_array a run takes 40 to 90 s, over the budget, and the
+       100 trim runs are most of the CI time. .ci/run prints its own run
+       time.
 
 Cases of the second review
 --------------------------
@@ -138,8 +147,7 @@ Three more cases were found by reading the plan. Each held for the plan.
      - The tc row could pass on schematic netlists, since no bench put the
        extracted ctat_weak, ctat_strong and res_array into the reference.
      - Bench tc's post step fails unless those three cells come as extracted
-       netlists, and it reports the schematic figure. The tc row stays
-       pending until the core is drawn.
+       netlists. They now do, and the tc row is met at every corner.
    * - 2
      - A failed start from the supply ramp could be hidden by the later EN
        restart, and a short first interval could hide a slow start.
@@ -154,3 +162,62 @@ Three more cases were found by reading the plan. Each held for the plan.
        supply term from runs at 1.4 and 1.8 V, a delay that starts when EN
        is high and VDD is valid, and a bench at both supply ends and over a
        supply ramp.
+
+Findings of the first landing's review
+--------------------------------------
+
+The first working reference was reviewed on its schematic netlists, with
+larger mismatch draws, the crossings of the ranges and other supply ramps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The sigma row's 1.41 % on 40 samples was a low draw. 200 samples read
+       1.48 % and 1.68 %, and the sensitivity sum 1.62 %.
+     - serious
+     - Mirror, M2 and M5 areas from the Pelgrom shares, to a sensitivity sum
+       near 0.8 %.
+     - Sensitivity sum 0.83 % (transistor run) and 0.88 % (design tool),
+       200 samples 0.744 %, the row 0.90 % on its 40. The failure note on the
+       sigma draw and the note on the untrimmed VREF spread.
+   * - 14
+     - VREF(T) was U-shaped and K alone stopped near 70 ppm/C at tt.
+     - serious
+     - Strong M4 at the curvature null, then K and R3 again.
+     - The K sweep note: the strong M4 became a 2 by 3 stack of the unit, at
+       +0.09 ppm/C2 against +4.4 before. Bench tc on the extracted core gives
+       5.9, 7.9 and 34.9 ppm/C at tt, slow and fast, so tc_typical is met.
+       The design tool's ideal-mirror null sits at a lower W/L, and its design
+       table says why.
+   * - 15
+     - At slow, -40 C and 1.4 V the strong M1a had 114 mV of V_DS, and the
+       curvature move would put it in triode.
+     - serious
+     - PMOS units at W/L 8 with V_SG near 0.61 V, wide M1, cascoded outputs.
+     - The headroom configuration, margin 145 mV and droop 0.33 % at slow.
+       The crossings were run once with benches startup, line, loop and
+       headroom at every corner of the finding and all met their limits.
+   * - 16
+     - At fs, 85 C and 1.4 V start-up took 305 us and 4 of 10 samples kept a
+       generator near zero current.
+     - serious
+     - Each kick holds until its generator carries about a third of its
+       current, its sense a copy of the generator's own I_A against a copy of
+       the other's I_A and a floor 20 times the sense leakage.
+     - The row startup_fs_hot of the crossings configuration, 147.9 to
+       151.1 us over 10 samples on the extracted core. The failure note on
+       the fs start-up, and the one on the kick half on at 1.8 V, whose
+       corners are the row line_kick_floor.
+   * - 17
+     - TC after trim over 30 mismatch samples reached 125 to 152 ppm/C on the
+       schematic, while the rows judge the nominal.
+     - minor
+     - Follows from 13 and 14, recorded outside CI on the extracted core.
+     - TC30_FIGURES
