@@ -220,4 +220,7 @@ larger mismatch draws, the crossings of the ranges and other supply ramps.
        schematic, while the rows judge the nominal.
      - minor
      - Follows from 13 and 14, recorded outside CI on the extracted core.
-     - TC30_FIGURES
+     - ``signoff sim signoff/gayvar.toml tc --corner X --samples 30`` on the
+       extracted core, outside CI: 4.9 to 64.9 ppm/C at tt, 6.3 to 60.9 at
+       slow and 12.7 to 62.7 at fast, against 175. The nominal rows read 5.9,
+       7.9 and 34.9.

@@ -53,7 +53,7 @@ Figures from this landing's `signoff run signoff/gayvar.toml`. Its benches simul
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, high resistors and capacitors) and fast (ff, 1.8 V, 85 C, low resistors and capacitors). A row with its own temperature or supply runs there at each of its corners. The planted fault (the weak generator without its kick) turns the startup row into a failing one (1149 us, the run length, at slow), and signoff's fault check passes.
 
-Outside CI, a 200-sample run of bench trim at tt and 40 C gives a sigma/mean of 0.744 %, and the sensitivity sum of every device's V_T mismatch is 0.83 % (see doc/sigma_attempts.rst).
+Outside CI, a 200-sample run of bench trim at tt and 40 C gives a sigma/mean of 0.744 %, and the sensitivity sum of every device's V_T mismatch is 0.83 % (see doc/sigma_attempts.rst). Bench tc with 30 mismatch samples on the extracted core gives 4.9 to 64.9 ppm/C at tt, 6.3 to 60.9 at slow and 12.7 to 62.7 at fast.
 
 ### Crossings and blocks
 
