@@ -52,12 +52,14 @@ plots:
 	  --startup $(RUN)/startup/slow/startup.dat
 
 # drawn layouts
-# Magic exits 0 even when a script stops on an error, so the rule checks that the cell was saved.
+# Magic exits 0 even when a script stops on an error, so each rule checks that the cell was saved.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/res_array.mag
+LAYOUTS := build/layout/res_array.mag build/layout/ctat_weak.mag build/layout/ctat_strong.mag
+LAYOUT_PLOTS := doc/plots/res_array.png doc/plots/ctat_weak.png doc/plots/ctat_strong.png
 
-.PHONY: layout
+.PHONY: layout layout-plots
 layout: $(LAYOUTS)
+layout-plots: $(LAYOUT_PLOTS)
 
 build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
@@ -65,24 +67,13 @@ build/layout/%.mag: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { echo "$@ was not written, see build/layout/$*.log"; exit 1; }
 
-# extractor cells, whose scripts share layout/ctat_common.tcl and layout/ctat_body.tcl
-CTAT_LAYOUTS := build/layout/ctat_weak.mag build/layout/ctat_strong.mag
-CTAT_PLOTS := doc/plots/ctat_weak.png doc/plots/ctat_strong.png
-
-.PHONY: layout-plots
-
-layout: $(CTAT_LAYOUTS)
-
-$(CTAT_LAYOUTS): layout/ctat_common.tcl layout/ctat_body.tcl
-
-layout-plots: $(CTAT_PLOTS)
+# the extractor scripts share their procs and body
+build/layout/ctat_weak.mag build/layout/ctat_strong.mag: layout/ctat_common.tcl layout/ctat_body.tcl
 
 doc/plots/ctat_%.png: build/layout/ctat_%.mag scripts/plot_layout.py
 	python3 scripts/plot_layout.py $< $@ --title "ctat_$* from layout/ctat_$*.tcl"
 
 # the array's units are generator subcells, so its plot is drawn from a flat copy
-layout-plots: doc/plots/res_array.png
-
 build/layout/res_array_flat.mag: build/layout/res_array.mag layout/flatten.tcl
 	rm -f $@
 	cd build/layout && CELL=res_array magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flatten.tcl </dev/null >res_array_flat.log 2>&1
