@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import plot_layout  # noqa: E402
 
-CASE = ROOT / "tests" / "cases" / "layout_one_rect.mag"
+CASE = ROOT / "tests" / "cases" / "layout_one_rect.txt"
 
 
 def variant(tmp_path, old, new):
