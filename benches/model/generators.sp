@@ -1,0 +1,38 @@
+Gayvar model bench: generator currents over temperature at one supply
+* The model bench fills in @HEADER@, @NETLIST@, @ROOT@, @VDD@ and @NAME@ for the output
+* file. The blocks are joined as in gayvar_core of the top-level netlist, with VREF held at
+* 500 mV so that the output copies are read at the operating point. The sourcing copy a2 I2 is the drain current of the
+* cascode PQ2 and the sinking copy a1 I1 that of M5b; mirror_sub stays a schematic in the
+* sign-off, so its device names hold. VIO reads their difference at the VREF pin as a check.
+
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@ROOT@/spice/trim_code.spice"
+
+VSUP vsup 0 @VDD@
+RSUP vsup vdd 10
+REN vsup en 1k
+VCODE code 0 32
+Xcode code vsup t0 t1 t2 t3 t4 t5 trim_code
+
+Xweak 0 n1 n1 sr1 da1 db1 nb1 ctat_weak
+Xstrong 0 n2 n2 sr2 da2 db2 nb2 ctat_strong
+Xmirror vdd 0 da1 db1 nb1 n1 da2 db2 nb2 n2 mo mirror_sub
+Xres sr1 sr2 vref rt 0 res_array
+Xtrim rt vref 0 vdd t0 t1 t2 t3 t4 t5 trim_ladder
+Xstart vdd 0 en n1 n2 n1 n2 da1 da2 db1 db2 startup
+VIO mo vref 0
+VHOLD vref 0 0.5
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save i(vio) @m.xmirror.xpq2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xmirror.xm5b.msky130_fd_pr__nfet_01v8[id]
+dc temp -40 85 5
+let isrc = @m.xmirror.xpq2.msky130_fd_pr__pfet_01v8_lvt[id]
+let isnk = @m.xmirror.xm5b.msky130_fd_pr__nfet_01v8[id]
+let iout = i(vio)
+wrdata @NAME@.dat isrc isnk iout
+.endc
+.end

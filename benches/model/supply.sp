@@ -1,0 +1,34 @@
+Gayvar model bench: output current against supply at the trim temperature
+* The model bench fills in @HEADER@, @NETLIST@ and @ROOT@. The blocks are joined as in
+* gayvar_core of the top-level netlist, with VREF held at 500 mV, and VIO reads the output
+* current a2 I2 - a1 I1 at the VREF pin. From 1.4 V down in 20 mV steps, it finds the lowest
+* supply at which the reference holds.
+
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@ROOT@/spice/trim_code.spice"
+
+VSUP vsup 0 1.4
+RSUP vsup vdd 10
+REN vsup en 1k
+VCODE code 0 32
+Xcode code vsup t0 t1 t2 t3 t4 t5 trim_code
+
+Xweak 0 n1 n1 sr1 da1 db1 nb1 ctat_weak
+Xstrong 0 n2 n2 sr2 da2 db2 nb2 ctat_strong
+Xmirror vdd 0 da1 db1 nb1 n1 da2 db2 nb2 n2 mo mirror_sub
+Xres sr1 sr2 vref rt 0 res_array
+Xtrim rt vref 0 vdd t0 t1 t2 t3 t4 t5 trim_ladder
+Xstart vdd 0 en n1 n2 n1 n2 da1 da2 db1 db2 startup
+VIO mo vref 0
+VHOLD vref 0 0.5
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+dc vsup 1.4 1.0 -0.02 temp 40 40 1
+let iout = i(vio)
+wrdata generators_supply.dat iout
+.endc
+.end

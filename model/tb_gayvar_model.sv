@@ -1,0 +1,98 @@
+// Icarus bench of the Gayvar model at one corner. The model bench writes model_params.svh
+// (scripts/model_fit.py) with GAYVAR_FIT, the fitted parameter list, and GAYVAR_VDD and
+// GAYVAR_TEMP, the corner's supply and temperature. The bench powers up from VDD at 0, trims
+// at 40 C, sweeps temperature at both supply ends at the trimmed code, restarts from an EN
+// edge and from a supply ramp, and prints one line per result for the model bench to read.
+// An unknown value of the start-up timer's output or a VREF that is not a number ends it
+// with "unknown" and a non-zero count.
+
+`timescale 1ns / 1ps
+`include "model_params.svh"
+
+module tb_gayvar_model;
+  real        temp_c, vdd, vref;
+  logic       en;
+  logic [5:0] trim;
+  int         unknown = 0;
+  real        supply_ends [2] = '{1.4, 1.8};
+
+  gayvar_model #(`GAYVAR_FIT) dut (.temp_c(temp_c), .vdd(vdd), .en(en), .trim(trim), .vref(vref));
+
+  // no unknown value at any time
+  always @(vref or dut.ready)
+    if ($isunknown(dut.ready) || vref != vref) begin
+      unknown = unknown + 1;
+      $display("unknown at %0t ns: ready %b vref %g", $time, dut.ready, vref);
+    end
+
+  // time from now until VREF is within 1% of 500 mV's neighbourhood, its value when started
+  task automatic settle(input real limit_us, output real settle_us);
+    real start;
+    start = $realtime;
+    settle_us = -1.0;
+    while ($realtime - start < limit_us * 1000.0) begin
+      #10;
+      if (vref > 0.1) begin
+        settle_us = ($realtime - start) / 1000.0;
+        break;
+      end
+    end
+  endtask
+
+  real best_error, error, result, supply, t;
+  int  best, code;
+
+  initial begin
+    // power-up: supply and EN low, then the corner's supply with EN high
+    temp_c = 40.0; vdd = 0.0; en = 1'b0; trim = 6'd0;
+    #1000 vdd = `GAYVAR_VDD; en = 1'b1;
+    settle(1000.0, result);
+    $display("powerup_us %g", result);
+
+    // trim at 40 C: the code nearest 500 mV
+    best = 0; best_error = 1.0;
+    for (code = 0; code < 64; code++) begin
+      trim = code[5:0];
+      #1;
+      error = (vref > 0.5) ? vref - 0.5 : 0.5 - vref;
+      $display("trim %0d %.9g", code, vref);
+      if (error < best_error) begin
+        best_error = error;
+        best = code;
+      end
+    end
+    trim = best[5:0];
+    $display("code %0d", best);
+
+    // temperature at both supply ends, trimmed code
+    foreach (supply_ends[i]) begin
+      vdd = supply_ends[i];
+      for (t = -40.0; t <= 85.0; t += 5.0) begin
+        temp_c = t;
+        #1;
+        $display("temp %.2f %.1f %.9g", vdd, t, vref);
+      end
+    end
+
+    // restart from an EN edge and from a supply ramp, at the corner's temperature and code 32,
+    // as the model bench's start-up runs
+    temp_c = `GAYVAR_TEMP; trim = 6'd32; vdd = `GAYVAR_VDD;
+    en = 1'b0;
+    #10000 en = 1'b1;
+    settle(1000.0, result);
+    $display("en_settle_us %g", result);
+    $display("en_final %.9g", vref);
+
+    vdd = 0.0;
+    #10000;
+    fork
+      for (int step = 1; step <= 1000; step++) #10 vdd = `GAYVAR_VDD * step / 1000.0;
+      settle(1000.0, result);
+    join
+    $display("ramp_settle_us %g", result);
+    $display("ramp_final %.9g", vref);
+    $display("unknown %0d", unknown);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,238 @@
+"""Fit the Gayvar model's parameters from the model bench's block runs at one corner.
+
+Reads, from one run folder, what the block decks of benches/model wrote:
+  generators_1v8.dat, generators_1v4.dat  the output copies a2 I2 (isrc) and a1 I1 (isnk)
+                                          and the current at the VREF pin (iout), -40 to 85 C
+  generators_supply.dat                   iout from 1.8 V down, at 40 C
+  ladder_codes.dat, ladder_temperature.dat  R3 at every code at 40 C, and over temperature at code 32
+  startup_en.dat, startup_ramp.dat        VREF after an EN edge at 50 us and after a supply ramp
+and writes model_params.svh for model/tb_gayvar_model.sv, then prints the fit's figures.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+T0 = 40.0          # C, trim temperature, centre of the fits
+V0 = 1.8           # V, supply of the main term
+V_LOW = 1.4        # V, the other supply end
+N_FIXED = 246      # units of R3 in res_array
+CODES = 64
+BAND = 0.01        # settling band and the supply floor's tolerance, as the start-up row
+FINAL_WINDOW = 10e-6
+EN_EDGE = 50e-6    # s, EN edge of startup_en.sp
+VREF_WINDOW = (0.43, 0.57)
+TEMPERATURES = np.arange(-40.0, 85.0 + 1e-9, 5.0)
+
+
+class FitError(Exception):
+    pass
+
+
+def read_columns(path, names, rows=None):
+    """Columns of an ngspice wrdata file (wr_vecnames, wr_singlescale) by vector name."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise FitError(f"cannot read {path}: {error}") from None
+    if len(lines) < 3:
+        raise FitError(f"{path} holds {max(len(lines) - 1, 0)} rows")
+    header = [word.lower() for word in lines[0]]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise FitError(f"{path}: no column {', '.join(missing)}")
+    table = []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(header):
+            raise FitError(f"{path} line {number}: {len(words)} values under {len(header)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise FitError(f"{path} line {number}: a value is not a number") from None
+        if not np.all(np.isfinite(values)):
+            raise FitError(f"{path} line {number}: a value is not finite")
+        table.append(values)
+    table = np.array(table)
+    if rows is not None and len(table) != rows:
+        raise FitError(f"{path} holds {len(table)} rows, not {rows}")
+    return {"sweep": table[:, 0]} | {name: table[:, header.index(name)] for name in names}
+
+
+def quadratic(dt, values):
+    """c0, c1, c2 of values = c0 + c1 dt + c2 dt^2, least squares."""
+    c2, c1, c0 = np.polyfit(dt, values, 2)
+    return np.array([c0, c1, c2])
+
+
+def evaluate(coefficients, dt):
+    return coefficients[0] + coefficients[1] * dt + coefficients[2] * dt * dt
+
+
+def fit_current(temperature, high, low):
+    """Main term at V0 and supply term per volt, each quadratic in T - T0."""
+    dt = temperature - T0
+    main = quadratic(dt, high)
+    supply = (main - quadratic(dt, low)) / (V0 - V_LOW)
+    return main, supply
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise FitError("nothing to pick a worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def fit_ladder(codes, r3):
+    """R_UNIT and R_SWITCH of R3 = R_UNIT (N_FIXED + code) + R_SWITCH, and the worst step
+    error in units (DNL): a segment one unit short or long reads near -1 or +1."""
+    codes = np.asarray(codes, dtype=float)
+    if len(codes) != CODES or np.any(np.round(codes) != np.arange(CODES)):
+        raise FitError(f"the ladder run holds codes {codes[:3]}..., not 0 to {CODES - 1}")
+    unit, intercept = np.polyfit(codes, r3, 1)
+    if unit <= 0:
+        raise FitError(f"R3 falls with the code ({unit:.4g} ohm a code)")
+    switch = intercept - unit * N_FIXED
+    dnl = worst(np.diff(r3) / unit - 1.0)
+    return unit, switch, dnl
+
+
+def fit_resistor_tc(temperature, r3):
+    """R_TC1 and R_TC2 of R3(T) / R3(T0), quadratic in T - T0."""
+    coefficients = quadratic(temperature - T0, r3)
+    return coefficients[1] / coefficients[0], coefficients[2] / coefficients[0]
+
+
+def supply_floor(supply, current, band=BAND):
+    """The lowest supply from which every point up to V_LOW holds the output current within
+    band of its value at V_LOW."""
+    order = np.argsort(supply)[::-1]
+    supply, current = np.asarray(supply)[order], np.asarray(current)[order]
+    at_low = np.flatnonzero(np.isclose(supply, V_LOW, atol=1e-6))
+    if at_low.size == 0:
+        raise FitError(f"the supply run has no point at {V_LOW} V")
+    reference = current[at_low[0]]
+    floor = V_LOW
+    for value, level in zip(supply, current):
+        if value > V_LOW + 1e-9:
+            continue
+        if abs(level / reference - 1.0) > band:
+            break
+        floor = value
+    return floor
+
+
+def settle_time(time, vref, event, band=BAND):
+    """Time from event until VREF stays within band of its final value (the mean of the last
+    10 us), and that final value. A final value outside the VREF window is a failed start."""
+    time, vref = np.asarray(time), np.asarray(vref)
+    if time[-1] - event < 2 * FINAL_WINDOW:
+        raise FitError(f"the run ends {1e6 * (time[-1] - event):.1f} us after the event")
+    final = float(np.mean(vref[time >= time[-1] - FINAL_WINDOW]))
+    if not VREF_WINDOW[0] < final < VREF_WINDOW[1]:
+        raise FitError(f"VREF ends at {1e3 * final:.1f} mV: no start")
+    after = time >= event
+    outside = np.flatnonzero(after & (np.abs(vref - final) > band * final))
+    if outside.size == 0:
+        return 0.0, final
+    last = outside[-1]
+    if last + 1 >= len(time):
+        raise FitError("VREF is still outside the band at the end of the run")
+    return float(time[last + 1] - event), final
+
+
+def fit(folder):
+    folder = Path(folder)
+    params, figures = {}, {}
+
+    high = read_columns(folder / "generators_1v8.dat", ["isrc", "isnk", "iout"], len(TEMPERATURES))
+    low = read_columns(folder / "generators_1v4.dat", ["isrc", "isnk", "iout"], len(TEMPERATURES))
+    for run in (high, low):
+        if not np.allclose(run["sweep"], TEMPERATURES):
+            raise FitError("the generator runs are not -40 to 85 C in 5 C steps")
+        # the two drain currents must make the current at the VREF pin, less the junctions'
+        # leakage; a gap of more than 1% means that the deck read other devices
+        gap = worst(run["isrc"] - run["isnk"] - run["iout"]) / np.mean(run["iout"])
+        if abs(gap) > 0.01:
+            raise FitError(f"a2 I2 - a1 I1 misses the VREF pin's current by {100 * gap:.3f}%")
+        # the sourcing side carries the leakage, so that the two make the pin's current
+        run["isrc"] = run["iout"] + run["isnk"]
+    temperature = high["sweep"]
+    for name, column in (("I1", "isnk"), ("I2", "isrc")):
+        main, supply = fit_current(temperature, high[column], low[column])
+        for index in range(3):
+            params[f"{name}_C{index}"] = main[index]
+            params[f"{name}_S{index}"] = supply[index]
+    # how far the quadratics miss the output current at either end, in % of it
+    misses = []
+    for run, vdd in ((high, V0), (low, V_LOW)):
+        dt, dv = temperature - T0, vdd - V0
+        modelled = [evaluate([params[f"{n}_C{i}"] + dv * params[f"{n}_S{i}"] for i in range(3)], dt)
+                    for n in ("I2", "I1")]
+        misses.append(worst((modelled[0] - modelled[1]) / run["iout"] - 1.0))
+    figures["current_fit_error_pct"] = 100 * worst(misses)
+
+    supply = read_columns(folder / "generators_supply.dat", ["iout"])
+    params["V_ON"] = supply_floor(supply["sweep"], supply["iout"])
+
+    codes = read_columns(folder / "ladder_codes.dat", ["r3"], CODES)
+    unit, switch, dnl = fit_ladder(codes["sweep"], codes["r3"])
+    params["R_UNIT"], params["R_SWITCH"] = unit, switch
+    figures["ladder_dnl_lsb"] = dnl
+    heat = read_columns(folder / "ladder_temperature.dat", ["r3"], len(TEMPERATURES))
+    params["R_TC1"], params["R_TC2"] = fit_resistor_tc(heat["sweep"], heat["r3"])
+
+    edge = read_columns(folder / "startup_en.dat", ["v(vref)"])
+    settle, _ = settle_time(edge["sweep"], edge["v(vref)"], EN_EDGE)
+    params["T_START"] = settle
+    ramp = read_columns(folder / "startup_ramp.dat", ["v(vref)"])
+    figures["ramp_settle_us"], figures["ramp_final_mv"] = settle_time(ramp["sweep"], ramp["v(vref)"], 0.0)
+    figures["ramp_settle_us"] *= 1e6
+    figures["ramp_final_mv"] *= 1e3
+    figures["en_settle_us"] = 1e6 * settle
+    figures["v_on"] = params["V_ON"]
+    return params, figures
+
+
+ORDER = ["I1_C0", "I1_C1", "I1_C2", "I1_S0", "I1_S1", "I1_S2",
+         "I2_C0", "I2_C1", "I2_C2", "I2_S0", "I2_S1", "I2_S2",
+         "R_UNIT", "R_SWITCH", "R_TC1", "R_TC2", "V_ON", "T_START"]
+
+
+def svh(params, corner, vdd, temp):
+    missing = [name for name in ORDER if name not in params]
+    if missing:
+        raise FitError(f"no value for {', '.join(missing)}")
+    fit = ", ".join(f".{name}({params[name]:.12g})" for name in ORDER)
+    return (f"// Generated by scripts/model_fit.py from the model bench's block runs at corner {corner}.\n"
+            f"`define GAYVAR_FIT {fit}\n"
+            f"`define GAYVAR_VDD {vdd}\n"
+            f"`define GAYVAR_TEMP {temp}\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("folder")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--temp", type=float, required=True)
+    args = parser.parse_args(argv)
+    try:
+        params, figures = fit(args.folder)
+        text = svh(params, args.corner, args.vdd, args.temp)
+    except FitError as error:
+        print(f"model_fit: {error}", file=sys.stderr)
+        return 1
+    (Path(args.folder) / "model_params.svh").write_text(text)
+    for name in ORDER:
+        print(f"fit {name} = {params[name]:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
