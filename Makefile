@@ -6,7 +6,7 @@ CONFIG := signoff/gayvar.toml
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists test clean plots design
+.PHONY: all netlists test clean plots design model-check
 
 all: netlists
 	signoff sim $(CONFIG) startup --corner tt
@@ -36,6 +36,12 @@ build/sim build/lvs:
 
 test:
 	python3 -m pytest -q tests
+
+# Yosys has no real-valued netlist, so it synthesises the model's start-up timer, and Verilator
+# elaborates the whole model as plain SystemVerilog
+model-check:
+	verilator --lint-only -Wall -Wno-DECLFILENAME --timing --top-module gayvar_model model/gayvar_model.sv
+	yosys -q -p "read_slang --top gayvar_startup_timer model/gayvar_model.sv; synth -noabc -top gayvar_startup_timer; check -assert"
 
 clean:
 	rm -rf build

@@ -1,21 +1,14 @@
-// Gayvar 500 mV reference: real-number model of VREF against temperature, supply, trim code
-// and EN, with its start-up delay.
+// Gayvar 500 mV reference, real-number model
 //
-//   VREF = R3(code, T) * (a2 I2(T, VDD) - a1 I1(T, VDD))      once started, else 0
+//   VREF = R3(code, T) (a2 I2(T, VDD) - a1 I1(T, VDD))      once started, else 0
 //   a1 I1, a2 I2 = c0 + c1 dT + c2 dT^2 + dV (s0 + s1 dT + s2 dT^2)
 //   R3(code, T)  = (R_UNIT (N_FIXED + code) + R_SWITCH) (1 + R_TC1 dT + R_TC2 dT^2)
 //   dT = T - T0, dV = VDD - V0
 //
-// The output copies a1 I1 (sunk by M5b) and a2 I2 (sourced by the cascode PQ2) are the
-// generator currents as they reach VREF; their coefficients, R_UNIT, R_SWITCH, the resistor
-// TC, V_ON and T_START are fitted at each corner by scripts/model_fit.py from the model
-// bench's block runs. The defaults below are the design's nominal values at typical, rounded,
-// so that the model elaborates on its own; every bench run overrides all of them.
-//
-// Start-up: VREF is 0 while EN is low or VDD is below V_ON, the lowest supply at which the
-// output current holds within 1% of its value at 1.4 V. T_START counts from the moment that
-// both hold, so a supply ramp with EN already high waits too, and a drop of either restarts it.
-// The delay counts ticks of TICK_NS in gayvar_startup_timer, plain logic that Yosys synthesises.
+// The model bench fits every parameter at each corner (scripts/model_fit.py). The defaults
+// are its fit at typical, rounded, so that the model also runs alone. The start-up delay
+// counts from the moment that EN is high and VDD is at least V_ON, so a supply ramp with EN
+// already high waits too, and a drop of either restarts it.
 
 `timescale 1ns / 1ps
 
@@ -41,20 +34,20 @@ module gayvar_model #(
   parameter real T0 = 40.0,                 // C, the trim temperature, centre of the fits
   parameter real V0 = 1.8,                  // V, supply of the main term
   // a1 I1, the sinking copy (A)
-  parameter real I1_C0 = 4.0e-7, parameter real I1_C1 = -7.0e-10, parameter real I1_C2 = 0.0,
-  parameter real I1_S0 = 0.0,    parameter real I1_S1 = 0.0,      parameter real I1_S2 = 0.0,
+  parameter real I1_C0 = 3.6e-7, parameter real I1_C1 = -9.1e-10, parameter real I1_C2 = -4.0e-13,
+  parameter real I1_S0 = 7.4e-10, parameter real I1_S1 = -4.6e-12, parameter real I1_S2 = 2.5e-14,
   // a2 I2, the sourcing copy (A)
-  parameter real I2_C0 = 1.0e-6, parameter real I2_C1 = -9.0e-10, parameter real I2_C2 = 0.0,
-  parameter real I2_S0 = 0.0,    parameter real I2_S1 = 0.0,      parameter real I2_S2 = 0.0,
+  parameter real I2_C0 = 1.05e-6, parameter real I2_C1 = -1.25e-9, parameter real I2_C2 = -1.0e-12,
+  parameter real I2_S0 = 2.6e-9, parameter real I2_S1 = -1.4e-11, parameter real I2_S2 = 7.2e-14,
   // R3: the fixed string of res_array and the binary ladder of trim_ladder
   parameter real N_FIXED = 246.0,           // units of R3 in res_array
-  parameter real R_UNIT = 2.9e3,            // ohm, one res_high_po unit, L = 10 um
-  parameter real R_SWITCH = 0.0,            // ohm, the ladder's switches at any code
-  parameter real R_TC1 = 0.0,               // 1/C
-  parameter real R_TC2 = 0.0,               // 1/C^2
+  parameter real R_UNIT = 2.6e3,            // ohm, one res_high_po unit, L = 10 um
+  parameter real R_SWITCH = 1.1e3,          // ohm, the ladder's switches at any code
+  parameter real R_TC1 = 4.9e-4,            // 1/C
+  parameter real R_TC2 = 1.1e-6,            // 1/C^2
   // start-up
-  parameter real V_ON = 1.2,                // V, lowest supply at which the reference holds
-  parameter real T_START = 150e-6,          // s, from EN high and VDD valid to within 1%
+  parameter real V_ON = 1.1,                // V, lowest supply at which the reference holds
+  parameter real T_START = 100e-6,          // s, from EN high and VDD valid to within 1%
   parameter real TICK_NS = 100.0            // ns, resolution of the delay
 ) (
   input  real        temp_c,                // die temperature, C

@@ -1,10 +1,5 @@
-// Icarus bench of the Gayvar model at one corner. The model bench writes model_params.svh
-// (scripts/model_fit.py) with GAYVAR_FIT, the fitted parameter list, and GAYVAR_VDD and
-// GAYVAR_TEMP, the corner's supply and temperature. The bench powers up from VDD at 0, trims
-// at 40 C, sweeps temperature at both supply ends at the trimmed code, restarts from an EN
-// edge and from a supply ramp, and prints one line per result for the model bench to read.
-// An unknown value of the start-up timer's output or a VREF that is not a number ends it
-// with "unknown" and a non-zero count.
+// Icarus bench of the Gayvar model at one corner, with the parameters that
+// scripts/model_fit.py writes to model_params.svh
 
 `timescale 1ns / 1ps
 `include "model_params.svh"
@@ -18,14 +13,14 @@ module tb_gayvar_model;
 
   gayvar_model #(`GAYVAR_FIT) dut (.temp_c(temp_c), .vdd(vdd), .en(en), .trim(trim), .vref(vref));
 
-  // no unknown value at any time
+  // no unknown value at any time, and no VREF that is not a number
   always @(vref or dut.ready)
     if ($isunknown(dut.ready) || vref != vref) begin
       unknown = unknown + 1;
       $display("unknown at %0t ns: ready %b vref %g", $time, dut.ready, vref);
     end
 
-  // time from now until VREF is within 1% of 500 mV's neighbourhood, its value when started
+  // the model's VREF steps from 0 to its value, so any level well above 0 marks the start
   task automatic settle(input real limit_us, output real settle_us);
     real start;
     start = $realtime;
@@ -39,7 +34,7 @@ module tb_gayvar_model;
     end
   endtask
 
-  real best_error, error, result, supply, t;
+  real best_error, error, result, t;
   int  best, code;
 
   initial begin

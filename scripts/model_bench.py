@@ -1,11 +1,4 @@
-"""The model bench at one corner: block runs, fit, the model in Icarus, the transistors at the
-trimmed code, and the comparison.
-
-signoff runs it once a corner with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER,
-SIGNOFF_VDD and SIGNOFF_TEMP set. Every deck of benches/model runs in its own folder under
-SIGNOFF_DIR, one ngspice thread each. Nothing is read from another bench or an earlier run.
-Any failed simulation, fit or comparison ends it with a non-zero status.
-"""
+"""Model bench at one corner: the model, fitted from block runs, against the transistors."""
 
 import os
 import subprocess
@@ -193,15 +186,14 @@ def main():
     except (BenchError, model_fit.FitError, subprocess.TimeoutExpired, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    # the locked row takes the largest magnitude at the corner's supply
+    # the locked row takes the corner's own supply; both ends are printed beside it
     print(f"max_error_mv = {abs(at_corner):.4f}")
-    print(f"signed_error_mv = {at_corner:.4f}")
     print(f"supply_error_mv = {max(abs(e) for e in errors.values()):.4f}")
     for vdd, error in errors.items():
         print(f"{supply_name('error', vdd)}_mv = {error:.4f}")
-    print(f"ramp_error_us = {model['ramp_settle_us'] - figures['ramp_settle_us']:.2f}")
-    print(f"ramp_final_error_mv = {1e3 * model['ramp_final'] - figures['ramp_final_mv']:.4f}")
-    print(f"en_error_us = {model['en_settle_us'] - figures['en_settle_us']:.2f}")
+    print(f"ramp_error_us = {model['ramp_settle_us'] - figures['ramp_settle_us'] + 0.0:.2f}")
+    print(f"ramp_final_error_mv = {1e3 * model['ramp_final'] - figures['ramp_final_mv'] + 0.0:.4f}")
+    print(f"en_error_us = {round(model['en_settle_us'] - figures['en_settle_us'], 2) + 0.0:.2f}")
     print(f"trim_code = {model['code']}")
     print(f"ladder_dnl_lsb = {abs(figures['ladder_dnl_lsb']):.4f}")
     print(f"current_fit_error_pct = {figures['current_fit_error_pct']:.4f}")

@@ -1,13 +1,4 @@
-"""Fit the Gayvar model's parameters from the model bench's block runs at one corner.
-
-Reads, from one run folder, what the block decks of benches/model wrote:
-  generators_1v8.dat, generators_1v4.dat  the output copies a2 I2 (isrc) and a1 I1 (isnk)
-                                          and the current at the VREF pin (iout), -40 to 85 C
-  generators_supply.dat                   iout from 1.8 V down, at 40 C
-  ladder_codes.dat, ladder_temperature.dat  R3 at every code at 40 C, and over temperature at code 32
-  startup_en.dat, startup_ramp.dat        VREF after an EN edge at 50 us and after a supply ramp
-and writes model_params.svh for model/tb_gayvar_model.sv, then prints the fit's figures.
-"""
+"""Fit the Gayvar model's parameters from the model bench's block runs at one corner."""
 
 import argparse
 import sys
@@ -148,6 +139,7 @@ def fit(folder):
     folder = Path(folder)
     params, figures = {}, {}
 
+    # output copies over temperature at both supply ends
     high = read_columns(folder / "generators_1v8.dat", ["isrc", "isnk", "iout"], len(TEMPERATURES))
     low = read_columns(folder / "generators_1v4.dat", ["isrc", "isnk", "iout"], len(TEMPERATURES))
     for run in (high, low):
@@ -175,6 +167,7 @@ def fit(folder):
         misses.append(worst((modelled[0] - modelled[1]) / run["iout"] - 1.0))
     figures["current_fit_error_pct"] = 100 * worst(misses)
 
+    # supply floor, R3 at every code and over temperature
     supply = read_columns(folder / "generators_supply.dat", ["iout"])
     params["V_ON"] = supply_floor(supply["sweep"], supply["iout"])
 
@@ -185,6 +178,7 @@ def fit(folder):
     heat = read_columns(folder / "ladder_temperature.dat", ["r3"], len(TEMPERATURES))
     params["R_TC1"], params["R_TC2"] = fit_resistor_tc(heat["sweep"], heat["r3"])
 
+    # start-up delay from the EN edge; the ramp is only compared
     edge = read_columns(folder / "startup_en.dat", ["v(vref)"])
     settle, _ = settle_time(edge["sweep"], edge["v(vref)"], EN_EDGE)
     params["T_START"] = settle
