@@ -106,8 +106,9 @@ Findings of the plan's review
      - Bench startup holds EN low for 100 us and pulses it for 2 us. The
        worst settling after an EN edge is 146 us (slow, -40 C, one of the
        mismatch samples). The EN-low supply current is at most 0.094 uA
-       (fast), leakage of the large lvt mirror at 85 C. The model's delay is
-       pending with the model.
+       (fast), leakage of the large lvt mirror at 85 C. The model's delay
+       comes from the model bench's EN-edge run at each corner (98, 143 and
+       77 us at tt, slow and fast).
    * - 10
      - 10 to 20 pF on R3 removes little noise at 10 kHz.
      - minor
@@ -158,10 +159,11 @@ Three more cases were found by reading the plan. Each held for the plan.
    * - 3
      - The model has no supply term and no delay when VDD rises with EN
        high.
-     - The model is not built yet. Its rule is on the pending list: a
-       supply term from runs at 1.4 and 1.8 V, a delay that starts when EN
-       is high and VDD is valid, and a bench at both supply ends and over a
-       supply ramp.
+     - The model carries a supply term fitted from generator runs at 1.4
+       and 1.8 V, and its delay starts when EN is high and VDD is at least
+       V_ON. The model bench compares it with the extracted core at both
+       supply ends (at most 0.52 mV off) and over a 10 us supply ramp (it
+       settles 1 to 5 us before the transistors).
 
 Findings of the first landing's review
 --------------------------------------

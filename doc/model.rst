@@ -1,0 +1,92 @@
+The Gayvar model
+================
+
+model/gayvar_model.sv is a real-number SystemVerilog model of the reference.
+It gives VREF from die temperature, supply, trim code and EN:
+
+.. code-block:: text
+
+   VREF = R3(code, T) (a2 I2(T, VDD) - a1 I1(T, VDD))        once started, else 0
+   a1 I1, a2 I2 = c0 + c1 dT + c2 dT^2 + dV (s0 + s1 dT + s2 dT^2)
+   R3(code, T)  = (R_UNIT (246 + code) + R_SWITCH) (1 + R_TC1 dT + R_TC2 dT^2)
+   dT = T - 40 C, dV = VDD - 1.8 V
+
+a1 I1 is the current that M5b sinks from VREF and a2 I2 the current that the
+cascode PQ2 sources into it. Each is quadratic in temperature, with a supply
+term that is itself quadratic in temperature, fitted from runs at 1.4 and
+1.8 V. R3 follows the unit resistor and the binary ladder, so every code is
+modelled, not only the trimmed one.
+
+VREF is 0 while EN is low or VDD is below V_ON, the lowest supply at which the
+output current holds within 1 % of its value at 1.4 V. The start-up delay
+T_START counts from the moment that both hold, so a supply ramp with EN
+already high waits as well, and a drop of either restarts it. The delay is
+counted in 100 ns ticks by gayvar_startup_timer, plain logic in the same file.
+
+Fitting
+-------
+
+The model bench (bench ``model`` of signoff/gayvar.toml, scripts/model_bench.py)
+runs once a corner on the same netlists as the other benches: ctat_weak,
+ctat_strong and res_array extracted from their layouts, mirror_sub,
+trim_ladder and startup as schematics. Its block decks are in benches/model.
+
+=================  =====================================================================
+Deck               Run
+=================  =====================================================================
+generators         the core with VREF held at 500 mV, -40 to 85 C at 1.4 and at 1.8 V,
+                   reading the drain currents of PQ2 and M5b and the VREF pin's current
+supply             the same core at 40 C from 1.4 V down to 1.0 V, for V_ON
+ladder             R3 at each of the 64 codes at 40 C, and over temperature at code 32
+startup_en         the whole reference, EN rising at 50 us with the supply up
+startup_ramp       the whole reference from a 10 us supply ramp with EN high
+reference          the whole reference at the trimmed code, -40 to 85 C, at 1.4 and 1.8 V
+=================  =====================================================================
+
+scripts/model_fit.py fits the parameters from the first five and writes them
+for Icarus. T_START comes from the EN edge. The supply ramp is kept out of the
+fit so that the bench can compare the model's ramp with it. The model then
+trims itself at 40 C (the code nearest 500 mV), and the bench simulates the
+whole reference at that code.
+
+Results
+-------
+
+Model bench, extracted core, each corner run alone with ``signoff sim
+signoff/gayvar.toml model --corner X``:
+
+=======  =====  ==========  ===========  ===========  ==========  =========  ======  =========
+Corner   Code   Error at    Error at     Error at     Ramp        EN edge    V_ON    T_START
+                corner VDD  1.4 V        1.8 V        settling    settling
+=======  =====  ==========  ===========  ===========  ==========  =========  ======  =========
+tt       32     0.257 mV    -0.480 mV    0.257 mV     -2.07 us    0.01 us    1.10 V  98.4 us
+slow     30     0.268 mV    0.268 mV     0.486 mV     -5.25 us    -0.06 us   1.14 V  143.2 us
+fast     33     0.280 mV    -0.516 mV    0.280 mV     -1.23 us    0.00 us    1.08 V  76.6 us
+=======  =====  ==========  ===========  ===========  ==========  =========  ======  =========
+
+The errors are model minus transistors, the largest over -40 to 85 C in 5 C
+steps. The locked row model_agreement takes the corner's own supply (at most
+2 mV). The settling errors are the model's time to within 1 % less the
+transistors', from the ramp's start and from the EN edge. On a supply ramp
+the model starts 1 to 5 us before the transistors: their start from a ramp
+takes a little longer than the crossing of V_ON plus the EN-edge delay.
+
+The ladder's step error, the largest departure of one code step of R3 from
+one unit, is 0.004, 0.012 and 0.003 LSB at tt, slow and fast. It is held by
+the row ladder_dnl (at most 0.5 LSB), which the planted fault
+tests/faults/ladder_segment_short.patch (the 2^4 segment one unit short)
+fails at 1.02 LSB.
+
+Checks of the model itself
+--------------------------
+
+Icarus runs the model in every model bench and in tests/test_model_sv.py,
+which checks VREF against the equations with round parameters, the start
+after an EN edge and after a ramp, and that the start-up timer's output is
+never unknown and VREF always a number. ``make model-check`` runs Verilator's
+lint on the whole file and has Yosys synthesise the start-up timer.
+
+Yosys does not synthesise the real-valued module. Its slang front end rejects
+every run-time real ("value of type 'real' is unsupported for conversion to
+bits"), since a netlist has no real-valued signal. Verilator's lint, which
+elaborates the whole file, stands in for that part of the check.

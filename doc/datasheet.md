@@ -1,0 +1,75 @@
+# Gayvar, 500 mV MOSFET-only voltage reference, SKY130
+
+Gayvar gives a 500 mV reference for a radio SoC from a 1.4 to 1.8 V supply, from -40 to 85 C, with about 5 uA of supply current. It has no bipolar device. Two NMOS V_T-extractor generators make CTAT currents at different inversion levels, a pfet_01v8_lvt mirror takes their weighted difference, and that current flows into a res_high_po resistor R3 whose lower end is a 6-bit trim ladder. The output is trimmed once, at 40 C, to the code nearest 500 mV. A 29 pF MIM capacitor filters VREF. A start-up circuit kicks both generators out of their zero-current state after power-up and after every EN edge.
+
+## Block diagram
+
+```
+ VDD ──┬───────────────┬────────────────────┬──────────────┐
+       │               │                    │              │
+   ┌───┴─────┐   ┌─────┴───────┐   ┌────────┴─────────┐    │
+   │ startup │   │ ctat_weak   │   │ mirror_sub       │    │
+ EN┤ kick,   ├──►│ I1, weak    ├──►│ a2 I2 - a1 I1    ├────┼──┬──► VREF
+   │ power-  │   │ inversion   │   │ pfet_01v8_lvt,   │    │  │
+   │ down    ├──►│ ctat_strong ├──►│ cascoded outputs │    │  R3, res_array
+   └─────────┘   │ I2, strong  │   └──────────────────┘    │  │
+                 └──────┬──────┘                           │  trim_ladder ◄── TRIM5..0
+                   R1, R2 (res_array)                      │  │   29 pF MIM
+ VSS ──────────────────┴───────────────────────────────────┴──┴──────────────
+```
+
+## Pins
+
+| Pin | Type | Description |
+| --- | --- | --- |
+| VDD | supply | 1.4 to 1.8 V |
+| VSS | ground | |
+| EN | digital input, VDD level | high runs the reference, low powers it down and holds VREF at 0 |
+| TRIM5..TRIM0 | digital inputs, VDD level | static trim code, TRIM5 the most significant; 100000 (32) is the untrimmed middle code, and each code adds one unit to R3 |
+| VREF | analog output | 500 mV after trim, for a high-impedance load (see Application notes) |
+
+## Electrical characteristics
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, resistors and capacitors high) and fast (ff, 1.8 V, 85 C, resistors and capacitors low), as the specification sets them. Min and max are over these corners and the mismatch samples that each row takes, and typ is the tt value. Each row names its source. "Extracted core" means the whole reference with ctat_weak, ctat_strong and res_array extracted from their layouts (capacitance only) and mirror_sub, trim_ladder and startup as schematics. "Model" means the SystemVerilog model fitted at that corner, against the transistors of the extracted core.
+
+<!-- table: electrical -->
+<!-- end table -->
+
+## Typical curves
+
+![VREF against temperature after trim at 40 C, tt, slow and fast, bench tc, extracted core](plots/vref_temperature.png)
+
+![Start-up at slow, 1.4 V, -40 C: a 10 us supply ramp with EN high, an EN restart and a 2 us EN pulse, bench startup, extracted core](plots/startup.png)
+
+## Layout of the drawn core
+
+![ctat_weak as drawn by layout/ctat_weak.tcl](plots/ctat_weak.png) ![ctat_strong as drawn by layout/ctat_strong.tcl](plots/ctat_strong.png)
+
+![res_array as drawn by layout/res_array.tcl](plots/res_array.png)
+
+## Application notes
+
+### Trim
+
+Trim at 40 C with the supply that the SoC will run at. Power up with EN high and any code, wait at least 200 us, and measure VREF with a meter whose input draws no DC current. Step the code and keep the one nearest 500 mV. Each code adds one unit to the 246 units of R3, so a step is 0.32 % to 0.41 % of VREF and the best code lies within about 0.2 % of 500 mV. The code is static. Hold it in fuses or a register that is set before EN rises; a code that changes while the reference runs was not simulated.
+
+### EN and power-up
+
+VREF is within 1 % of its final value 200 us after EN is high and VDD has reached 1.4 V, at every corner, temperature and mismatch sample that was simulated. The typical start takes about 100 us. A supply ramp with EN already high needs no EN edge. With EN low the generators, the mirror and the start-up kicks are off, VREF falls to 0 through R3, and the supply current is leakage only. Every EN rising edge restarts the reference through its kicks, and a pulse of EN low as short as 2 us is followed by a full restart.
+
+### Load
+
+VREF comes from a current into R3, 720 to 820 kohm at the middle code over the corners, so its output resistance is R3 itself. It is designed for a MOSFET gate load, such as the nfet_01v8 input pair of the bias generator or ADC with up to about 100 fF of wire, as in every bench. Any DC load current shifts VREF by the current times R3: 1 nA is about 0.8 mV, or 0.16 %. A resistive or leaky load needs a buffer. The 29 pF filter capacitor sets a pole near 7 kHz with R3, and a load capacitance adds to it.
+
+## Not characterised
+
+| Item | Reason |
+| --- | --- |
+| Production trim search | the specification leaves it to a later issue; the trim here is a search over all 64 codes in simulation |
+| Low-noise output filter | a later issue; the noise row is a .noise estimate at the middle code, with the 29 pF filter only |
+| Power-supply rejection against frequency | no bench; line regulation is a DC figure from 1.4 to 1.8 V |
+| Load regulation and output resistance | no bench beyond the gate load of every bench |
+| Mismatch over temperature on every row | only the rows that take samples do so, at their own corners |
+| Long-term drift, ageing and package stress | not in the kit's models |
+| mirror_sub, trim_ladder and startup drawn | they stay schematics, as the specification sets; their layout parasitics are estimated wire loads only |
+| Extraction with resistance | the drawn cells are extracted with capacitance only |
