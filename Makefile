@@ -6,7 +6,7 @@ CONFIG := signoff/gayvar.toml
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists test clean plots design
+.PHONY: all netlists test clean plots design records
 
 all: netlists
 	signoff sim $(CONFIG) startup --corner tt
@@ -43,6 +43,10 @@ clean:
 # ACM fits, curvature null, Pelgrom shares and headroom from the device lists and the kit's models
 design:
 	python3 -m acm --out doc/design_table.rst
+
+# long records of the model at tt, slow and fast, about 2 minutes a corner for the model bench
+records: netlists layout
+	python3 scripts/model_records.py
 
 # datasheet plots from the last sign-off run
 RUN := build/signoff/gayvar/spec

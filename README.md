@@ -142,6 +142,7 @@ make layout        # build/layout/*.mag from the Magic scripts
 make design        # doc/design_table.rst: ACM fits, curvature null, Pelgrom shares and headroom, about a minute
 make plots         # the curve plots in doc/plots, from the last sign-off run
 make layout-plots  # the layout plots in doc/plots
+make records       # doc/records.rst and its plots: the model, fitted at each corner, at every trim code, temperature and supply, about 6 minutes
 ```
 
 A whole sign-off is `signoff run signoff/NAME.toml` from the project's root for each configuration, and `.ci/run` does all of it as CI does.
