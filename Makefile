@@ -6,7 +6,7 @@ CONFIG := signoff/gayvar.toml
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists test clean plots design
+.PHONY: all netlists test clean plots design datasheet
 
 all: netlists
 	signoff sim $(CONFIG) startup --corner tt
@@ -44,12 +44,29 @@ clean:
 design:
 	python3 -m acm --out doc/design_table.rst
 
-# datasheet plots from the last sign-off run
+# datasheet plots: tc and startup from the last sign-off run, line and noise from plot-runs
 RUN := build/signoff/gayvar/spec
+PLOT_RUNS := build/plots
+LINE := $(PLOT_RUNS)/line/spec/line
+SOURCE := extracted ctat_weak, ctat_strong and res_array, other blocks schematic
+
+.PHONY: plot-runs
+plot-runs:
+	signoff sim $(CONFIG) line --corner tt,slow,fast --at temp=-40,85 --out $(PLOT_RUNS)/line -j 2
+	signoff sim $(CONFIG) noise --corner tt --out $(PLOT_RUNS)/noise -j 1
+
 plots:
-	python3 scripts/plot_curves.py --out doc/plots \
+	python3 scripts/plot_curves.py --out doc/plots --source "$(SOURCE)" \
 	  --tc tt=$(RUN)/tc/tt/tc.dat slow=$(RUN)/tc/slow/tc.dat fast=$(RUN)/tc/fast/tc.dat \
-	  --startup $(RUN)/startup/slow/startup.dat
+	  --startup "slow 1.4 V -40 C=$(RUN)/startup/slow/startup.dat" \
+	  --line "tt -40 C=$(LINE)/tt_temp_-40.0/line.dat" "tt 85 C=$(LINE)/tt_temp_85.0/line.dat" \
+	    "slow -40 C=$(LINE)/slow_temp_-40.0/line.dat" "slow 85 C=$(LINE)/slow_temp_85.0/line.dat" \
+	    "fast -40 C=$(LINE)/fast_temp_-40.0/line.dat" "fast 85 C=$(LINE)/fast_temp_85.0/line.dat" \
+	  --noise tt=$(PLOT_RUNS)/noise/spec/noise/tt/noise.dat
+
+# electrical table of doc/datasheet.md from the last sign-off run of each configuration
+datasheet:
+	python3 scripts/datasheet.py build/signoff --doc doc/datasheet.md
 
 # drawn layouts
 # Magic exits 0 even when a script stops on an error, so each rule checks that the cell was saved.

@@ -36,5 +36,7 @@ end
 let vref_low_mv = vrefs[0]*1000
 let vref_high_mv = vrefs[last]*1000
 print lr_mv_per_v spread_mv vref_low_mv vref_high_mv
+set wr_vecnames
+wrdata line.dat v(vref)
 .endc
 .end

@@ -36,5 +36,7 @@ if $running = 0
   let vn_10k_uv = 1e4
 end
 print vn_10k_uv vn_1k_uv at_hz
+set wr_vecnames
+wrdata noise.dat density
 .endc
 .end

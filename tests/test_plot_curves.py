@@ -17,28 +17,50 @@ def write(path, header, rows):
     return path
 
 
-def test_tc_and_startup_plots(tmp_path):
+def test_every_plot(tmp_path):
     temperature = np.arange(-40, 90, 5.0)
     tc = write(tmp_path / "tc.dat", ["temp-sweep", "v(vref)"],
                np.column_stack([temperature, 0.5 + 1e-6 * (temperature - 40) ** 2]))
     time = np.linspace(0, 1e-3, 50)
     startup = write(tmp_path / "startup.dat", ["time", "v(vdd)", "v(en)", "v(vref)"],
                     np.column_stack([time, np.full_like(time, 1.8), np.full_like(time, 1.8), 0.5 * (1 - np.exp(-time / 1e-4))]))
+    supply = np.linspace(1.4, 1.8, 21)
+    line = write(tmp_path / "line.dat", ["v-sweep", "v(vref)"], np.column_stack([supply, 0.499 + 1e-3 * (supply - 1.4)]))
+    frequency = np.logspace(2, 5, 31)
+    noise = write(tmp_path / "noise.dat", ["frequency", "density"], np.column_stack([frequency, 1e-6 / np.sqrt(frequency / 100)]))
     out = tmp_path / "plots"
-    assert plot_curves.main(["--tc", f"tt={tc}", f"slow={tc}", "--startup", str(startup), "--out", str(out)]) == 0
-    for name in ("vref_temperature.png", "startup.png"):
+    assert plot_curves.main(["--source", "schematic", "--tc", f"tt={tc}", f"slow={tc}", "--startup", f"slow={startup}",
+                             "--line", f"tt -40 C={line}", f"tt 85 C={line}", "--noise", f"tt={noise}", "--out", str(out)]) == 0
+    for name in ("vref_temperature.png", "startup.png", "line_regulation.png", "noise.png"):
         assert (out / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_title_names_bench_corners_and_netlist():
+    assert plot_curves.title("line", [("tt -40 C", "a"), ("slow 85 C", "b")], "schematic") == \
+        "bench line, tt -40 C, slow 85 C\nschematic"
+
+
+def test_negative_noise_density_fails(tmp_path, capsys):
+    noise = tmp_path / "noise.dat"
+    noise.write_text("frequency density\n100 1e-6\n1000 -1e-7\n")
+    assert plot_curves.main(["--source", "schematic", "--noise", f"tt={noise}", "--out", str(tmp_path)]) == 1
+    assert "must be positive" in capsys.readouterr().err
+
+
+def test_curve_without_label_fails(tmp_path, capsys):
+    assert plot_curves.main(["--source", "schematic", "--line", str(tmp_path / "line.dat"), "--out", str(tmp_path)]) == 1
+    assert "expected LABEL=FILE" in capsys.readouterr().err
 
 
 def test_garbled_file_fails(tmp_path, capsys):
     bad = tmp_path / "tc.dat"
     bad.write_text("temp-sweep v(vref)\n-40 0.5\n-35 nonsense\n")
-    assert plot_curves.main(["--tc", f"tt={bad}", "--out", str(tmp_path)]) == 1
+    assert plot_curves.main(["--source", "schematic", "--tc", f"tt={bad}", "--out", str(tmp_path)]) == 1
     assert "not a number" in capsys.readouterr().err
 
 
 def test_missing_file_fails(tmp_path, capsys):
-    assert plot_curves.main(["--startup", str(tmp_path / "none.dat"), "--out", str(tmp_path)]) == 1
+    assert plot_curves.main(["--source", "schematic", "--startup", f"slow={tmp_path / 'none.dat'}", "--out", str(tmp_path)]) == 1
     assert "cannot read" in capsys.readouterr().err
 
 

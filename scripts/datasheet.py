@@ -1,0 +1,220 @@
+"""Writes the datasheet's electrical table from the values.csv of each sign-off run."""
+
+import argparse
+import csv
+import sys
+from collections import namedtuple
+from pathlib import Path
+
+START = "<!-- table: electrical -->"
+END = "<!-- end table -->"
+HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# signoff's netlist column says "schematic" for every row of a configuration of kind models,
+# whatever its cells, so the source is stated here from what each configuration simulates
+CORE = "whole reference, extracted ctat_weak, ctat_strong and res_array, other blocks schematic"
+SOURCES = {
+    "gayvar": CORE,
+    "crossings": CORE,
+    "headroom": "whole reference, schematic",
+    "ctat_weak": "ctat_weak extracted, alone",
+    "ctat_strong": "ctat_strong extracted, alone",
+    "res_array": "res_array extracted, alone",
+}
+MODEL = "SystemVerilog model against the transistors"
+
+# model=True marks the rows of the model bench, whose figures are model.*
+Row = namedtuple("Row", "configuration name parameter condition model", defaults=(False,))
+
+ROWS = (
+    Row("gayvar", "function_typical", "Output voltage, untrimmed", "middle code"),
+    Row("gayvar", "function_corners", "Output voltage, untrimmed", "middle code, each corner's supply and temperature"),
+    Row("gayvar", "sigma", "Output spread, untrimmed", "middle code"),
+    Row("gayvar", "trim_reach", "Error from 500 mV after trim", "best code"),
+    Row("gayvar", "trim_step", "Trim step, largest", "adjacent codes, relative to VREF"),
+    Row("gayvar", "trim_switch", "Trim switch resistance over one step", "worst switch"),
+    Row("gayvar", "tc", "Temperature coefficient, box", "-40 to 85 C, trimmed at 40 C"),
+    Row("gayvar", "tc_typical", "Temperature coefficient, box", "-40 to 85 C, trimmed at 40 C"),
+    Row("gayvar", "line", "Line regulation", "VDD 1.4 to 1.8 V, middle code"),
+    Row("gayvar", "iq", "Supply current", "enabled"),
+    Row("gayvar", "startup", "Start-up time to within 1 %", "10 us supply ramp"),
+    Row("gayvar", "stability_weak", "Phase margin, weak generator loop", "middle code"),
+    Row("gayvar", "stability_strong", "Phase margin, strong generator loop", "middle code"),
+    Row("gayvar", "noise", "Output noise density", "10 kHz, middle code"),
+    Row("gayvar", "model_agreement", "Model error, trimmed VREF(T)", "-40 to 85 C", model=True),
+    Row("gayvar", "ladder_dnl", "Model trim ladder step error", "one code step of R3 against one unit", model=True),
+    Row("crossings", "startup_fs_hot", "Start-up time to within 1 %", "10 us supply ramp"),
+    Row("crossings", "line_kick_floor", "Line regulation", "VDD 1.4 to 1.8 V, middle code"),
+    Row("headroom", "headroom_margin", "Least V_DS past V_DSsat in the core", "devices not diode-connected"),
+    Row("headroom", "headroom_droop", "Fall of VREF from 1.8 to 1.3 V", "middle code"),
+    Row("ctat_weak", "extractor_error", "ctat_weak extractor error", "V(SR) against a replica M4"),
+    Row("ctat_strong", "extractor_error", "ctat_strong extractor error", "V(SR) against a replica M4"),
+    Row("res_array", "resistor_ratio", "Resistor ratio error", "R2/R1 and R3/R1 against their unit counts"),
+)
+
+
+class BadValues(Exception):
+    pass
+
+
+Point = namedtuple("Point", "corner at sample statistic value unit")
+
+
+def parse_where(where, place):
+    """Corner, settings, sample number and statistic of a values.csv 'where' entry."""
+    head, _, statistic = where.partition(", ")
+    words = head.split()
+    if not words or "=" in words[0]:
+        raise BadValues(f"{place}: no corner in '{where}'")
+    corner, at, sample = words[0], [], None
+    index = 1
+    while index < len(words):
+        word = words[index]
+        if word == "sample" and index + 1 < len(words) and words[index + 1].isdigit():
+            sample = int(words[index + 1])
+            index += 2
+            continue
+        key, equals, value = word.partition("=")
+        if not equals or not key or not value:
+            raise BadValues(f"{place}: cannot read '{word}' in '{where}'")
+        at.append((key, value))
+        index += 1
+    return corner, tuple(at), sample, statistic
+
+
+def read_values(path):
+    """Points of each row of one values.csv, in file order."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BadValues(f"cannot read {path}: {error}") from None
+    lines = list(csv.reader(text.splitlines()))
+    if not lines or lines[0] != HEADER:
+        raise BadValues(f"{path}: expected the header {','.join(HEADER)}")
+    rows = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        place = f"{path}:{number}"
+        if len(fields) != len(HEADER):
+            raise BadValues(f"{place}: expected {len(HEADER)} fields")
+        name, where, value, unit, _ = fields
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise BadValues(f"{place}: '{value}' is not a number") from None
+        if number_value != number_value or abs(number_value) == float("inf"):
+            raise BadValues(f"{place}: '{value}' is not a finite number")
+        corner, at, sample, statistic = parse_where(where, place)
+        rows.setdefault(name, []).append(Point(corner, at, sample, statistic, number_value, unit))
+    return rows
+
+
+def setting(key, value):
+    units = {"temp": "C", "vdd": "V"}
+    return f"{value} {units[key]}" if key in units else f"{key} {value}"
+
+
+def spoken(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def condition(row, points):
+    parts = [row.condition] if row.condition else []
+    parts += [setting(key, value) for key, value in points[0].at]
+    corners = list(dict.fromkeys(point.corner for point in points))
+    parts.append(spoken(corners))
+    samples = {point.sample for point in points if point.sample is not None}
+    if samples:
+        parts.append(f"{max(samples)} samples" + (" each" if len(corners) > 1 else ""))
+    statistics = list(dict.fromkeys(point.statistic for point in points if point.statistic))
+    parts += statistics
+    return ", ".join(parts)
+
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def lines_of(row, points, path):
+    """Table lines of one row: one for each set of settings it was run at."""
+    units = {point.unit for point in points}
+    if len(units) != 1:
+        raise BadValues(f"{path}: row {row.name} has the units {', '.join(sorted(units))}")
+    unit = units.pop()
+    groups = {}
+    for point in points:
+        groups.setdefault(point.at, []).append(point)
+    source = MODEL if row.model else SOURCES[row.configuration]
+    found = []
+    for group in groups.values():
+        values = [point.value for point in group]
+        typical = [point.value for point in group if point.corner == "tt"]
+        typ = sum(typical) / len(typical) if typical else None
+        found.append([row.parameter, condition(row, group), number(min(values)), number(typ),
+                      number(max(values)), unit, source])
+    return found
+
+
+def electrical(folder, rows=ROWS):
+    """The table's lines, failing on a missing file or row, or a row the table does not know."""
+    configurations = list(dict.fromkeys(row.configuration for row in rows))
+    values = {}
+    for name in configurations:
+        path = Path(folder) / name / "spec" / "values.csv"
+        values[name] = (path, read_values(path))
+    lines = []
+    for row in rows:
+        path, found = values[row.configuration]
+        if row.name not in found:
+            raise BadValues(f"{path}: no row {row.name}")
+        lines += lines_of(row, found[row.name], path)
+    for name, (path, found) in values.items():
+        known = {row.name for row in rows if row.configuration == name}
+        unknown = sorted(set(found) - known)
+        if unknown:
+            raise BadValues(f"{path}: rows with no datasheet line: {', '.join(unknown)}")
+    return lines
+
+
+def markdown(lines, folder, configurations):
+    caption = (f"Written by scripts/datasheet.py from the values.csv that `signoff run` left in {folder} "
+               f"for {spoken(configurations)}. Typ is the value at tt (the mean of its samples where it has "
+               "samples), and min and max span every corner and sample of the line.")
+    table = ["| Parameter | Condition | Min | Typ | Max | Unit | Source |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    table += ["| " + " | ".join(line) + " |" for line in lines]
+    return "\n".join(["", caption, ""] + table + [""])
+
+
+def fill(document, block):
+    """The document with the block between the markers, the rest as it was."""
+    if not document.exists():
+        document.parent.mkdir(parents=True, exist_ok=True)
+        document.write_text(f"# Gayvar datasheet\n\n{START}\n{END}\n")
+    text = document.read_text()
+    if text.count(START) != 1 or text.count(END) != 1:
+        raise BadValues(f"{document}: expected one '{START}' and one '{END}'")
+    before, rest = text.split(START)
+    if END not in rest:
+        raise BadValues(f"{document}: '{END}' comes before '{START}'")
+    _, after = rest.split(END)
+    document.write_text(f"{before}{START}\n{block}\n{END}{after}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="folder of the sign-off runs, as build/signoff")
+    parser.add_argument("--doc", default="doc/datasheet.md", help="datasheet to fill")
+    options = parser.parse_args(argv)
+
+    configurations = list(dict.fromkeys(row.configuration for row in ROWS))
+    try:
+        lines = electrical(options.folder, ROWS)
+        fill(Path(options.doc), markdown(lines, options.folder, configurations))
+    except BadValues as problem:
+        print(f"datasheet: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+"""The datasheet's electrical table from values.csv files."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import datasheet  # noqa: E402
+from datasheet import Row  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "datasheet"
+
+ROWS = (
+    Row("gayvar", "vref", "Output voltage", "middle code"),
+    Row("gayvar", "line", "Line regulation", "1.4 to 1.8 V"),
+    Row("gayvar", "spread", "Output spread", "mismatch"),
+    Row("gayvar", "ladder_dnl", "Ladder step error", "one code", model=True),
+    Row("gayvar", "startup", "Start-up time", "supply ramp"),
+)
+
+
+def by_condition(lines):
+    return {(line[0], line[1]): line[2:] for line in lines}
+
+
+def starting(lines, parameter, condition):
+    """Min, typ, max, unit and source of the one line whose condition starts so."""
+    found = [line[2:] for line in lines if line[0] == parameter and line[1].startswith(condition)]
+    assert len(found) == 1
+    return found[0]
+
+
+@pytest.mark.parametrize("case", ["good", "reversed"])
+def test_min_typ_max_in_either_order(case):
+    lines = datasheet.electrical(CASES / case, ROWS)
+    core = datasheet.SOURCES["gayvar"]
+    assert starting(lines, "Output voltage", "middle code,") == ["480.5", "500", "520.2", "mV", core]
+    assert starting(lines, "Line regulation", "1.4 to 1.8 V, -40 C,")[:3] == ["1.6", "1.6", "1.8"]
+    assert starting(lines, "Line regulation", "1.4 to 1.8 V, 85 C,")[:3] == ["0.4", "0.5", "0.5"]
+    assert starting(lines, "Output spread", "mismatch, 40 C, tt, sigma/mean of 40 samples")[:4] == \
+        ["0.009", "0.009", "0.009", ""]
+
+
+def test_reversed_file_lists_corners_as_found():
+    table = by_condition(datasheet.electrical(CASES / "reversed", ROWS))
+    assert ("Output voltage", "middle code, fast, slow and tt, 2 samples each") in table
+
+
+def test_row_without_typical_corner_has_no_typ():
+    table = by_condition(datasheet.electrical(CASES / "good", ROWS))
+    assert table[("Start-up time", "supply ramp, -40 C, 1.4 V, slow, 2 samples")][:3] == ["150", "", "155"]
+
+
+def test_model_row_names_the_model():
+    table = by_condition(datasheet.electrical(CASES / "good", ROWS))
+    assert table[("Ladder step error", "one code, tt and fast")] == ["0.1", "0.1", "0.3", "LSB", datasheet.MODEL]
+
+
+def test_every_configuration_has_a_source():
+    assert {row.configuration for row in datasheet.ROWS} == set(datasheet.SOURCES)
+
+
+def test_missing_row_fails():
+    with pytest.raises(datasheet.BadValues, match="no row ladder_dnl"):
+        datasheet.electrical(CASES / "missing_row", ROWS)
+
+
+def test_garbled_value_fails():
+    with pytest.raises(datasheet.BadValues, match="'480.5.1' is not a number"):
+        datasheet.electrical(CASES / "garbled", ROWS)
+
+
+def test_row_the_table_does_not_know_fails():
+    with pytest.raises(datasheet.BadValues, match="no datasheet line: startup"):
+        datasheet.electrical(CASES / "good", ROWS[:-1])
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet.BadValues, match="cannot read"):
+        datasheet.electrical(tmp_path, ROWS)
+
+
+def test_document_is_created_and_filled_between_markers(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROWS", ROWS)
+    document = tmp_path / "doc" / "datasheet.md"
+    assert datasheet.main([str(CASES / "good"), "--doc", str(document)]) == 0
+    text = document.read_text()
+    assert text.startswith("# Gayvar datasheet\n\n<!-- table: electrical -->\n")
+    assert "| Output voltage | middle code, tt, slow and fast, 2 samples each | 480.5 | 500 | 520.2 |" in text
+    assert text.endswith("<!-- end table -->\n")
+
+
+def test_text_outside_markers_is_kept(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROWS", ROWS)
+    document = tmp_path / "datasheet.md"
+    document.write_text("# Sheet\n\nbefore\n<!-- table: electrical -->\nold table\n<!-- end table -->\nafter\n")
+    assert datasheet.main([str(CASES / "good"), "--doc", str(document)]) == 0
+    first = document.read_text()
+    assert first.startswith("# Sheet\n\nbefore\n<!-- table: electrical -->\n")
+    assert first.endswith("<!-- end table -->\nafter\n")
+    assert "old table" not in first
+    assert datasheet.main([str(CASES / "good"), "--doc", str(document)]) == 0
+    assert document.read_text() == first
+
+
+def test_document_without_markers_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(datasheet, "ROWS", ROWS)
+    document = tmp_path / "datasheet.md"
+    document.write_text("# Sheet\n\n<!-- table: electrical -->\n")
+    assert datasheet.main([str(CASES / "good"), "--doc", str(document)]) == 1
+    assert "expected one" in capsys.readouterr().err
+    assert document.read_text() == "# Sheet\n\n<!-- table: electrical -->\n"
+
