@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -92,8 +93,8 @@ def read_values(path):
     if not lines or lines[0] != HEADER:
         raise BadValues(f"{path}: expected the header {','.join(HEADER)}")
     rows = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        place = f"{path}:{number}"
+    for line_number, fields in enumerate(lines[1:], start=2):
+        place = f"{path}:{line_number}"
         if len(fields) != len(HEADER):
             raise BadValues(f"{place}: expected {len(HEADER)} fields")
         name, where, value, unit, _ = fields
@@ -101,7 +102,7 @@ def read_values(path):
             number_value = float(value)
         except ValueError:
             raise BadValues(f"{place}: '{value}' is not a number") from None
-        if number_value != number_value or abs(number_value) == float("inf"):
+        if not math.isfinite(number_value):
             raise BadValues(f"{place}: '{value}' is not a finite number")
         corner, at, sample, statistic = parse_where(where, place)
         rows.setdefault(name, []).append(Point(corner, at, sample, statistic, number_value, unit))

@@ -140,7 +140,9 @@ make               # netlists, then the start-up bench at typical, which prints 
 make test          # tests of the scripts and the design tool
 make layout        # build/layout/*.mag from the Magic scripts
 make design        # doc/design_table.rst: ACM fits, curvature null, Pelgrom shares and headroom, about a minute
-make plots         # the curve plots in doc/plots, from the last sign-off run
+make plot-runs     # the line and noise runs behind the plots, in build/plots
+make plots         # the curve plots in doc/plots, from the last sign-off run and build/plots
+make datasheet     # the electrical table of doc/datasheet.md, from the last run of each configuration
 make layout-plots  # the layout plots in doc/plots
 ```
 
