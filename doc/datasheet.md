@@ -33,6 +33,37 @@ Gayvar gives a 500 mV reference for a radio SoC from a 1.4 to 1.8 V supply, from
 The corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, resistors and capacitors high) and fast (ff, 1.8 V, 85 C, resistors and capacitors low), as the specification sets them. Min and max are over these corners and the mismatch samples that each row takes, and typ is the tt value. Each row names its source. "Extracted core" means the whole reference with ctat_weak, ctat_strong and res_array extracted from their layouts (capacitance only) and mirror_sub, trim_ladder and startup as schematics. "Model" means the SystemVerilog model fitted at that corner, against the transistors of the extracted core.
 
 <!-- table: electrical -->
+
+Written by scripts/datasheet.py from the values.csv that `signoff run` left in build/signoff for gayvar, crossings, headroom, ctat_weak, ctat_strong and res_array. Typ is the value at tt (the mean of its samples where it has samples), and min and max span every corner and sample of the line.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| Output voltage, untrimmed | middle code, 40 C, tt | 499.4 | 499.4 | 499.4 | mV | extracted core |
+| Output voltage, untrimmed | middle code, each corner's supply and temperature, tt, slow and fast | 499 | 499.5 | 503.9 | mV | extracted core |
+| Output spread, untrimmed | middle code, 40 C, tt, sigma/mean of 40 samples | 0.008996 | 0.008996 | 0.008996 |  | extracted core |
+| Error from 500 mV after trim | best code, 40 C, tt, slow and fast, 20 samples each | 0.001421 | 0.09332 | 0.1705 | % | extracted core |
+| Trim step, largest | adjacent codes, relative to VREF, 40 C, tt, slow and fast, 20 samples each | 0.398 | 0.4013 | 0.4085 | % | extracted core |
+| Trim switch resistance over one step | worst switch, slow | 0.08547 |  | 0.08547 |  | extracted core |
+| Temperature coefficient, box | -40 to 85 C, trimmed at 40 C, tt, slow and fast | 5.879 | 5.879 | 34.85 | ppm/C | extracted core |
+| Temperature coefficient, box, stretch goal | -40 to 85 C, trimmed at 40 C, tt | 5.879 | 5.879 | 5.879 | ppm/C | extracted core |
+| Line regulation | VDD 1.4 to 1.8 V, middle code, -40 C, tt, slow and fast | 1.29 | 1.603 | 1.815 | mV/V | extracted core |
+| Line regulation | VDD 1.4 to 1.8 V, middle code, 85 C, tt, slow and fast | 0.4038 | 0.5491 | 0.6149 | mV/V | extracted core |
+| Supply current | enabled, 27 C, 1.8 V, tt | 4.817 | 4.817 | 4.817 | uA | extracted core |
+| Start-up time to within 1 % | 10 us supply ramp, -40 C, 1.4 V, slow, 10 samples | 153.6 |  | 155.4 | us | extracted core |
+| Start-up time to within 1 % | 10 us supply ramp, 85 C, 1.4 V, slow, 10 samples | 147.2 |  | 148 | us | extracted core |
+| Phase margin, weak generator loop | middle code, tt, slow and fast | 70 | 71.37 | 72.95 | deg | extracted core |
+| Phase margin, strong generator loop | middle code, tt, slow and fast | 76.94 | 78.08 | 78.29 | deg | extracted core |
+| Output noise density | 10 kHz, middle code, tt | 0.5202 | 0.5202 | 0.5202 | uV/rtHz | extracted core |
+| Model error, trimmed VREF(T) | -40 to 85 C, tt, slow and fast | 0.2566 | 0.2566 | 0.2798 | mV | model against the extracted core |
+| Trim step error | one code step of R3 against one unit, tt, slow and fast | 0.003 | 0.0039 | 0.012 | LSB | extracted core |
+| Start-up time to within 1 % | 10 us supply ramp, fs_hot, 10 samples | 147.9 |  | 151.1 | us | extracted core |
+| Line regulation | VDD 1.4 to 1.8 V, middle code, sf_hot_high and ff_hot_highres | 0.4846 |  | 0.5253 | mV/V | extracted core |
+| Least V_DS past V_DSsat in the core | devices not diode-connected, slow | 145.3 |  | 145.3 | mV | schematic |
+| Fall of VREF from 1.8 to 1.3 V | middle code, slow | 0.3256 |  | 0.3256 | % | schematic |
+| ctat_weak extractor error | V(SR) against a replica M4, tt, slow and fast | -0.01373 | -0.0009299 | -0.0006833 | mV | drawn cell alone, extracted |
+| ctat_strong extractor error | V(SR) against a replica M4, tt, slow and fast | -0.02488 | -0.01234 | -0.0115 | mV | drawn cell alone, extracted |
+| Resistor ratio error | R2/R1 and R3/R1 against their unit counts, tt, slow and fast | 3.162e-10 | 6.011e-10 | 6.011e-10 | % | drawn cell alone, extracted |
+
 <!-- end table -->
 
 ## Typical curves
