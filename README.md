@@ -31,7 +31,7 @@ ctat_weak, ctat_strong and res_array are drawn in Magic Tcl and every bench simu
 
 ## Results
 
-Figures from this landing's `signoff run signoff/gayvar.toml`. Its benches simulate the extracted core (ctat_weak, ctat_strong and res_array from their layouts, capacitance only) with mirror_sub, trim_ladder and startup as schematic netlists. signoff's own table calls every figure of a configuration of kind models "met on the schematic", whatever the cells. No figure comes from the model yet. Where a row takes mismatch samples, the worst sample of that corner is given.
+Figures from this landing's `signoff run signoff/gayvar.toml`. Its benches simulate the extracted core (ctat_weak, ctat_strong and res_array from their layouts, capacitance only) with mirror_sub, trim_ladder and startup as schematic netlists. signoff's own table calls every figure of a configuration of kind models "met on the schematic", whatever the cells. The model rows compare the SystemVerilog model, fitted at each corner, with that extracted core. Where a row takes mismatch samples, the worst sample of that corner is given. The datasheet, doc/datasheet.md, gives min, typ and max with each figure's source.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -48,10 +48,13 @@ Figures from this landing's `signoff run signoff/gayvar.toml`. Its benches simul
 | function_corners, untrimmed VREF (mV) | 430 to 570 | 499.5 | 503.9 | 499.0 | met |
 | stability_weak, phase margin (deg) | at least 45 | 71.4 | 72.9 | 70.0 | met |
 | stability_strong, phase margin (deg) | at least 45 | 78.1 | 78.3 | 76.9 | met |
-| model_agreement (mV) | at most 2 | | | | pending: the model is not built yet |
+| model_agreement, model against the extracted core over -40 to 85 C at the trimmed code (mV) | at most 2 | 0.257 | 0.268 | 0.280 | met |
+| ladder_dnl, one code step of R3 against one unit, model bench (LSB, our own row) | at most 0.5 | 0.004 | 0.012 | 0.003 | met |
 | noise (stretch), at 10 kHz (uV/rtHz) | at most 1 | 0.52 | | | met |
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, high resistors and capacitors) and fast (ff, 1.8 V, 85 C, low resistors and capacitors). A row with its own temperature or supply runs there at each of its corners. The planted fault (the weak generator without its kick) turns the startup row into a failing one (1149 us, the run length, at slow), and signoff's fault check passes.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, high resistors and capacitors) and fast (ff, 1.8 V, 85 C, low resistors and capacitors). A row with its own temperature or supply runs there at each of its corners. Two circuit faults are planted. The weak generator without its kick turns the startup row into a failing one (1149 us, the run length, at slow). The trim ladder's 2^4 segment one unit short fails ladder_dnl at 1.02 LSB in the model bench. signoff's fault check passes on both.
+
+The model bench also prints the model's error at the other supply end (at most 0.52 mV, at 1.4 V at tt and fast) and over a 10 us supply ramp, where the model settles 1.2 to 5.3 us before the transistors. doc/model.rst describes the model and its fit, and doc/records.rst holds the long records made with it: TC at all 64 codes, VREF over temperature and supply, and the trim transfer curve.
 
 Outside CI, a 200-sample run of bench trim at tt and 40 C gives a sigma/mean of 0.744 %, and the sensitivity sum of every device's V_T mismatch is 0.83 % (see doc/sigma_attempts.rst). Bench tc with 30 mismatch samples on the extracted core gives 4.9 to 64.9 ppm/C at tt, 6.3 to 60.9 at slow and 12.7 to 62.7 at fast.
 
@@ -77,6 +80,8 @@ Each drawn cell also signs off alone, on its extracted layout, with zero DRC err
 | signoff/res_array.toml | resistor_ratio, worst R2/R1 and R3/R1 error (%, at most 0.1) | 6.0e-10 | 3.9e-10 | 3.2e-10 |
 
 The layout fault (one R2 unit wired into R1's string) passes LVS, since series resistors merge, and is caught by resistor_ratio at 0.88 %.
+
+doc/extraction_review.rst reads the three extracted netlists against their schematics (every active unit is there at its size, and extraction adds 458 fF on S, 49 fF on G and 35 fF on each diode node of an extractor) and reruns loop and startup at slow on both. No row moved by as much as a tenth of its margin: the weak loop's phase margin by +2.2 deg, the strong loop's by -0.2 deg and the worst start-up of 20 samples by +2.0 us.
 
 ![VREF against temperature after trim, bench tc, extracted core](doc/plots/vref_temperature.png)
 
@@ -106,12 +111,13 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 | `cells/*.sch`, `cells/*.sym` | xschem schematics and symbols, generated from the device lists by `scripts/mkschem.py` |
 | `spice/gayvar.spice` | hand-written top: `gayvar_core` with the six leaves and named wire loads between blocks, and `gayvar`, which joins S to G of each generator |
 | `spice/bench_load.spice`, `spice/trim_code.spice`, `spice/extractor_fixture.spice` | stimulus and loads of the benches: an nfet_01v8 input pair with its wire on VREF, the trim pins driven from a code through 1 kohm, and the PMOS load and replicas of the extractor benches |
-| `benches/` | ngspice benches, one a figure group, and the resistor-type decks |
+| `benches/` | ngspice benches, one a figure group, and the resistor-type decks; `benches/model/` holds the model bench's block decks |
+| `model/` | the real-number SystemVerilog model (`gayvar_model.sv`), its Icarus bench and the records bench |
 | `layout/` | Magic Tcl scripts of the drawn cells (ctat_weak, ctat_strong with their shared procs, res_array), run by `make layout` |
 | `acm/` | the ACM and Pelgrom design tool, `python3 -m acm`: fits of the kit's devices, extractor and VREF predictions, sigma shares, headroom at slow and cold, and proposed sizes |
-| `scripts/` | start-up figures, the TC bench's extracted-netlist check, the schematic generator (which also refuses net names that differ only in case), the datasheet plots and the layout plots |
+| `scripts/` | start-up figures, the TC bench's extracted-netlist check, the schematic generator (which also refuses net names that differ only in case), the model bench and its fit, the model's records, the datasheet's table and plots, the layout plots and the extraction summary |
 | `signoff/` | the locked limits, the configurations (gayvar, crossings, headroom and one for each drawn cell) and the pending list |
-| `doc/` | design review table, the design tool's generated table, sizing and K sweep records, resistor choice, the layout notes and the notes on each design failure |
+| `doc/` | the datasheet, design review table, the design tool's generated table, sizing and K sweep records, resistor choice, the layout notes, the extraction review, the model and its records, and the notes on each design failure |
 | `tests/` | tests of the scripts and the design tool, their cases and the planted faults |
 
 ## Benches
@@ -128,16 +134,26 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 | headroom | margin_mv, gate_room_mv, droop_pct | least V_DS past V_DSsat of the core devices that are not diode-connected, room of G under VDD, and the fall of VREF from 1.8 to 1.3 V |
 | ctat_weak, ctat_strong | error_mv | one extracted generator with S joined to G, a kit PMOS load and R: V(SR) against a replica of M4 at the loop's I_B, corrected for the load's own error |
 | res_array_ratio | ratio_error_pct, r1_kohm | the extracted array with every string at 500 mV: R2/R1 and R3/R1 against their unit counts |
+| model | max_error_mv, supply_error_mv, ramp_error_us, ladder_dnl_lsb and the fit's figures | a command bench, scripts/model_bench.py: block runs of benches/model at the corner, the fit, the model in Icarus (trim at 40 C, both supply ends, EN edge, supply ramp), then the whole reference at the model's trimmed code over temperature at 1.4 and 1.8 V |
 
 The line, tc, loop, noise and headroom benches apply the same window at their operating point and print a failing figure outside it.
 
 ## Use
 
-The project needs the SKY130 kit under `PDK_ROOT`, ngspice, xschem, Magic, Python 3 with NumPy, pytest and matplotlib, and the sign-off tool `signoff`. `signoff` judges every row of the specification over the corners and mismatch samples, and checks DRC and LVS of the drawn cells. Its last line gives the verdict, and only SIGNOFF PASS is signed off. `signoff/gayvar.toml` ends SIGNOFF OPEN in this landing, since the rows in `signoff/pending` are still open.
+The project needs the SKY130 kit under `PDK_ROOT`, ngspice, xschem, Magic, Icarus Verilog, Verilator, Yosys, Python 3 with NumPy, pytest and matplotlib, and the sign-off tool `signoff`. `signoff` judges every row of the specification over the corners and mismatch samples, and checks DRC and LVS of the drawn cells. Its last line gives the verdict, and only SIGNOFF PASS is signed off.
+
+Set up and test:
+
+```
+python3 -m pip install numpy pytest matplotlib && make netlists layout
+make test
+```
+
+`make test` runs the tests of the scripts, the design tool and the model. Other targets:
 
 ```
 make               # netlists, then the start-up bench at typical, which prints VREF (vref_mv) and IQ (iq_ua)
-make test          # tests of the scripts and the design tool
+make model-check   # Verilator's lint of the model, and Yosys's synthesis of its start-up timer
 make layout        # build/layout/*.mag from the Magic scripts
 make design        # doc/design_table.rst: ACM fits, curvature null, Pelgrom shares and headroom, about a minute
 make plot-runs     # the line and noise runs behind the plots, in build/plots
@@ -149,6 +165,6 @@ make records       # doc/records.rst and its plots: the model, fitted at each co
 
 A whole sign-off is `signoff run signoff/NAME.toml` from the project's root for each configuration, and `.ci/run` does all of it as CI does.
 
-## Not built yet
+## Not built, and not run
 
-The SystemVerilog model with its bench and its circuit fault, and the datasheet. The model must hold a supply term fitted at 1.4 and 1.8 V and start its delay only when EN is high and VDD is valid.
+Every row, cell and fault of the specification is built. A production trim search and a low-noise output filter follow in later work, as the specification says. Yosys does not synthesise the model's real-valued module, since its front end takes no run-time real; it synthesises the model's start-up timer, and Verilator's lint elaborates the whole file (doc/model.rst). The datasheet lists what is not characterised.

@@ -5,17 +5,17 @@ Gayvar gives a 500 mV reference for a radio SoC from a 1.4 to 1.8 V supply, from
 ## Block diagram
 
 ```
- VDD ──┬───────────────┬────────────────────┬──────────────┐
-       │               │                    │              │
-   ┌───┴─────┐   ┌─────┴───────┐   ┌────────┴─────────┐    │
-   │ startup │   │ ctat_weak   │   │ mirror_sub       │    │
- EN┤ kick,   ├──►│ I1, weak    ├──►│ a2 I2 - a1 I1    ├────┼──┬──► VREF
-   │ power-  │   │ inversion   │   │ pfet_01v8_lvt,   │    │  │
-   │ down    ├──►│ ctat_strong ├──►│ cascoded outputs │    │  R3, res_array
-   └─────────┘   │ I2, strong  │   └──────────────────┘    │  │
-                 └──────┬──────┘                           │  trim_ladder ◄── TRIM5..0
-                   R1, R2 (res_array)                      │  │   29 pF MIM
- VSS ──────────────────┴───────────────────────────────────┴──┴──────────────
+                VDD                                 VDD
+                 │                                   │
+       ┌─────────┴──┐  kick     ┌─────────────┐  ┌───┴──────────────┐
+ EN ──►│ startup    ├──────────►│ ctat_weak   │◄►│ mirror_sub       │
+       │ EN buffer, │  power-   │ I1, weak    │  │ pfet_01v8_lvt,   │  a2 I2 - a1 I1
+       │ kicks      ├──down────►│ ctat_strong │◄►│ cascoded outputs ├─────────────┬──► VREF
+       └─────────┬──┘           │ I2, strong  │  └───┬──────────────┘             │
+                 │              └──────┬──────┘      │                    R3, res_array
+                 │               R1, R2, res_array   │                            │
+                 │                     │             │         TRIM5..0 ──► trim_ladder, 29 pF
+ VSS ────────────┴─────────────────────┴─────────────┴────────────────────────────┴────────
 ```
 
 ## Pins
@@ -30,7 +30,9 @@ Gayvar gives a 500 mV reference for a radio SoC from a 1.4 to 1.8 V supply, from
 
 ## Electrical characteristics
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, resistors and capacitors high) and fast (ff, 1.8 V, 85 C, resistors and capacitors low), as the specification sets them. Min and max are over these corners and the mismatch samples that each row takes, and typ is the tt value. Each row names its source. "Extracted core" means the whole reference with ctat_weak, ctat_strong and res_array extracted from their layouts (capacitance only) and mirror_sub, trim_ladder and startup as schematics. "Model" means the SystemVerilog model fitted at that corner, against the transistors of the extracted core.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, resistors and capacitors high) and fast (ff, 1.8 V, 85 C, resistors and capacitors low), as the specification sets them. A row with its own temperature or supply runs there at each of its corners. Three more corners hold the crossings of the ranges that once failed: fs_hot (fs, 1.4 V, 85 C), sf_hot_high (sf, 1.8 V, 85 C) and ff_hot_highres (ff, 1.8 V, 85 C, resistors and capacitors high). Min and max are over the corners and the mismatch samples that each row takes, and typ is the tt value.
+
+Each row names its source. "Extracted core" is the whole reference with ctat_weak, ctat_strong and res_array extracted from their layouts (capacitance only) and mirror_sub, trim_ladder and startup as schematics. "Schematic" is the whole reference on schematic netlists. "Drawn cell alone" is one drawn cell extracted in its own bench. "Model against the extracted core" is the SystemVerilog model, fitted at that corner from block runs, compared with the extracted core at its trimmed code.
 
 <!-- table: electrical -->
 
@@ -66,11 +68,32 @@ Written by scripts/datasheet.py from the values.csv that `signoff run` left in b
 
 <!-- end table -->
 
+### From the model
+
+These figures come from the model, fitted at each corner by the model bench on the extracted core, in the long records that `make records` writes (doc/records.rst).
+
+| Parameter | Condition | tt | slow | fast | Unit |
+| --- | --- | --- | --- | --- | --- |
+| Trimmed code | nearest 500 mV at 40 C | 32 | 30 | 33 | |
+| Box TC at the trimmed code | -40 to 85 C | 5.55 | 4.61 | 26.6 | ppm/C |
+| Box TC, any of the 64 codes | -40 to 85 C, trimmed at 40 C to that code's value | 5.55 | 4.61 | 26.6 | ppm/C |
+| VREF range over temperature and supply | -40 to 85 C, 1.4 to 1.8 V, trimmed code | 498.9 to 499.8 | 500.5 to 501.6 | 498.1 to 500.5 | mV |
+| Trim range | codes 0 to 63, 40 C | 442.1 to 555.2 | 446.5 to 560.6 | 440.5 to 553.1 | mV |
+| Trim step | 40 C | 0.324 to 0.406 | 0.324 to 0.406 | 0.324 to 0.406 | % |
+
+The model's box TC is lower than the transistors' at fast (26.6 against 34.9 ppm/C), though the two agree within 0.28 mV at every temperature. The model gives R3 one temperature factor at all codes, so its TC does not move with the code.
+
 ## Typical curves
 
 ![VREF against temperature after trim at 40 C, tt, slow and fast, bench tc, extracted core](plots/vref_temperature.png)
 
 ![Start-up at slow, 1.4 V, -40 C: a 10 us supply ramp with EN high, an EN restart and a 2 us EN pulse, bench startup, extracted core](plots/startup.png)
+
+![VREF against supply at the middle code, -40 and 85 C, tt, slow and fast, bench line, extracted core](plots/line_regulation.png)
+
+![Output noise density at the middle code, tt, bench noise (.noise estimate), extracted core](plots/noise.png)
+
+![Trim transfer curve at 40 C, tt, slow and fast, the model fitted at each corner on the extracted core](plots/records_transfer.png)
 
 ## Layout of the drawn core
 
