@@ -81,7 +81,7 @@ Each drawn cell also signs off alone, on its extracted layout, with zero DRC err
 
 The layout fault (one R2 unit wired into R1's string) passes LVS, since series resistors merge, and is caught by resistor_ratio at 0.88 %.
 
-doc/extraction_review.rst reads the three extracted netlists against their schematics (every active unit is there at its size, and extraction adds 458 fF on S, 49 fF on G and 35 fF on each diode node of an extractor) and reruns loop and startup at slow on both. No row moved by as much as a tenth of its margin: the weak loop's phase margin by +2.2 deg, the strong loop's by -0.2 deg and the worst start-up of 20 samples by +2.0 us.
+doc/extraction_review.rst reads the three extracted netlists against their schematics (every active unit is there at its size, and extraction adds 458 fF on S, 49 fF on G, 35 fF on SR and DA and 10 to 24 fF on DB and NB of each extractor) and reruns loop and startup at slow on both. No row moved by as much as a tenth of its margin: the weak loop's phase margin by +2.2 deg, the strong loop's by -0.2 deg and the worst start-up of 20 samples by +2.0 us.
 
 ![VREF against temperature after trim, bench tc, extracted core](doc/plots/vref_temperature.png)
 
