@@ -5,20 +5,9 @@
 `include "model_params.svh"
 
 module tb_gayvar_model;
-  real        temp_c, vdd, vref;
-  logic       en;
-  logic [5:0] trim;
-  int         unknown = 0;
-  real        supply_ends [2] = '{1.4, 1.8};
+  real supply_ends [2] = '{1.4, 1.8};
 
-  gayvar_model #(`GAYVAR_FIT) dut (.temp_c(temp_c), .vdd(vdd), .en(en), .trim(trim), .vref(vref));
-
-  // no unknown value at any time, and no VREF that is not a number
-  always @(vref or dut.ready)
-    if ($isunknown(dut.ready) || vref != vref) begin
-      unknown = unknown + 1;
-      $display("unknown at %0t ns: ready %b vref %g", $time, dut.ready, vref);
-    end
+  `include "tb_harness.svh"
 
   // the model's VREF steps from 0 to its value, so any level well above 0 marks the start
   task automatic settle(input real limit_us, output real settle_us);
@@ -34,8 +23,8 @@ module tb_gayvar_model;
     end
   endtask
 
-  real best_error, error, result, t;
-  int  best, code;
+  real result, t;
+  int  best;
 
   initial begin
     // power-up: supply and EN low, then the corner's supply with EN high
@@ -45,18 +34,7 @@ module tb_gayvar_model;
     $display("powerup_us %g", result);
 
     // trim at 40 C: the code nearest 500 mV
-    best = 0; best_error = 1.0;
-    for (code = 0; code < 64; code++) begin
-      trim = code[5:0];
-      #1;
-      error = (vref > 0.5) ? vref - 0.5 : 0.5 - vref;
-      $display("trim %0d %.9g", code, vref);
-      if (error < best_error) begin
-        best_error = error;
-        best = code;
-      end
-    end
-    trim = best[5:0];
+    trim_nearest(best);
     $display("code %0d", best);
 
     // temperature at both supply ends, trimmed code

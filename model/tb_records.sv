@@ -5,21 +5,9 @@
 `include "model_params.svh"
 
 module tb_records;
-  real        temp_c, vdd, vref;
-  logic       en;
-  logic [5:0] trim;
-  int         unknown = 0;
+  `include "tb_harness.svh"
 
-  gayvar_model #(`GAYVAR_FIT) dut (.temp_c(temp_c), .vdd(vdd), .en(en), .trim(trim), .vref(vref));
-
-  // no unknown value at any time
-  always @(vref or dut.ready)
-    if ($isunknown(dut.ready) || vref != vref) begin
-      unknown = unknown + 1;
-      $display("unknown_at %0t ns: ready %b vref %g", $time, dut.ready, vref);
-    end
-
-  real best_error, error, t;
+  real t;
   int  best, code, step, waited;
 
   initial begin
@@ -45,17 +33,7 @@ module tb_records;
 
     // the code nearest 500 mV at 40 C
     temp_c = 40.0;
-    best = 0; best_error = 1.0;
-    for (code = 0; code < 64; code++) begin
-      trim = code[5:0];
-      #1;
-      error = (vref > 0.5) ? vref - 0.5 : 0.5 - vref;
-      if (error < best_error) begin
-        best_error = error;
-        best = code;
-      end
-    end
-    trim = best[5:0];
+    trim_nearest(best);
     $display("code %0d", best);
 
     // temperature and supply at the trimmed code

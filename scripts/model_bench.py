@@ -99,7 +99,7 @@ def run_model(env, fit_dir):
             figures[name] = float(value)
 
     compiled = fit_dir / "tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-I", str(fit_dir), "-o", str(compiled),
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(fit_dir), "-I", str(MODEL), "-o", str(compiled),
                             str(MODEL / "gayvar_model.sv"), str(MODEL / "tb_gayvar_model.sv")],
                            capture_output=True, text=True)
     if build.returncode != 0:

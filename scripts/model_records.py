@@ -72,7 +72,7 @@ def read_supply(svh):
 # records bench in Icarus
 def run_records_bench(fit_dir):
     compiled = fit_dir / "records.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-I", str(fit_dir), "-o", str(compiled),
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(fit_dir), "-I", str(ROOT / "model"), "-o", str(compiled),
                             str(ROOT / "model" / "gayvar_model.sv"), str(ROOT / "model" / "tb_records.sv")],
                            capture_output=True, text=True)
     if build.returncode != 0:

@@ -31,7 +31,7 @@ def output(tmp_path_factory):
         pytest.fail("Icarus Verilog is not on PATH")
     folder = tmp_path_factory.mktemp("model")
     (folder / "model_params.svh").write_text(model_fit.svh(KNOWN, "known", 1.4, 85.0))
-    build = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "tb.vvp"),
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-I", str(ROOT / "model"), "-o", str(folder / "tb.vvp"),
                             str(ROOT / "model" / "gayvar_model.sv"),
                             str(ROOT / "model" / "tb_gayvar_model.sv")], capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
