@@ -105,8 +105,10 @@ Findings of the plan's review
      - Kicks and their bias gated by EN; the startup bench drives EN.
      - Bench startup holds EN low for 100 us and pulses it for 2 us. The
        worst settling after an EN edge is 146 us (slow, -40 C, one of the
-       mismatch samples). The EN-low supply current is at most 0.094 uA
-       (fast), leakage of the large lvt mirror at 85 C. The model's delay
+       mismatch samples). The EN-low supply current is 0.094 uA at fast and
+       0.31 uA at fs and 85 C (crossings, 200 samples), leakage of the large
+       lvt mirror. Outside CI, the startup row with 200 samples at slow reads
+       at most 157.9 us, mean 155.0 us and sigma 0.9 us at -40 C. The model's delay
        comes from the model bench's EN-edge run at each corner (98, 143 and
        77 us at tt, slow and fast).
    * - 10
@@ -214,7 +216,10 @@ larger mismatch draws, the crossings of the ranges and other supply ramps.
        current, its sense a copy of the generator's own I_A against a copy of
        the other's I_A and a floor 20 times the sense leakage.
      - The row startup_fs_hot of the crossings configuration, 147.9 to
-       151.1 us over 10 samples on the extracted core. The failure note on
+       151.1 us over 10 samples on the extracted core. Outside CI, 200
+       samples (``signoff sim signoff/crossings.toml startup --corner
+       fs_hot --samples 200``) read 143.4 to 155.1 us, mean 149.4 us and
+       sigma 1.8 us, 28 sigma below the 200 us limit. The failure note on
        the fs start-up, and the one on the kick half on at 1.8 V, whose
        corners are the row line_kick_floor.
    * - 17

@@ -109,7 +109,7 @@ Trim at 40 C with the supply that the SoC will run at. Power up with EN high and
 
 ### EN and power-up
 
-VREF is within 1 % of its final value 200 us after EN is high and VDD has reached 1.4 V, at every corner, temperature and mismatch sample that was simulated. The typical start takes about 100 us. A supply ramp with EN already high needs no EN edge. With EN low the generators, the mirror and the start-up kicks are off, VREF falls to 0 through R3, and the supply current is leakage only. Every EN rising edge restarts the reference through its kicks, and a pulse of EN low as short as 2 us is followed by a full restart.
+VREF is within 1 % of its final value 200 us after EN is high and VDD has reached 1.4 V, at every corner, temperature and mismatch sample that was simulated. The typical start takes about 100 us (the model bench's EN-edge run at tt, extracted core). A supply ramp with EN already high needs no EN edge. With EN low the generators, the mirror and the start-up kicks are off, VREF falls to 0 through R3, and the supply current is leakage only: 0.094 uA at fast (bench startup, extracted core) and 0.31 uA at fs and 85 C (bench startup of the crossings, extracted core). Every EN rising edge restarts the reference through its kicks, and a pulse of EN low as short as 2 us is followed by a full restart.
 
 ### Load
 
