@@ -12,9 +12,9 @@ set num_threads=1
 op
 
 * unit counts of cells/src/res_array.cell
-let units1 = 252
-let units2 = 205
-let units3 = 246
+let units1 = 261
+let units2 = 221
+let units3 = 247
 
 let r1 = 0.5 / abs(i(vr1))
 let r2 = 0.5 / abs(i(vr2))

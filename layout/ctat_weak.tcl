@@ -3,8 +3,8 @@
 # sizes from cells/src/ctat_weak.cell
 set m4_w 1.5
 set m4_l 20
-set m4_units 24
-set m4_per_row 4
+set m4_units 256
+set m4_per_row 8
 set m1_w 40
 set m1_l 4
 set m1a_units 4

@@ -2,9 +2,9 @@
 
 # unit counts, as in cells/src/res_array.cell
 set strings {R1 R2 R3}
-set count(R1) 252
-set count(R2) 205
-set count(R3) 246
+set count(R1) 261
+set count(R2) 221
+set count(R3) 247
 set rows 4
 
 # chain ends, first unit then last unit

@@ -12,11 +12,11 @@ CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
 
 def test_present_design():
     design = sizes.read_design()
-    assert (design.weak.m4.ratio, design.strong.m4.ratio) == pytest.approx((1.8, 0.1125))
+    assert (design.weak.m4.ratio, design.strong.m4.ratio) == pytest.approx((19.2, 0.1125))
     assert design.weak.n == 4
-    assert (design.a1, design.a2) == pytest.approx((2.5, 4.0))
-    assert (design.r1_units, design.r2_units, design.output_units) == (252, 205, 278)
-    assert design.k == pytest.approx(4 * 252 / (2.5 * 205))
+    assert (design.a1, design.a2) == pytest.approx((1.5, 3.5))
+    assert (design.r1_units, design.r2_units, design.output_units) == (261, 221, 279)
+    assert design.k == pytest.approx(3.5 * 261 / (1.5 * 221))
 
 
 def test_strong_m4_is_read_as_its_stack():
@@ -91,7 +91,7 @@ def test_output_fingers_must_be_whole():
 def test_mirror_sizes_keep_the_cascodes():
     design = sizes.with_mirror_sizes(sizes.read_design(), pmos=(40.0, 10.0), m2=(4.0, 8.0))
     assert design.mirror["PA2"].label() == "W=40 L=10 x8"
-    assert design.cascode.outputs["2"].label() == "W=80 L=2 x8"
+    assert design.cascode.outputs["2"].label() == "W=80 L=2 x7"
     assert design.cascode.sink.label() == "W=4 L=8"
 
 
