@@ -208,3 +208,125 @@ fast (schematic core), and the middle code gives 499.5 mV at tt and 40 C.
 The design tool's ideal-mirror model puts the null at a strong M4 W/L of
 0.087 against the 0.1125 used here. Its design table explains the gap, which
 comes from the mirror gain drifting with temperature.
+
+Weak generator in weak inversion
+--------------------------------
+
+With 24 units the weak M4 ran at i_f = 1.2 at 40 C, the edge of moderate
+inversion. We sized it on the kit's own g_m/I_D. Bench inversion (signoff
+configuration headroom, schematic netlists) divides the g_m/I_D of weak M4
+in the reference by that of one M4 unit at 1 pA, the weak-inversion
+plateau. The plateau keeps falling slowly with current, so the kit's device
+reaches a ratio of 0.83 (i_f = 1) at about 0.85 nA a unit at -40 C. That is
+less current a unit than the ACM fit promised, and four times the units
+(96) still read 0.79 at tt, -40 C. At the generator's current the weak M4
+needs about 250 units.
+
+Every run below is a DC temperature sweep from -40 to 85 C at the middle
+code on the schematic netlists, with the two output currents a1 I1 and
+a2 I2 written out, so that the least-TC K of a setting can be read by
+scaling a2 I2 (the scan described in the previous section). The curvature
+is at the least-TC K of that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Weak M4 (units)
+     - Strong M4 stack
+     - g_m/I_D ratio, tt, -40 C
+     - Least-TC K, slow / fast against tt
+     - Curvature tt / fast (ppm/C2)
+   * - 24
+     - 2 by 3
+     - 0.70
+     - (not run)
+     - +0.03 / (not run)
+   * - 96
+     - 2 by 3
+     - 0.79
+     - (not run)
+     - +0.61 / +1.18
+   * - 256
+     - 2 by 3
+     - 0.86
+     - +0.8 % / +3.5 %
+     - +1.14 / +1.78
+   * - 256
+     - 3 by 4
+     - 0.86
+     - +0.6 % / +4.4 %
+     - +0.86 / +1.50
+   * - 256
+     - 2 by 2
+     - 0.86
+     - +1.1 % / +7.0 %
+     - +0.08 / +0.66
+   * - 256
+     - 3 by 3
+     - 0.86
+     - +0.8 % / +7.4 %
+     - +0.14 / +0.75
+
+In weak inversion V_G1 bows by -1.56 uV/C2 at tt, against +0.02 uV/C2 at
+the old level, so VREF(T) gains a positive curvature that K can't remove.
+A longer strong stack (2 by 2, W/L 0.075) moves the null back to tt, but
+it does two things we can't accept. First, its higher overdrive makes the
+strong generator's slope follow its current, so the least-TC K moves with
+the resistor corner. A run at tt with low resistors puts it 13 % above tt,
+and at fast it is 7 % above. Second, V_G2 rises by 32 mV at slow, -40 C,
+which comes straight out of the strong M1a's V_DS. Bench headroom at slow
+read a margin of 117.8 mV and a droop of 0.45 % with it, against 145.3 mV
+and 0.33 % before. So the strong stack stays at 2 by 3, near its old null,
+and the TC after trim is limited by the weak generator's curvature.
+
+Widening the strong generator's PMOS units to W=160 won the headroom back
+(155 mV at slow), but the deeper weak inversion of the copies made the
+mirror's gain drift with temperature at ff, and the least-TC K at fast moved
+13 % above tt's. That attempt has its own note under doc/failures.
+
+The output current a2 I2 - a1 I1 stays near 0.69 uA, so R3's fixed part
+stays above 246 units and the step under 0.5 %. With 256 units V_G1 is
+about 272 mV at 40 C, and a1 = 1.5 holds I1 near 100 nA with R1 = 261
+units. A smaller a1 would need more I1 and lose the inversion level, and a
+larger one would need less. a2 = 3.5 and R2 = 221 units put K between the
+least-TC points of tt and fast, and R3 = 247 units centres VREF at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (run)
+     - tt
+     - slow
+     - fast
+   * - tc_ppm, bench tc, extracted core (mirror_sub schematic)
+     - 30.7
+     - 21.3
+     - 33.5
+   * - tc_ppm, bench tc, schematic core, the same K at 40 C
+     - 30.7
+     - 20.6
+     - 33.3
+   * - Untrimmed VREF at 40 C, bench trim, schematic, no mismatch (mV)
+     - 500.46
+     - 507.59
+     - 498.92
+   * - step_pct, bench trim, schematic
+     - 0.400
+     - 0.398
+     - 0.402
+   * - g_m/I_D ratio at -40 / 85 C, bench inversion, schematic
+     - 0.857 / 0.937
+     - 0.860 / 0.936
+     - 0.852 / 0.937
+
+The design table gives the weak M4 i_f = 0.35 and g_m/I_D = 27.3 /V at 40 C.
+At fast, bench tc shows VREF 1.4 mV above its 40 C value at -40 C and 2.1 mV
+above it at 85 C, with its minimum near 30 C. The scan puts that corner's
+least-TC K 3.5 % above tt's and its curvature at +1.74 ppm/C2 against +1.10.
+We looked for a leakage path and found none: the kick gates sit within
+37 mV of VDD at 85 C and V(SR1) tracks V(X) within 0.11 %. The mirror's
+gain ratio g2/g1 falls 1.5 % from 40 to 85 C at fast against 0.8 % at tt,
+but that lowers VREF at 85 C. What lifts VREF at fast is the extractors'
+slope ratio, which follows the resistor corner through the strong
+generator's inversion level, and the curvature above. No size mends it
+without the headroom loss above.
