@@ -225,7 +225,8 @@ needs about 250 units.
 Every run below is a DC temperature sweep from -40 to 85 C at the middle
 code on the schematic netlists, with the two output currents a1 I1 and
 a2 I2 written out, so that the least-TC K of a setting can be read by
-scaling a2 I2 (the scan described in the previous section). The curvature
+scaling a2 I2 (the scan described in the previous section). The sweep deck
+and its reading were run outside CI and are not kept. The curvature
 is at the least-TC K of that corner.
 
 .. list-table::
@@ -243,7 +244,7 @@ is at the least-TC K of that corner.
      - +0.03 / (not run)
    * - 96
      - 2 by 3
-     - 0.79
+     - 0.78
      - (not run)
      - +0.61 / +1.18
    * - 256
@@ -302,10 +303,10 @@ least-TC points of tt and fast, and R3 = 247 units centres VREF at tt.
      - 30.7
      - 21.3
      - 33.5
-   * - tc_ppm, bench tc, schematic core, the same K at 40 C
+   * - tc_ppm, bench tc, schematic core
      - 30.7
-     - 20.6
-     - 33.3
+     - 21.3
+     - 33.5
    * - Untrimmed VREF at 40 C, bench trim, schematic, no mismatch (mV)
      - 500.46
      - 507.59
