@@ -35,8 +35,39 @@ if failed > 0
 end
 let vref_low_mv = vrefs[0]*1000
 let vref_high_mv = vrefs[last]*1000
+let top = vrefs[last]
+let outside = length(vrefs) - length(vrefs)*mean(abs(vrefs - top) le 0.01*top)
+set top = "$&top"
+set outside = "$&outside"
+set failed = "$&failed"
 print lr_mv_per_v spread_mv vref_low_mv vref_high_mv
 set wr_vecnames
 wrdata line.dat v(vref)
+
+* lowest supply with VREF within 1% of its 1.8 V value, down from 1.4 V
+dc vsup 1.4 1.0 -0.05
+let error = abs(v(vref) - $top) - 0.01*$top
+let supply = v(vdd)
+let min_supply_v = supply[8]
+let k = 0
+repeat 8
+  let k = k + 1
+  if error[k] gt 0
+    let share = error[k - 1] / (error[k - 1] - error[k])
+    let min_supply_v = supply[k - 1] + share*(supply[k] - supply[k - 1])
+    break
+  end
+end
+if error[8] le 0
+  echo "note: VREF holds 1% down to the end of the sweep, so the lowest supply is at most 1.0 V"
+end
+if $outside > 0
+  echo "note: VREF leaves 1% of its 1.8 V value between 1.4 and 1.8 V"
+  let min_supply_v = 1.8
+end
+if $failed > 0
+  let min_supply_v = 1e4
+end
+print min_supply_v
 .endc
 .end

@@ -1,4 +1,4 @@
-Gayvar output noise density at 10 kHz
+Gayvar output noise: density at 10 kHz, and integrated over two bands
 
 .include "$ROOT/spice/gayvar.spice"
 .include "$ROOT/spice/bench_load.spice"
@@ -24,19 +24,34 @@ let alive = (v(xdut.xcore.sr1) gt 0.15) and (v(xdut.xcore.sr2) gt 0.22)
 let running = inside and quiet and alive
 set running = "$&running"
 
-* the supply is the input; only the output density is used
-noise v(vref) vsup dec 10 100 100k
+* the supply is the input; only the output noise is used
+noise v(vref) vsup dec 10 10 100k
+let vn_wide_uv = onoise_total*1e6
+set vn_wide_uv = "$&vn_wide_uv"
 setplot noise1
 let density = onoise_spectrum
-let vn_10k_uv = density[20]*1e6
-let vn_1k_uv = density[10]*1e6
-let at_hz = real(frequency[20])
+let vn_10k_uv = density[30]*1e6
+let vn_1k_uv = density[20]*1e6
+let at_hz = real(frequency[30])
+set vn_10k_uv = "$&vn_10k_uv"
+set vn_1k_uv = "$&vn_1k_uv"
+set at_hz = "$&at_hz"
+set wr_vecnames
+wrdata noise.dat density
+
+* flicker band
+noise v(vref) vsup dec 10 0.1 10
+let vn_low_uv = onoise_total*1e6
+let vn_wide_uv = $vn_wide_uv
+let vn_10k_uv = $vn_10k_uv
+let vn_1k_uv = $vn_1k_uv
+let at_hz = $at_hz
 if $running = 0
   echo "note: the operating point is out of the VREF window, kick or generator check"
   let vn_10k_uv = 1e4
+  let vn_low_uv = 1e6
+  let vn_wide_uv = 1e6
 end
-print vn_10k_uv vn_1k_uv at_hz
-set wr_vecnames
-wrdata noise.dat density
+print vn_10k_uv vn_1k_uv at_hz vn_low_uv vn_wide_uv
 .endc
 .end
