@@ -25,32 +25,46 @@ SOURCES = {
 MODEL = "model against the extracted core"
 
 # model=True marks the rows of the model bench, whose figures are model.*
-Row = namedtuple("Row", "configuration name parameter condition model", defaults=(False,))
+Row = namedtuple("Row", "configuration name parameter condition bench model", defaults=(False,))
 
 ROWS = (
-    Row("gayvar", "function_typical", "Output voltage, untrimmed", "middle code"),
-    Row("gayvar", "function_corners", "Output voltage, untrimmed", "middle code, each corner's supply and temperature"),
-    Row("gayvar", "sigma", "Output spread, untrimmed", "middle code"),
-    Row("gayvar", "trim_reach", "Error from 500 mV after trim", "best code"),
-    Row("gayvar", "trim_step", "Trim step, largest", "adjacent codes, relative to VREF"),
-    Row("gayvar", "trim_switch", "Trim switch resistance over one step", "worst switch"),
-    Row("gayvar", "tc", "Temperature coefficient, box", "-40 to 85 C, trimmed at 40 C"),
-    Row("gayvar", "tc_typical", "Temperature coefficient, box, stretch goal", "-40 to 85 C, trimmed at 40 C"),
-    Row("gayvar", "line", "Line regulation", "VDD 1.4 to 1.8 V, middle code"),
-    Row("gayvar", "iq", "Supply current", "enabled"),
-    Row("gayvar", "startup", "Start-up time to within 1 %", "10 us supply ramp"),
-    Row("gayvar", "stability_weak", "Phase margin, weak generator loop", "middle code"),
-    Row("gayvar", "stability_strong", "Phase margin, strong generator loop", "middle code"),
-    Row("gayvar", "noise", "Output noise density", "10 kHz, middle code"),
-    Row("gayvar", "model_agreement", "Model error, trimmed VREF(T)", "-40 to 85 C", model=True),
-    Row("gayvar", "ladder_dnl", "Trim step error", "one code step of R3 against one unit"),
-    Row("crossings", "startup_fs_hot", "Start-up time to within 1 %", "10 us supply ramp"),
-    Row("crossings", "line_kick_floor", "Line regulation", "VDD 1.4 to 1.8 V, middle code"),
-    Row("headroom", "headroom_margin", "Least V_DS past V_DSsat in the core", "devices not diode-connected"),
-    Row("headroom", "headroom_droop", "Fall of VREF from 1.8 to 1.3 V", "middle code"),
-    Row("ctat_weak", "extractor_error", "ctat_weak extractor error", "V(SR) against a replica M4"),
-    Row("ctat_strong", "extractor_error", "ctat_strong extractor error", "V(SR) against a replica M4"),
-    Row("res_array", "resistor_ratio", "Resistor ratio error", "R2/R1 and R3/R1 against their unit counts"),
+    Row("gayvar", "function_typical", "Output voltage, untrimmed", "middle code", "startup"),
+    Row("gayvar", "function_corners", "Output voltage, untrimmed", "middle code, each corner's supply and temperature",
+        "startup"),
+    Row("gayvar", "sigma", "Output spread, untrimmed", "middle code", "trim"),
+    Row("gayvar", "trim_reach", "Error from 500 mV after trim", "best code", "trim"),
+    Row("gayvar", "trim_step", "Trim step, largest", "adjacent codes, relative to VREF", "trim"),
+    Row("gayvar", "trim_switch", "Trim switch resistance over one step", "worst switch", "ladder"),
+    Row("gayvar", "tc", "Temperature coefficient, box", "-40 to 85 C, trimmed at 40 C", "tc"),
+    Row("gayvar", "tc_typical", "Temperature coefficient, box, stretch goal", "-40 to 85 C, trimmed at 40 C", "tc"),
+    Row("gayvar", "line", "Line regulation", "VDD 1.4 to 1.8 V, middle code", "line"),
+    Row("gayvar", "min_supply", "Lowest supply for VREF within 1 % of its 1.8 V value", "middle code", "line"),
+    Row("gayvar", "psrr_low", "Supply rejection", "100 Hz, middle code", "output"),
+    Row("gayvar", "psrr_1k", "Supply rejection", "1 kHz, middle code", "output"),
+    Row("gayvar", "psrr_10k", "Supply rejection", "10 kHz, middle code", "output"),
+    Row("gayvar", "psrr_100k", "Supply rejection", "100 kHz, middle code", "output"),
+    Row("gayvar", "iq", "Supply current", "enabled", "startup"),
+    Row("gayvar", "iq_off", "Supply current, EN low", "EN held low, each corner's supply and temperature", "output"),
+    Row("gayvar", "startup", "Start-up time to within 1 %", "10 us supply ramp", "startup"),
+    Row("gayvar", "stability_weak", "Phase margin, weak generator loop", "middle code", "loop"),
+    Row("gayvar", "stability_strong", "Phase margin, strong generator loop", "middle code", "loop"),
+    Row("gayvar", "r3", "Output resistor R3", "middle code, VREF over the output current", "output"),
+    Row("gayvar", "output_resistance", "Output resistance", "1 Hz, middle code", "output"),
+    Row("gayvar", "filter_pole", "Output pole", "middle code, 29 pF filter and the bench load", "output"),
+    Row("gayvar", "noise", "Output noise density", "10 kHz, middle code", "noise"),
+    Row("gayvar", "noise_flicker", "Output noise, rms", "0.1 to 10 Hz, middle code", "noise"),
+    Row("gayvar", "noise_wideband", "Output noise, rms", "10 Hz to 100 kHz, middle code", "noise"),
+    Row("gayvar", "model_agreement", "Model error, trimmed VREF(T)", "-40 to 85 C", "model", model=True),
+    Row("gayvar", "ladder_dnl", "Trim step error", "one code step of R3 against one unit", "model"),
+    Row("crossings", "startup_fs_hot", "Start-up time to within 1 %", "10 us supply ramp", "startup"),
+    Row("crossings", "line_kick_floor", "Line regulation", "VDD 1.4 to 1.8 V, middle code", "line"),
+    Row("headroom", "headroom_margin", "Least V_DS past V_DSsat in the core",
+        "devices not diode-connected, V_DSsat = U_T (sqrt(1 + i_f) + 3)", "headroom"),
+    Row("headroom", "headroom_droop", "Fall of VREF from 1.8 to 1.3 V", "middle code", "headroom"),
+    Row("ctat_weak", "extractor_error", "ctat_weak extractor error", "V(SR) against a replica M4", "extractor"),
+    Row("ctat_strong", "extractor_error", "ctat_strong extractor error", "V(SR) against a replica M4", "extractor"),
+    Row("res_array", "resistor_ratio", "Resistor ratio error", "R2/R1 and R3/R1 against their unit counts",
+        "res_array_ratio"),
 )
 
 
@@ -144,7 +158,7 @@ def lines_of(row, points, path):
     groups = {}
     for point in points:
         groups.setdefault(point.at, []).append(point)
-    source = MODEL if row.model else SOURCES[row.configuration]
+    source = f"{MODEL if row.model else SOURCES[row.configuration]}, bench {row.bench}"
     found = []
     for group in groups.values():
         values = [point.value for point in group]
@@ -179,7 +193,8 @@ def electrical(folder, rows=ROWS):
 def markdown(lines, folder, configurations):
     caption = (f"Written by scripts/datasheet.py from the values.csv that `signoff run` left in {folder} "
                f"for {spoken(configurations)}. Typ is the value at tt (the mean of its samples where it has "
-               "samples), and min and max span every corner and sample of the line.")
+               "samples), and min and max span every corner and sample of the line. The source names the "
+               "netlist and the bench of each line.")
     table = ["| Parameter | Condition | Min | Typ | Max | Unit | Source |",
              "| --- | --- | --- | --- | --- | --- | --- |"]
     table += ["| " + " | ".join(line) + " |" for line in lines]

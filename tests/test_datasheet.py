@@ -1,6 +1,7 @@
 """The datasheet's electrical table from values.csv files."""
 
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -14,12 +15,13 @@ from datasheet import Row  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "datasheet"
 
 ROWS = (
-    Row("gayvar", "vref", "Output voltage", "middle code"),
-    Row("gayvar", "line", "Line regulation", "1.4 to 1.8 V"),
-    Row("gayvar", "spread", "Output spread", "mismatch"),
-    Row("gayvar", "ladder_dnl", "Ladder step error", "one code", model=True),
-    Row("gayvar", "startup", "Start-up time", "supply ramp"),
+    Row("gayvar", "vref", "Output voltage", "middle code", "startup"),
+    Row("gayvar", "line", "Line regulation", "1.4 to 1.8 V", "line"),
+    Row("gayvar", "spread", "Output spread", "mismatch", "trim"),
+    Row("gayvar", "ladder_dnl", "Ladder step error", "one code", "model", model=True),
+    Row("gayvar", "startup", "Start-up time", "supply ramp", "startup"),
 )
+CORE = f"{datasheet.SOURCES['gayvar']}, bench startup"
 
 
 def by_condition(lines):
@@ -36,8 +38,7 @@ def starting(lines, parameter, condition):
 @pytest.mark.parametrize("case", ["good", "reversed"])
 def test_min_typ_max_in_either_order(case):
     lines = datasheet.electrical(CASES / case, ROWS)
-    core = datasheet.SOURCES["gayvar"]
-    assert starting(lines, "Output voltage", "middle code,") == ["480.5", "500", "520.2", "mV", core]
+    assert starting(lines, "Output voltage", "middle code,") == ["480.5", "500", "520.2", "mV", CORE]
     assert starting(lines, "Line regulation", "1.4 to 1.8 V, -40 C,")[:3] == ["1.6", "1.6", "1.8"]
     assert starting(lines, "Line regulation", "1.4 to 1.8 V, 85 C,")[:3] == ["0.4", "0.5", "0.5"]
     assert starting(lines, "Output spread", "mismatch, 40 C, tt, sigma/mean of 40 samples")[:4] == \
@@ -56,11 +57,36 @@ def test_row_without_typical_corner_has_no_typ():
 
 def test_model_row_names_the_model():
     table = by_condition(datasheet.electrical(CASES / "good", ROWS))
-    assert table[("Ladder step error", "one code, tt and fast")] == ["0.1", "0.1", "0.3", "LSB", datasheet.MODEL]
+    assert table[("Ladder step error", "one code, tt and fast")] == \
+        ["0.1", "0.1", "0.3", "LSB", f"{datasheet.MODEL}, bench model"]
 
 
 def test_every_configuration_has_a_source():
     assert {row.configuration for row in datasheet.ROWS} == set(datasheet.SOURCES)
+
+
+def rows_of(configuration):
+    """Row name to figure, from a configuration and the files it includes."""
+    found, files = {}, [ROOT / "signoff" / f"{configuration}.toml"]
+    while files:
+        settings = tomllib.loads(files.pop().read_text())
+        found |= {spec["name"]: spec["figure"] for spec in settings.get("spec", [])}
+        if "include" in settings:
+            files.append(ROOT / settings["include"])
+    return found
+
+
+def test_each_line_names_the_bench_of_its_row():
+    for row in datasheet.ROWS:
+        figures = rows_of(row.configuration)
+        assert row.name in figures, f"{row.configuration} has no row {row.name}"
+        assert figures[row.name].split(".")[0] == row.bench, row.name
+
+
+def test_every_row_of_a_configuration_has_a_line():
+    for configuration in datasheet.SOURCES:
+        known = {row.name for row in datasheet.ROWS if row.configuration == configuration}
+        assert set(rows_of(configuration)) == known, configuration
 
 
 def test_missing_row_fails():

@@ -66,7 +66,7 @@ Outside CI, a 200-sample run of bench trim at tt and 40 C gives a sigma/mean of 
 | --- | --- | --- | --- | --- | --- |
 | crossings | startup_fs_hot, 10 samples (us) | fs, 1.4 V, 85 C | at most 200 | 151.1 | met |
 | crossings | line_kick_floor (mV/V) | sf, 1.8 V, 85 C and ff with high resistors, 1.8 V, 85 C | at most 50 | 0.53 | met |
-| headroom | headroom_margin, least V_DS past V_DSsat (mV) | slow | at least 50 | 145.3 | met |
+| headroom | headroom_margin, least V_DS past V_DSsat = U_T (sqrt(1 + i_f) + 3) (mV) | slow | at least 50 | 85.2 | met |
 | headroom | headroom_droop, VREF from 1.8 to 1.3 V (%) | slow | at most 1 | 0.33 | met |
 
 The other crossings were run once with benches startup, line and loop and met every limit on the schematic core: ss at 85 C, ff at -40 and 85 C at 1.4 V, sf and fs at both ends at 1.4 V, ss with low resistors and ff with high resistors at both ends. The worst were 146 us of settling (ss, 85 C), 2.2 mV/V of line regulation (ss, low resistors, -40 C) and 67 deg of phase margin.
@@ -124,19 +124,20 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 
 | Bench | Figures | What it does |
 | --- | --- | --- |
-| startup | settle_us, vref_mv, iq_ua, iq_off_ua | ramps VDD in 10 us with EN high, holds EN low for 100 us at 350 us and raises it, pulses EN low for 2 us at 800 us; every enabled interval lasts at least 300 us. At the end of each interval VREF must lie in 430 to 570 mV, both kick gates must sit within 0.15 V of VDD and both generators must carry more than half their current (V(SR1) above 0.15 V, V(SR2) above 0.22 V). settle_us is the worst time from an edge to the last exit from 1% of the run's final VREF, and the whole run length if any check fails. Currents come from the transient |
+| startup | settle_us, vref_mv, iq_ua, iq_off_ua | ramps VDD in 10 us with EN high, holds EN low for 100 us at 350 us and raises it, pulses EN low for 2 us at 800 us; every enabled interval lasts at least 300 us. At the end of each interval VREF must lie in 430 to 570 mV, both kick gates must sit within 0.15 V of VDD and both generators must carry more than half their current (V(SR1) above 0.15 V, V(SR2) above 0.22 V). settle_us is the worst time from an edge to the last exit from 1% of the run's final VREF, and the whole run length if any check fails. Currents come from the transient. iq_off_ua is taken 99 us after EN falls, which at tt and slow is before the current has settled, so the output bench gives the EN-low current |
 | trim | vref_untrimmed_mv, trimmed_error_pct, step_pct | all 64 codes in one DC sweep; kicks and generators are checked at every code and the VREF window at the middle code |
 | tc | tc_ppm | best code at 40 C, then VREF from -40 to 85 C. The row is judged only on extracted ctat_weak, ctat_strong and res_array: its post step fails on schematic netlists and reports the schematic figure |
-| line | lr_mv_per_v | VDD from 1.4 to 1.8 V at the middle code, with VREF against the supply in line.dat |
+| line | lr_mv_per_v, min_supply_v | VDD from 1.4 to 1.8 V at the middle code, with VREF against the supply in line.dat, then down from 1.4 to 1.0 V for the lowest supply with VREF within 1% of its 1.8 V value |
 | loop | pm_weak_deg, pm_strong_deg | each loop broken from S to G by voltage and current injection with the DC loop closed |
 | ladder | ron_over_step | trim_ladder alone, every pass and bypass switch against one LSB |
-| noise | vn_10k_uv | .noise at the middle code, with the output density in noise.dat |
-| headroom | margin_mv, gate_room_mv, droop_pct | least V_DS past V_DSsat of the core devices that are not diode-connected, room of G under VDD, and the fall of VREF from 1.8 to 1.3 V |
+| noise | vn_10k_uv, vn_low_uv, vn_wide_uv | .noise at the middle code: the density at 10 kHz and the rms noise from 0.1 to 10 Hz and from 10 Hz to 100 kHz, with the output density in noise.dat |
+| output | psrr_100_db, psrr_1k_db, psrr_10k_db, psrr_100k_db, r3_kohm, rout_kohm, pole_khz, c_vref_pf, iq_off_na | at the middle code: supply rejection by .ac from the supply source behind its 10 ohm, R3 as VREF over the output current, the output impedance from an AC current into VREF (its value at 1 Hz and its 3 dB pole), then the supply current from a settled transient with EN held low |
+| headroom | margin_mv, margin_bsim_mv, gate_room_mv, droop_pct | least V_DS past V_DSsat of the core devices that are not diode-connected, room of G under VDD, and the fall of VREF from 1.8 to 1.3 V. margin_mv takes V_DSsat = U_T (sqrt(1 + i_f) + 3) with i_f from each device's g_m/I_D and the design tool's n, margin_bsim_mv takes BSIM4's vdsat, and the log names the worst device |
 | ctat_weak, ctat_strong | error_mv | one extracted generator with S joined to G, a kit PMOS load and R: V(SR) against a replica of M4 at the loop's I_B, corrected for the load's own error |
 | res_array_ratio | ratio_error_pct, r1_kohm | the extracted array with every string at 500 mV: R2/R1 and R3/R1 against their unit counts |
 | model | max_error_mv, supply_error_mv, ramp_error_us, ladder_dnl_lsb and the fit's figures | a command bench, scripts/model_bench.py: block runs of benches/model at the corner, the fit, the model in Icarus (trim at 40 C, both supply ends, EN edge, supply ramp), then the whole reference at the model's trimmed code over temperature at 1.4 and 1.8 V |
 
-The line, tc, loop, noise and headroom benches apply the same window at their operating point and print a failing figure outside it.
+The line, tc, loop, noise, output and headroom benches apply the same window at their operating point and print a failing figure outside it. The output bench also checks that VREF and both generators are down with EN low.
 
 ## Use
 

@@ -32,7 +32,9 @@ Gayvar gives a 500 mV reference for a radio SoC from a 1.4 to 1.8 V supply, from
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, resistors and capacitors high) and fast (ff, 1.8 V, 85 C, resistors and capacitors low), as the specification sets them. A row with its own temperature or supply runs there at each of its corners. Three more corners hold the crossings of the ranges that once failed: fs_hot (fs, 1.4 V, 85 C), sf_hot_high (sf, 1.8 V, 85 C) and ff_hot_highres (ff, 1.8 V, 85 C, resistors and capacitors high). Min and max are over the corners and the mismatch samples that each row takes, and typ is the tt value.
 
-Each row names its source. "Extracted core" is the whole reference with ctat_weak, ctat_strong and res_array extracted from their layouts (capacitance only) and mirror_sub, trim_ladder and startup as schematics. "Schematic" is the whole reference on schematic netlists. "Drawn cell alone" is one drawn cell extracted in its own bench. "Model against the extracted core" is the SystemVerilog model, fitted at that corner from block runs, compared with the extracted core at its trimmed code.
+Each row names its source. "Extracted core" is the whole reference with ctat_weak, ctat_strong and res_array extracted from their layouts (capacitance only) and mirror_sub, trim_ladder and startup as schematics. "Schematic" is the whole reference on schematic netlists. "Drawn cell alone" is one drawn cell extracted in its own bench. "Model against the extracted core" is the SystemVerilog model, fitted at that corner from block runs, compared with the extracted core at its trimmed code. The source also names the bench whose run gave the line.
+
+Supply rejection, integrated noise, R3, the output resistance and pole, the EN-low current and the lowest supply are characterisation lines. Of these, the supply rejection at 100 Hz (at least 26 dB, the specification's line limit of 50 mV/V as a ratio) and the lowest supply (at most 1.4 V, the bottom of the specified supply) are rows of our own with a limit, and the others are printed without one.
 
 <!-- table: electrical -->
 
@@ -109,11 +111,17 @@ Trim at 40 C with the supply that the SoC will run at. Power up with EN high and
 
 ### EN and power-up
 
-VREF is within 1 % of its final value 200 us after EN is high and VDD has reached 1.4 V, at every corner, temperature and mismatch sample that was simulated. The typical start takes about 100 us (the model bench's EN-edge run at tt, extracted core). A supply ramp with EN already high needs no EN edge. With EN low the generators, the mirror and the start-up kicks are off, VREF falls to 0 through R3, and the supply current is leakage only: 0.094 uA at fast (bench startup, extracted core) and 0.31 uA at fs and 85 C (bench startup of the crossings, extracted core). Every EN rising edge restarts the reference through its kicks, and a pulse of EN low as short as 2 us is followed by a full restart.
+VREF is within 1 % of its final value 200 us after EN is high and VDD has reached 1.4 V, at every corner, temperature and mismatch sample that was simulated. The typical start takes about 100 us (the model bench's EN-edge run at tt, extracted core). A supply ramp with EN already high needs no EN edge. With EN low the generators, the mirror and the start-up kicks are off, VREF falls to 0 through R3 (13 mV at fast, where leakage flows into it), and the supply current is leakage only: 0.49 nA at tt, 0.08 nA at slow and 94.6 nA at fast (bench output, a settled transient with EN held low, extracted core), and about 0.31 uA at fs and 85 C (bench startup of the crossings, extracted core). Every EN rising edge restarts the reference through its kicks, and a pulse of EN low as short as 2 us is followed by a full restart.
 
 ### Load
 
-VREF comes from a current into R3, 720 to 820 kohm at the middle code over the corners, so its output resistance is R3 itself. It is designed for a MOSFET gate load, such as the nfet_01v8 input pair of the bias generator or ADC with up to about 100 fF of wire, as in every bench. Any DC load current shifts VREF by the current times R3: 1 nA is about 0.8 mV, or 0.16 %. A resistive or leaky load needs a buffer. The 29 pF filter capacitor sets a pole near 7 kHz with R3, and a load capacitance adds to it.
+VREF comes from a current into R3, which is 638 kohm at fast, 719 kohm at tt and 790 kohm at slow at the middle code (VREF over the output current). The output devices' own resistance lies across it, so the output resistance that a load sees is about 2 % lower: 628, 703 and 765 kohm at 1 Hz. VREF is designed for a MOSFET gate load, such as the nfet_01v8 input pair of the bias generator or ADC with up to about 100 fF of wire, as in every bench. Any DC load current shifts VREF by the current times the output resistance: 1 nA is 0.63 to 0.77 mV, or up to 0.15 %. A resistive or leaky load needs a buffer.
+
+The 29 pF filter capacitor, as the kit models it at each corner, the bench load and the wiring put 26.6 pF on VREF at fast, 29.9 pF at tt and 33.4 pF at slow. With the output resistance they set the output pole at 9.5 kHz, 7.6 kHz and 6.2 kHz, and a load capacitance adds to them and lowers the pole. These figures come from bench output at each corner on the extracted core, with mirror_sub, trim_ladder and startup as schematics.
+
+### Supply
+
+VREF stays within 1 % of its 1.8 V value down to 1.25 V at slow and -40 C, the worst case, and down to 1.01 to 1.20 V at the other corners and temperature ends (bench line, extracted core). Its supply rejection at the middle code is 48 to 66 dB at 100 Hz, 47 to 60 dB at 1 kHz, 41 to 44 dB at 10 kHz and 40 to 42 dB at 100 kHz over tt, slow and fast (bench output, extracted core). Up to 10 kHz it is lowest at slow, where the supply is 1.4 V.
 
 ## Not characterised
 
@@ -121,8 +129,7 @@ VREF comes from a current into R3, 720 to 820 kohm at the middle code over the c
 | --- | --- |
 | Production trim search | the specification leaves it to a later issue; the trim here is a search over all 64 codes in simulation |
 | Low-noise output filter | a later issue; the noise row is a .noise estimate at the middle code, with the 29 pF filter only |
-| Power-supply rejection against frequency | no bench; line regulation is a DC figure from 1.4 to 1.8 V |
-| Load regulation and output resistance | no bench beyond the gate load of every bench |
+| Load regulation | no bench draws a DC load current; the output resistance gives its effect |
 | Mismatch over temperature on every row | only the rows that take samples do so, at their own corners |
 | Long-term drift, ageing and package stress | not in the kit's models |
 | mirror_sub, trim_ladder and startup drawn | they stay schematics, as the specification sets; their layout parasitics are estimated wire loads only |
