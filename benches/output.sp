@@ -17,6 +17,11 @@ Xdut vdd 0 en t0 t1 t2 t3 t4 t5 vref gayvar
 Xload vref 0 vref_load
 IOUT 0 vref dc 0 ac 0
 
+* R3 on its own: a second res_array and trim_ladder at the same code, held at 500 mV
+VR3 r3top 0 0.5
+XR3 0 0 r3top r3bottom 0 res_array
+XR3TRIM r3bottom r3top 0 vdd t0 t1 t2 t3 t4 t5 trim_ladder
+
 .control
 set num_threads=1
 op
@@ -26,13 +31,9 @@ let alive = (v(xdut.xcore.sr1) gt 0.15) and (v(xdut.xcore.sr2) gt 0.22)
 let running = inside and quiet and alive
 set running = "$&running"
 
-* R3 is VREF over the current that the output fingers leave in it. These device
-* probes need mirror_sub as a schematic, since extraction renumbers its devices.
 let vref_mv = v(vref) * 1000
-let sourced = abs(@m.xdut.xcore.xmirror.xpq2.msky130_fd_pr__pfet_01v8_lvt[id])
-let sunk = abs(@m.xdut.xcore.xmirror.xm5b.msky130_fd_pr__nfet_01v8[id])
-let output_ua = (sourced - sunk) * 1e6
-let r3_kohm = vref_mv / output_ua
+let r3_kohm = 0.5 / abs(i(vr3)) / 1000
+let output_ua = vref_mv / r3_kohm
 set vref_mv = "$&vref_mv"
 set output_ua = "$&output_ua"
 set r3_kohm = "$&r3_kohm"
