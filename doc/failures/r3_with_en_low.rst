@@ -16,8 +16,8 @@ node F to 0.31 V. M5b then sits in triode with VREF near 0 V, and its
 Fix
 ---
 
-The bench takes R3 as VREF over the current that the output fingers leave in
-it at the running operating point: the drain current of the cascode PQ2 less
-that of M5b. The output impedance at 1 Hz is kept as its own figure, the
-output resistance that a load sees, which is R3 with the output devices
-across it.
+The bench reads R3 from a second res_array and trim_ladder in the same deck,
+at the same code, held at 500 mV. That needs only pins, so it holds with
+mirror_sub extracted, where the devices of the output fingers have no
+names. The output impedance at 1 Hz is kept as its own figure, the output
+resistance that a load sees, which is R3 with the output devices across it.
