@@ -21,20 +21,25 @@ SOURCES = {
     "ctat_weak": "drawn cell alone, extracted",
     "ctat_strong": "drawn cell alone, extracted",
     "res_array": "drawn cell alone, extracted",
+    "mirror_sub": "drawn cell alone, extracted",
 }
+LADDER = "trim_ladder schematic alone"
 MODEL = "model against the extracted core"
 
-# model=True marks the rows of the model bench, whose figures are model.*
-Row = namedtuple("Row", "configuration name parameter condition bench model", defaults=(False,))
+# model=True marks the rows of the model bench, whose figures are model.*; source names a
+# netlist other than the configuration's, unit replaces an empty one, and scale = 100 gives percent
+Row = namedtuple("Row", "configuration name parameter condition bench model source unit scale",
+                 defaults=(False, None, None, 1))
 
 ROWS = (
     Row("gayvar", "function_typical", "Output voltage, untrimmed", "middle code", "startup"),
     Row("gayvar", "function_corners", "Output voltage, untrimmed", "middle code, each corner's supply and temperature",
         "startup"),
-    Row("gayvar", "sigma", "Output spread, untrimmed", "middle code", "trim"),
+    Row("gayvar", "sigma", "Output spread, untrimmed", "middle code", "trim", unit="%", scale=100),
     Row("gayvar", "trim_reach", "Error from 500 mV after trim", "best code", "trim"),
     Row("gayvar", "trim_step", "Trim step, largest", "adjacent codes, relative to VREF", "trim"),
-    Row("gayvar", "trim_switch", "Trim switch resistance over one step", "worst switch", "ladder"),
+    Row("gayvar", "trim_switch", "Trim switch resistance over one step", "worst switch", "ladder",
+        source=LADDER, unit="LSB"),
     Row("gayvar", "tc", "Temperature coefficient, box", "-40 to 85 C, trimmed at 40 C", "tc"),
     Row("gayvar", "tc_typical", "Temperature coefficient, box, stretch goal", "-40 to 85 C, trimmed at 40 C", "tc"),
     Row("gayvar", "line", "Line regulation", "VDD 1.4 to 1.8 V, middle code", "line"),
@@ -55,7 +60,8 @@ ROWS = (
     Row("gayvar", "noise_flicker", "Output noise, rms", "0.1 to 10 Hz, middle code", "noise"),
     Row("gayvar", "noise_wideband", "Output noise, rms", "10 Hz to 100 kHz, middle code", "noise"),
     Row("gayvar", "model_agreement", "Model error, trimmed VREF(T)", "-40 to 85 C", "model", model=True),
-    Row("gayvar", "ladder_dnl", "Trim step error", "one code step of R3 against one unit", "model"),
+    Row("gayvar", "ladder_dnl", "Trim step error", "one code step of R3 against one unit", "model",
+        source="trim_ladder schematic with the extracted res_array"),
     Row("crossings", "startup_fs_hot", "Start-up time to within 1 %", "10 us supply ramp", "startup"),
     Row("crossings", "line_kick_floor", "Line regulation", "VDD 1.4 to 1.8 V, middle code", "line"),
     Row("headroom", "headroom_margin", "Least V_DS past V_DSsat in the core",
@@ -63,8 +69,12 @@ ROWS = (
     Row("headroom", "headroom_droop", "Fall of VREF from 1.8 to 1.3 V", "middle code", "headroom"),
     Row("ctat_weak", "extractor_error", "ctat_weak extractor error", "V(SR) against a replica M4", "extractor"),
     Row("ctat_strong", "extractor_error", "ctat_strong extractor error", "V(SR) against a replica M4", "extractor"),
-    Row("res_array", "resistor_ratio", "Resistor ratio error", "R2/R1 and R3/R1 against their unit counts",
+    Row("headroom", "weak_inversion", "Weak M4 g_m/I_D, share of its weak-inversion plateau",
+        "in the reference, against one M4 unit at 1 pA", "inversion", unit="%", scale=100),
+    Row("res_array", "resistor_ratio", "Resistor ratio, wiring check", "R2/R1 and R3/R1 against their unit counts",
         "res_array_ratio"),
+    Row("mirror_sub", "output_matching", "mirror_sub output current spread",
+        "a2 I2 - a1 I1 into 500 mV, generator currents at tt", "mirror", unit="%", scale=100),
 )
 
 
@@ -154,15 +164,18 @@ def lines_of(row, points, path):
     units = {point.unit for point in points}
     if len(units) != 1:
         raise BadValues(f"{path}: row {row.name} has the units {', '.join(sorted(units))}")
-    unit = units.pop()
+    unit = units.pop() or row.unit
+    if not unit:
+        raise BadValues(f"{path}: row {row.name} has no unit")
     groups = {}
     for point in points:
         groups.setdefault(point.at, []).append(point)
-    source = f"{MODEL if row.model else SOURCES[row.configuration]}, bench {row.bench}"
+    netlist = row.source or (MODEL if row.model else SOURCES[row.configuration])
+    source = f"{netlist}, bench {row.bench}"
     found = []
     for group in groups.values():
-        values = [point.value for point in group]
-        typical = [point.value for point in group if point.corner == "tt"]
+        values = [point.value * row.scale for point in group]
+        typical = [point.value * row.scale for point in group if point.corner == "tt"]
         typ = sum(typical) / len(typical) if typical else None
         found.append([row.parameter, condition(row, group), number(min(values)), number(typ),
                       number(max(values)), unit, source])

@@ -17,7 +17,7 @@ CASES = ROOT / "tests" / "cases" / "datasheet"
 ROWS = (
     Row("gayvar", "vref", "Output voltage", "middle code", "startup"),
     Row("gayvar", "line", "Line regulation", "1.4 to 1.8 V", "line"),
-    Row("gayvar", "spread", "Output spread", "mismatch", "trim"),
+    Row("gayvar", "spread", "Output spread", "mismatch", "trim", unit="%", scale=100),
     Row("gayvar", "ladder_dnl", "Ladder step error", "one code", "model", model=True),
     Row("gayvar", "startup", "Start-up time", "supply ramp", "startup"),
 )
@@ -42,7 +42,20 @@ def test_min_typ_max_in_either_order(case):
     assert starting(lines, "Line regulation", "1.4 to 1.8 V, -40 C,")[:3] == ["1.6", "1.6", "1.8"]
     assert starting(lines, "Line regulation", "1.4 to 1.8 V, 85 C,")[:3] == ["0.4", "0.5", "0.5"]
     assert starting(lines, "Output spread", "mismatch, 40 C, tt, sigma/mean of 40 samples")[:4] == \
-        ["0.009", "0.009", "0.009", ""]
+        ["0.9", "0.9", "0.9", "%"]
+
+
+def test_row_with_no_unit_fails():
+    rows = ROWS[:2] + (Row("gayvar", "spread", "Output spread", "mismatch", "trim"),) + ROWS[3:]
+    with pytest.raises(datasheet.BadValues, match="spread has no unit"):
+        datasheet.electrical(CASES / "good", rows)
+
+
+def test_row_source_replaces_the_configuration_netlist():
+    rows = ROWS[:1] + (Row("gayvar", "line", "Line regulation", "1.4 to 1.8 V", "line", source="ladder alone"),) \
+        + ROWS[2:]
+    line = starting(datasheet.electrical(CASES / "good", rows), "Line regulation", "1.4 to 1.8 V, -40 C,")
+    assert line[4] == "ladder alone, bench line"
 
 
 def test_reversed_file_lists_corners_as_found():
