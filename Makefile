@@ -81,8 +81,8 @@ datasheet:
 # drawn layouts
 # Magic exits 0 even when a script stops on an error, so each rule checks that the cell was saved.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/res_array.mag build/layout/ctat_weak.mag build/layout/ctat_strong.mag
-LAYOUT_PLOTS := doc/plots/res_array.png doc/plots/ctat_weak.png doc/plots/ctat_strong.png
+LAYOUTS := build/layout/res_array.mag build/layout/ctat_weak.mag build/layout/ctat_strong.mag build/layout/mirror_sub.mag
+LAYOUT_PLOTS := doc/plots/res_array.png doc/plots/ctat_weak.png doc/plots/ctat_strong.png doc/plots/mirror_sub.png
 
 .PHONY: layout layout-plots
 layout: $(LAYOUTS)
@@ -94,11 +94,15 @@ build/layout/%.mag: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { echo "$@ was not written, see build/layout/$*.log"; exit 1; }
 
-# the extractor scripts share their procs and body
+# the extractor scripts share their procs and body, and mirror_sub the procs
 build/layout/ctat_weak.mag build/layout/ctat_strong.mag: layout/ctat_common.tcl layout/ctat_body.tcl
+build/layout/mirror_sub.mag: layout/ctat_common.tcl
 
 doc/plots/ctat_%.png: build/layout/ctat_%.mag scripts/plot_layout.py
 	python3 scripts/plot_layout.py $< $@ --title "ctat_$* from layout/ctat_$*.tcl"
+
+doc/plots/mirror_sub.png: build/layout/mirror_sub.mag scripts/plot_layout.py
+	python3 scripts/plot_layout.py $< $@ --title "mirror_sub from layout/mirror_sub.tcl"
 
 # the array's units are generator subcells, so its plot is drawn from a flat copy
 build/layout/res_array_flat.mag: build/layout/res_array.mag layout/flatten.tcl

@@ -1,4 +1,4 @@
-# Procs shared by the ctat_weak and ctat_strong layouts, lengths in um
+# Procs shared by the drawn transistor cells, lengths in um
 
 proc snapped {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -27,11 +27,12 @@ proc via_stack {x y from to} {
     }
 }
 
-# p+ substrate tap along a line, with li, mcon and a metal1 strap
-proc tap_line {x1 y1 x2 y2 {strap 0.5}} {
+# p+ substrate tap (kind p) or n+ well tap (kind n) along a line, with li,
+# mcon and a metal1 strap
+proc tap_line {x1 y1 x2 y2 {strap 0.5} {kind p}} {
     set h [expr {$x2 - $x1 > $y2 - $y1}]
     set c [expr {$h ? ($y1 + $y2) / 2.0 : ($x1 + $x2) / 2.0}]
-    foreach {layer half inset} [list psd 0.205 0 psc 0.085 0.5 li 0.085 0 mcon 0.085 0.5 m1 $strap 0] {
+    foreach {layer half inset} [list ${kind}sd 0.205 0 ${kind}sc 0.085 0.5 li 0.085 0 mcon 0.085 0.5 m1 $strap 0] {
         # bare layers run past the end points so that ring corners are square
         if {$inset == 0} {set inset -$half}
         if {$h} {
@@ -42,11 +43,11 @@ proc tap_line {x1 y1 x2 y2 {strap 0.5}} {
     }
 }
 
-proc guard_ring {x1 y1 x2 y2} {
-    tap_line $x1 $y1 $x2 $y1
-    tap_line $x1 $y2 $x2 $y2
-    tap_line $x1 $y1 $x1 $y2
-    tap_line $x2 $y1 $x2 $y2
+proc guard_ring {x1 y1 x2 y2 {kind p}} {
+    tap_line $x1 $y1 $x2 $y1 0.5 $kind
+    tap_line $x1 $y2 $x2 $y2 0.5 $kind
+    tap_line $x1 $y1 $x1 $y2 0.5 $kind
+    tap_line $x2 $y1 $x2 $y2 0.5 $kind
 }
 
 # One generator cell per unit kind, placed by its gate centre. An active unit
@@ -59,11 +60,16 @@ proc unit_cell {device w l active} {
         viasrc 100 viadrn 100 viagate 100]
 }
 
-# The generator centres a unit cell on its outline. The poly contact reaches
-# 0.44 um past the diffusion and bare poly 0.13 um, so the gate centre sits
-# 0.155 um off the cell's origin, away from the contact.
-proc place_unit {cell x y active} {
-    set offset [expr {$active ? -0.155 : 0.155}]
+# The generator centres a unit cell on its poly. The poly contact reaches
+# 0.44 um past the diffusion (0.485 um on a pfet) and bare poly 0.13 um, so
+# the gate centre sits 0.155 um (0.18 um) off the cell's origin, away from
+# the contact.
+proc gate_offset {device} {
+    return [expr {[string match pfet* $device] ? 0.18 : 0.155}]
+}
+
+proc place_unit {cell x y active {shift 0.155}} {
+    set offset [expr {$active ? -$shift : $shift}]
     box values 0 0 0 0
     getcell $cell child 0 [snapped $offset]um parent [snapped $x]um [snapped $y]um
 }
@@ -98,9 +104,16 @@ proc row_width {pattern w l} {
 }
 
 # Row of nf=1 units, gate centres at height yc. Pattern letters name units in
-# roles (drain gate source); D is a dummy with every terminal on VSS. Returns
-# the right end of the row.
-proc draw_row {device w l pattern roles yc x0 columns vss_left vss_right} {
+# roles (drain gate source); D is a dummy with every terminal on the bus, the
+# body net (VSS under an nfet row, VDD under a pfet row in its n-well).
+# Returns the right end of the row.
+proc draw_row {device w l pattern roles yc x0 columns bus_left bus_right} {
+    if {[string match pfet* $device]} {
+        lassign {VDD n} bus tap
+    } else {
+        lassign {VSS p} bus tap
+    }
+    set shift [gate_offset $device]
     set gap [unit_gap $w]
     set pitch [expr {$l + 0.58 + $gap}]
     set active [unit_cell $device $w $l 1]
@@ -112,16 +125,18 @@ proc draw_row {device w l pattern roles yc x0 columns vss_left vss_right} {
     # units and the net of each source and drain stripe
     set stripes {}
     set gates {}
+    set straps {}
     set index 0
     foreach letter $pattern {
         set x [expr {$x0 + 0.29 + $l / 2.0 + $index * $pitch}]
         if {$letter eq "D"} {
-            place_unit $dummy $x $yc 0
-            lassign {VSS VSS VSS} drain gate source
+            place_unit $dummy $x $yc 0 $shift
+            lassign [list $bus $bus $bus] drain gate source
         } else {
-            place_unit $active $x $yc 1
+            place_unit $active $x $yc 1 $shift
             lassign [dict get $roles $letter] drain gate source
             lappend gates $gate
+            lappend straps $x $gate
         }
         lappend stripes [expr {$x - $l / 2.0 - 0.145}] $drain [expr {$x + $l / 2.0 + 0.145}] $source
         incr index
@@ -130,20 +145,26 @@ proc draw_row {device w l pattern roles yc x0 columns vss_left vss_right} {
     if {$gap > 1} {
         for {set i 1} {$i < $index} {incr i} {
             set x [expr {$x0 + $i * $pitch - $gap / 2.0}]
-            rect psd [expr {$x - 0.205}] $tap_y [expr {$x + 0.205}] [expr {$yc + $w / 2.0}]
+            rect ${tap}sd [expr {$x - 0.205}] $tap_y [expr {$x + 0.205}] [expr {$yc + $w / 2.0}]
             rect li [expr {$x - 0.085}] $tap_y [expr {$x + 0.085}] [expr {$yc + $w / 2.0}]
-            rect psc [expr {$x - 0.085}] [expr {$tap_y + 0.5}] [expr {$x + 0.085}] [expr {$yc + $w / 2.0 - 0.2}]
+            rect ${tap}sc [expr {$x - 0.085}] [expr {$tap_y + 0.5}] [expr {$x + 0.085}] [expr {$yc + $w / 2.0 - 0.2}]
         }
     }
-    if {[llength [lsort -unique $gates]] != 1} {
-        error "a row takes one gate net, got $gates"
+    set gate_nets [lsort -unique $gates]
+    if {[llength $gate_nets] == 0} {
+        error "a row needs an active unit"
     }
-    set gate [lindex $gates 0]
 
-    # one metal2 track a drain or source net, spread over the diffusion
+    # one metal2 track a drain or source net, spread over the diffusion, and
+    # one a gate net where the row has more than one
     set tracks {}
     foreach {x net} $stripes {
-        if {$net ne "VSS" && [lsearch $tracks $net] < 0} {lappend tracks $net}
+        if {$net ne $bus && [lsearch $tracks $net] < 0} {lappend tracks $net}
+    }
+    if {[llength $gate_nets] > 1} {
+        foreach {x net} $straps {
+            if {[lsearch $tracks $net] < 0} {lappend tracks $net}
+        }
     }
     set count [llength $tracks]
     set span [expr {$w - 0.6}]
@@ -156,14 +177,28 @@ proc draw_row {device w l pattern roles yc x0 columns vss_left vss_right} {
         dict set track_y [lindex $tracks $i] $y
     }
 
-    # stripes down to the VSS bus or up to their track
+    # stripes down to the bus or up to their track
     set track_end [dict create]
     foreach {x net} $stripes {
-        if {$net eq "VSS"} {
+        if {$net eq $bus} {
             rect m1 [expr {$x - 0.115}] $bottom_y [expr {$x + 0.115}] [expr {$yc - $w / 2.0 + 0.1}]
         } else {
             via_stack $x [dict get $track_y $net] 1 2
             dict set track_end $net $x
+        }
+    }
+
+    # several gate nets: a metal1 strap over each channel from its poly
+    # contact down to the gate's track
+    if {[llength $gate_nets] > 1} {
+        if {$l < 1.0} {error "L=$l leaves no room for a gate strap"}
+        foreach {x net} $straps {
+            set y [dict get $track_y $net]
+            rect m1 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] $gate_y
+            via_stack $x $y 1 2
+            if {![dict exists $track_end $net] || [dict get $track_end $net] < $x} {
+                dict set track_end $net $x
+            }
         }
     }
     dict for {net y} $track_y {
@@ -173,13 +208,18 @@ proc draw_row {device w l pattern roles yc x0 columns vss_left vss_right} {
         column_reach $net $y
     }
 
-    # gate bus over the poly contacts, VSS bus and tap under the row
-    set column [dict get $columns $gate]
-    rect m1 [expr {$column - 0.3}] [expr {$gate_y - 0.115}] [expr {$right - 0.29}] [expr {$gate_y + 0.35}]
-    via_stack $column [expr {$gate_y + 0.1}] 1 3
-    column_reach $gate [expr {$gate_y + 0.1}]
-    rect m1 $vss_left [expr {$tap_y - 0.25}] $vss_right [expr {$bottom_y + 0.115}]
-    tap_line $vss_left $tap_y $vss_right $tap_y 0.25
+    # one gate net: a bus over the poly contacts
+    if {[llength $gate_nets] == 1} {
+        set gate [lindex $gate_nets 0]
+        set column [dict get $columns $gate]
+        rect m1 [expr {$column - 0.3}] [expr {$gate_y - 0.115}] [expr {$right - 0.29}] [expr {$gate_y + 0.35}]
+        via_stack $column [expr {$gate_y + 0.1}] 1 3
+        column_reach $gate [expr {$gate_y + 0.1}]
+    }
+
+    # bus and tap under the row
+    rect m1 $bus_left [expr {$tap_y - 0.25}] $bus_right [expr {$bottom_y + 0.115}]
+    tap_line $bus_left $tap_y $bus_right $tap_y 0.25 $tap
     return $right
 }
 
@@ -192,7 +232,8 @@ proc label_net {name layer x y port} {
     label $name c $layer
     if {$port > 0} {
         port make $port
-        port use [expr {$name eq "VSS" ? "ground" : "signal"}]
+        set use [dict create VSS ground VDD power]
+        port use [expr {[dict exists $use $name] ? [dict get $use $name] : "signal"}]
         port class inout
     }
 }
