@@ -1,0 +1,78 @@
+"""Unit counts and sizes of mirror_sub in the device list, the layout script and the matching bench."""
+
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# layout variables of each device's size
+SIZE_GROUPS = {
+    "unit": ["PA1", "PC1", "PB1", "PN1", "PA2", "PC2", "PB2", "PN2", "PO1", "PO2"],
+    "cascode": ["PQ1", "PQ2"],
+    "pk": ["PK"],
+    "m2c": ["M2c"],
+    "m5": ["M5a", "M5b"],
+}
+COUNTED = SIZE_GROUPS["unit"] + SIZE_GROUPS["cascode"]
+BENCH_DEVICES = {"PA1", "PO1", "PA2", "PO2"}
+
+
+def cell_devices(text):
+    pattern = r"^(\w+)\s+[np]fet_\w+\s.*?\bW=([\d.]+)\s+L=([\d.]+)\s+mult=(\d+)\b"
+    return {name: (float(w), float(l), int(mult)) for name, w, l, mult in re.findall(pattern, text, re.M)}
+
+
+def layout_counts(text):
+    return {name: int(value) for name, value in re.findall(r"^set units\((\w+)\) (\d+)\s*$", text, re.M)}
+
+
+def layout_sizes(text):
+    found = re.findall(r"^set (\w+)_([wl]) ([\d.]+)\s*$", text, re.M)
+    sizes = {}
+    for group, side, value in found:
+        sizes.setdefault(group, {})[side] = float(value)
+    return {group: (size["w"], size["l"]) for group, size in sizes.items() if set(size) == {"w", "l"}}
+
+
+def bench_counts(text):
+    return {name.upper(): int(value) for name, value in re.findall(r"^let units_(\w+) = (\d+)\s*$", text, re.M)}
+
+
+def test_counts_and_sizes_agree():
+    devices = cell_devices((ROOT / "cells/src/mirror_sub.cell").read_text())
+    script = (ROOT / "layout/mirror_sub.tcl").read_text()
+    assert set(devices) == {name for names in SIZE_GROUPS.values() for name in names}
+
+    counts = layout_counts(script)
+    assert counts == {name: devices[name][2] for name in COUNTED}
+
+    # the script draws one of each other device
+    assert all(devices[name][2] == 1 for name in devices if name not in COUNTED)
+
+    sizes = layout_sizes(script)
+    for group, names in SIZE_GROUPS.items():
+        for name in names:
+            assert sizes[group] == devices[name][:2], name
+
+    bench = bench_counts((ROOT / "benches/mirror_sub.sp").read_text())
+    assert bench == {name: devices[name][2] for name in BENCH_DEVICES}
+
+
+def test_known_counts():
+    text = (
+        "PA1 pfet_01v8_lvt D=DA1 G=DA1 S=VDD B=VDD W=80 L=10 mult=8   # loop diode\n"
+        "PO2 pfet_01v8_lvt D=P2 G=DA2 S=VDD B=VDD W=80 L=10 mult=7    # a2\n"
+        "M5a nfet_01v8 D=F G=F S=VSS B=VSS W=40 L=20 mult=1           # flip\n"
+    )
+    assert cell_devices(text) == {"PA1": (80, 10, 8), "PO2": (80, 10, 7), "M5a": (40, 20, 1)}
+    assert layout_counts("set units(PO1) 3\nset units(PO2) 7\n") == {"PO1": 3, "PO2": 7}
+    assert layout_sizes("set unit_w 80\nset unit_l 10\nset m5_w 40\nset m5_l 20\n") == {
+        "unit": (80, 10), "m5": (40, 20)}
+    assert bench_counts("let units_po1 = 3\nlet units_pa2 = 8\n") == {"PO1": 3, "PA2": 8}
+
+
+def test_garbled_or_missing_lines_are_not_counted():
+    assert cell_devices("PA1 pfet_01v8_lvt D=DA1 W=80 L=10 mult=x\nPO2 res_high_po W=1 L=10 mult=2\n") == {}
+    assert layout_counts("set units(PO1) 3O\n# set units(PO2) 7\n") == {}
+    assert layout_sizes("set unit_w 80\nset cascode_l 2\n") == {}
+    assert set(bench_counts("let units_pa1 = 8\n")) != BENCH_DEVICES
