@@ -58,7 +58,7 @@ records: netlists layout
 RUN := build/signoff/gayvar/spec
 PLOT_RUNS := build/plots
 LINE := $(PLOT_RUNS)/line/spec/line
-SOURCE := extracted ctat_weak, ctat_strong and res_array, other blocks schematic
+SOURCE := extracted ctat_weak, ctat_strong, mirror_sub and res_array, other blocks schematic
 
 .PHONY: plot-runs
 plot-runs:

@@ -141,6 +141,7 @@ for {set r 0} {$r < $array_rows} {incr r} {
         lappend pattern $slot($r,$c)
     }
     lappend array_patterns [lappend pattern D]
+    puts "array row $r: $pattern"
 }
 set array_width [row_width [lindex $array_patterns 0] $finger_w $unit_l]
 

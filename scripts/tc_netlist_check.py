@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-CORE = ("ctat_weak", "ctat_strong", "res_array")
+CORE = ("ctat_weak", "ctat_strong", "mirror_sub", "res_array")
 
 
 def bodies(text):

@@ -23,7 +23,7 @@ def test_schematic_core_fails_and_reports_figure(tmp_path, capsys):
     folder = folder_with(tmp_path, "core_schematic.spice", "tc_ppm = 7.29e+01\n")
     assert tc_netlist_check.main([str(folder)]) == 1
     message = capsys.readouterr().err
-    assert "ctat_weak, ctat_strong, res_array not extracted" in message
+    assert "ctat_weak, ctat_strong, mirror_sub, res_array not extracted" in message
     assert "tc_ppm = 7.29e+01" in message
 
 
@@ -37,6 +37,13 @@ def test_one_cell_missing_fails(tmp_path, capsys):
     (tmp_path / "cells.spice").write_text(cut)
     assert tc_netlist_check.main([str(tmp_path)]) == 1
     assert "res_array not extracted" in capsys.readouterr().err
+
+
+def test_schematic_mirror_fails(tmp_path, capsys):
+    text = (CASES / "core_extracted.spice").read_text().replace("C0 VREF VSS 3.4f\n", "")
+    (tmp_path / "cells.spice").write_text(text)
+    assert tc_netlist_check.main([str(tmp_path)]) == 1
+    assert "mirror_sub not extracted" in capsys.readouterr().err
 
 
 def test_missing_netlist_fails(tmp_path, capsys):

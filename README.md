@@ -27,7 +27,7 @@ Gayvar is a 500 mV voltage reference for a low-power radio SoC on SKY130, built 
    (u = one res_high_po_1p41 L=10 unit, about 2.6 kohm; M4 unit nfet_01v8_lvt W=1.5 L=20)
 ```
 
-ctat_weak, ctat_strong and res_array are drawn in Magic Tcl and every bench simulates them extracted (capacitance). mirror_sub, trim_ladder and startup stay schematic.
+ctat_weak, ctat_strong, mirror_sub and res_array are drawn in Magic Tcl and every bench simulates them extracted (capacitance). trim_ladder and startup stay schematic.
 
 ## Results
 
@@ -78,6 +78,7 @@ Each drawn cell also signs off alone, on its extracted layout, with zero DRC err
 | signoff/ctat_weak.toml | extractor.error_mv, V(SR) against a replica M4 (mV, -0.5 to 0.5) | -0.0009 | -0.0007 | -0.0137 |
 | signoff/ctat_strong.toml | extractor.error_mv (mV, -0.5 to 0.5) | -0.0123 | -0.0115 | -0.0249 |
 | signoff/res_array.toml | resistor_ratio, worst R2/R1 and R3/R1 error (%, at most 0.1) | 6.0e-10 | 3.9e-10 | 3.2e-10 |
+| signoff/mirror_sub.toml | output_matching, sigma/mean of a2 I2 - a1 I1 over 40 samples (at most 0.01) | 0.0060 | | |
 
 The layout fault (one R2 unit wired into R1's string) passes LVS, since series resistors merge, and is caught by resistor_ratio at 0.88 %.
 
@@ -89,7 +90,7 @@ doc/extraction_review.rst reads the three extracted netlists against their schem
 
 ![ctat_weak as drawn](doc/plots/ctat_weak.png) ![ctat_strong as drawn](doc/plots/ctat_strong.png)
 
-![res_array as drawn](doc/plots/res_array.png)
+![res_array as drawn](doc/plots/res_array.png) ![mirror_sub as drawn](doc/plots/mirror_sub.png)
 
 Everything not yet built or met is listed, with its reason, in `signoff/pending`, which CI prints.
 
@@ -113,7 +114,7 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 | `spice/bench_load.spice`, `spice/trim_code.spice`, `spice/extractor_fixture.spice` | stimulus and loads of the benches: an nfet_01v8 input pair with its wire on VREF, the trim pins driven from a code through 1 kohm, and the PMOS load and replicas of the extractor benches |
 | `benches/` | ngspice benches, one a figure group, and the resistor-type decks; `benches/model/` holds the model bench's block decks |
 | `model/` | the real-number SystemVerilog model (`gayvar_model.sv`), its Icarus bench and the records bench |
-| `layout/` | Magic Tcl scripts of the drawn cells (ctat_weak, ctat_strong with their shared procs, res_array), run by `make layout` |
+| `layout/` | Magic Tcl scripts of the drawn cells (ctat_weak, ctat_strong and mirror_sub with their shared procs, res_array), run by `make layout` |
 | `acm/` | the ACM and Pelgrom design tool, `python3 -m acm`: fits of the kit's devices, extractor and VREF predictions, sigma shares, headroom at slow and cold, and proposed sizes |
 | `scripts/` | start-up figures, the TC bench's extracted-netlist check, the schematic generator (which also refuses net names that differ only in case), the model bench and its fit, the model's records, the datasheet's table and plots, the layout plots and the extraction summary |
 | `signoff/` | the locked limits, the configurations (gayvar, crossings, headroom and one for each drawn cell) and the pending list |
@@ -126,7 +127,7 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 | --- | --- | --- |
 | startup | settle_us, vref_mv, iq_ua, iq_off_ua | ramps VDD in 10 us with EN high, holds EN low for 100 us at 350 us and raises it, pulses EN low for 2 us at 800 us; every enabled interval lasts at least 300 us. At the end of each interval VREF must lie in 430 to 570 mV, both kick gates must sit within 0.15 V of VDD and both generators must carry more than half their current (V(SR1) above 0.15 V, V(SR2) above 0.22 V). settle_us is the worst time from an edge to the last exit from 1% of the run's final VREF, and the whole run length if any check fails. Currents come from the transient |
 | trim | vref_untrimmed_mv, trimmed_error_pct, step_pct | all 64 codes in one DC sweep; kicks and generators are checked at every code and the VREF window at the middle code |
-| tc | tc_ppm | best code at 40 C, then VREF from -40 to 85 C. The row is judged only on extracted ctat_weak, ctat_strong and res_array: its post step fails on schematic netlists and reports the schematic figure |
+| tc | tc_ppm | best code at 40 C, then VREF from -40 to 85 C. The row is judged only on extracted ctat_weak, ctat_strong, mirror_sub and res_array: its post step fails on schematic netlists and reports the schematic figure |
 | line | lr_mv_per_v | VDD from 1.4 to 1.8 V at the middle code, with VREF against the supply in line.dat |
 | loop | pm_weak_deg, pm_strong_deg | each loop broken from S to G by voltage and current injection with the DC loop closed |
 | ladder | ron_over_step | trim_ladder alone, every pass and bypass switch against one LSB |
@@ -134,6 +135,7 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 | headroom | margin_mv, gate_room_mv, droop_pct | least V_DS past V_DSsat of the core devices that are not diode-connected, room of G under VDD, and the fall of VREF from 1.8 to 1.3 V |
 | ctat_weak, ctat_strong | error_mv | one extracted generator with S joined to G, a kit PMOS load and R: V(SR) against a replica of M4 at the loop's I_B, corrected for the load's own error |
 | res_array_ratio | ratio_error_pct, r1_kohm | the extracted array with every string at 500 mV: R2/R1 and R3/R1 against their unit counts |
+| mirror | iout_na, error_pct, headroom_mv | mirror_sub alone with the generators' tt currents on its loop diodes, S held at its loop voltage, M2a replicas on NB and VREF held at 500 mV: the output current, its error from the unit counts' ratio, and the least V_SD of the output devices. iout_na is 0 unless the error is within 5% and every output device keeps 100 mV |
 | model | max_error_mv, supply_error_mv, ramp_error_us, ladder_dnl_lsb and the fit's figures | a command bench, scripts/model_bench.py: block runs of benches/model at the corner, the fit, the model in Icarus (trim at 40 C, both supply ends, EN edge, supply ramp), then the whole reference at the model's trimmed code over temperature at 1.4 and 1.8 V |
 
 The line, tc, loop, noise and headroom benches apply the same window at their operating point and print a failing figure outside it.
