@@ -232,8 +232,7 @@ proc label_net {name layer x y port} {
     label $name c $layer
     if {$port > 0} {
         port make $port
-        set use [dict create VSS ground VDD power]
-        port use [expr {[dict exists $use $name] ? [dict get $use $name] : "signal"}]
+        port use [expr {$name eq "VSS" ? "ground" : $name eq "VDD" ? "power" : "signal"}]
         port class inout
     }
 }
