@@ -8,18 +8,18 @@ Xdut vdd 0 da1 db1 nb1 s1 da2 db2 nb2 s2 vref mirror_sub
 
 * generator drains on the loop diodes, the reference's currents at tt and 27 C
 VA1 da1 drain_a1 0
-IA1 drain_a1 0 594n
-IB1 db1 0 144n
+IA1 drain_a1 0 425n
+IB1 db1 0 105n
 VA2 da2 drain_a2 0
-IA2 drain_a2 0 1066n
-IB2 db2 0 254n
+IA2 drain_a2 0 977n
+IB2 db2 0 233n
 
 * M2a of each generator on NB, and S held at its loop voltage
 XM2A1 nb1 nb1 0 0 sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 XM2A2 nb2 nb2 0 0 sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-VS1 hold1 0 0.776
+VS1 hold1 0 0.645
 RS1 s1 hold1 1k
-VS2 hold2 0 1.005
+VS2 hold2 0 0.994
 RS2 s2 hold2 1k
 
 * VREF held through 1 kohm, with the input pair that it drives
@@ -33,9 +33,9 @@ op
 
 * unit counts of cells/src/mirror_sub.cell
 let units_pa1 = 8
-let units_po1 = 5
+let units_po1 = 3
 let units_pa2 = 8
-let units_po2 = 8
+let units_po2 = 7
 
 let iout_na = i(vhold)*1e9
 let nominal_na = (i(va2)*units_po2/units_pa2 - i(va1)*units_po1/units_pa1)*1e9

@@ -11,12 +11,12 @@ set units(PA2) 8
 set units(PC2) 2
 set units(PB2) 2
 set units(PN2) 2
-set units(PO1) 5
-set units(PO2) 8
+set units(PO1) 3
+set units(PO2) 7
 set cascode_w 80
 set cascode_l 2
-set units(PQ1) 5
-set units(PQ2) 8
+set units(PQ1) 3
+set units(PQ2) 7
 set pk_w 1
 set pk_l 20
 set m2c_w 8
