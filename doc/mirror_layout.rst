@@ -306,6 +306,36 @@ The extra capacitance on DA1 and DA2 costs 1.6 and 1.1 degrees of phase
 margin and 1.4 us of settling. Every other figure moves by less than a
 hundredth of its margin.
 
+The rows with mismatch samples were run on the same pair of configurations.
+Every extracted finger draws its own mismatch, so the two netlists see
+different draws of the same spread, and a sigma from 40 samples is known to
+about 11%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Row
+     - mirror_sub schematic
+     - mirror_sub extracted
+   * - ``signoff sim signoff/gayvar.toml trim --corner tt --samples 40 -j 2``
+       (tt, 40 C)
+     - sigma, trim_reach, trim_step (worst of 40)
+     - 0.0090, 0.164 %, 0.408 %
+     - 0.0081, 0.164 %, 0.413 %
+   * - ``signoff sim signoff/gayvar.toml startup --corner slow -j 2``
+     - startup, worst of 10 samples at -40 and 10 at 85 C (us)
+     - 155.4, the last sign-off run (README, Results)
+     - 157.6
+   * - ``signoff sim signoff/crossings.toml startup -j 2``
+     - startup_fs_hot, worst of 10 samples (us)
+     - 151.1, the last sign-off run (README, Results)
+     - 158.4
+   * - ``signoff sim signoff/crossings.toml line --samples 0 -j 2``
+     - line_kick_floor (mV/V)
+     - 0.53, the last sign-off run (README, Results)
+     - 0.533
+
 The model bench fails on the extracted mirror_sub. Its generator deck reads
 the sourcing and sinking copies as the drain currents of PQ2 and M5b by their
 schematic names, which the extracted netlist does not have, so ngspice stops
