@@ -12,10 +12,12 @@ Each pfet_01v8_lvt unit of the device list is cut into four fingers of a
 quarter of its W (W=20 L=10 for the W=80 L=10 mirror units, W=20 L=2 for the
 W=80 L=2 cascodes), and M5a and M5b into four fingers of W=10 L=20. LVS merges
 the parallel fingers again. The finger W stays above 7 um, in the same model
-bin as the device list's W, and a quarter-size finger draws a quarter of the
-area, so the mismatch of a unit is unchanged. Four fingers a unit make every
-finger count even, which the common centroid below needs for odd unit counts
-such as PO1's five.
+bin as the device list's W. Each finger draws its own mismatch on a quarter of
+the gate area, so four of them spread as one unit does. At 1 uA, a W=80 L=10
+diode and four W=20 L=10 fingers in parallel differ by 0.41 mV in V_SG (tt,
+one ngspice operating point of the two side by side). Four fingers a unit make
+every finger count even, which the common centroid below needs for odd unit
+counts such as PO1's five.
 
 Floorplan
 ---------
