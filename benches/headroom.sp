@@ -21,7 +21,7 @@ set num_threads=1
 op
 let inside = (v(vref) gt 0.43) and (v(vref) lt 0.57)
 let quiet = (v(vdd) - v(xdut.xstart.k1) lt 0.15) and (v(vdd) - v(xdut.xstart.k2) lt 0.15)
-let alive = (v(xdut.sr1) gt 0.15) and (v(xdut.sr2) gt 0.22)
+let alive = (v(xdut.sr1) gt 0.16) and (v(xdut.sr2) gt 0.31)
 let running = inside and quiet and alive
 
 * V_DSsat = U_T (sqrt(1 + i_f) + 3), with i_f from g_m/I_D = 2 / (n U_T (1 + sqrt(1 + i_f))).

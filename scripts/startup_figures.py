@@ -197,8 +197,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("path", nargs="?", help="waveform file (default $SIGNOFF_DIR/startup.dat)")
     parser.add_argument("--kick-margin", type=float, default=0.15)
-    parser.add_argument("--sr1-min", type=float, default=0.15)
-    parser.add_argument("--sr2-min", type=float, default=0.22)
+    parser.add_argument("--sr1-min", type=float, default=0.16)
+    parser.add_argument("--sr2-min", type=float, default=0.31)
     options = parser.parse_args(argv)
 
     path = options.path
