@@ -4,6 +4,8 @@ Gayvar trim: VREF at every code of TRIM5..TRIM0
 .include "$ROOT/spice/bench_load.spice"
 .include "$ROOT/spice/trim_code.spice"
 
+.options klu
+
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 10
 BEN enx 0 V = v(vsup)
@@ -15,8 +17,27 @@ Xcode code vsup t0 t1 t2 t3 t4 t5 trim_code
 Xdut vdd 0 en t0 t1 t2 t3 t4 t5 vref gayvar
 Xload vref 0 vref_load
 
+* Under ngspice's HSPICE mode every point of a dc sweep is a new operating point from the
+* devices' initial guesses, which this circuit only reaches by gmin stepping. Nodesets on
+* the loop nodes and VREF, taken from one operating point of this sample, start each code
+* from there instead.
+.param start_n1=0 start_n2=0 start_vref=0
+.nodeset v(xdut.n1)={start_n1} v(xdut.n2)={start_n2} v(vref)={start_vref}
+
 .control
 set num_threads=1
+
+* starting point at code 0; reset keeps the sample's mismatch
+op
+let start_n1 = v(xdut.n1)
+let start_n2 = v(xdut.n2)
+let start_vref = v(vref)
+alterparam start_n1 = $&start_n1
+alterparam start_n2 = $&start_n2
+alterparam start_vref = $&start_vref
+set start = "$&start_vref"
+reset
+
 dc vcode 0 63 1
 let vrefs = v(vref)
 
@@ -27,12 +48,17 @@ let alive = (v(xdut.xcore.sr1) gt 0.15) and (v(xdut.xcore.sr2) gt 0.22)
 let running = quiet and alive
 let inside = (vrefs[32] gt 0.43) and (vrefs[32] lt 0.57)
 
+* the sweep's code 0 must be the starting point's, or the sample changed at reset
+let start_vref = $start
+let restart_mv = abs(vrefs[0] - start_vref) * 1000
+let same = restart_mv lt 0.05
+
 * figures, failing unless every code ran
 let steps = abs(vrefs[1,63] - vrefs[0,62]) / vrefs[0,62]
 let error = abs(vrefs - 0.5) / 0.5
-let failed = 64 - 64*mean(running) + 1 - inside
+let failed = 64 - 64*mean(running) + 1 - inside + 1 - same
 if failed > 0
-  echo "note: $&failed failures of the kick or generator check, or of the middle code's VREF window"
+  echo "note: $&failed failures of the kick or generator check, of the middle code's VREF window or of the restart"
   let vrefs[32] = 0
   let error = 1 + error
   let steps = 1 + steps
@@ -42,6 +68,6 @@ let trimmed_error_pct = vecmin(error)*100
 let step_pct = vecmax(steps)*100
 let code_low_mv = vrefs[0]*1000
 let code_high_mv = vrefs[63]*1000
-print vref_untrimmed_mv trimmed_error_pct step_pct code_low_mv code_high_mv
+print vref_untrimmed_mv trimmed_error_pct step_pct code_low_mv code_high_mv restart_mv
 .endc
 .end
