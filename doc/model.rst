@@ -6,16 +6,20 @@ It gives VREF from die temperature, supply, trim code and EN:
 
 .. code-block:: text
 
-   VREF = R3(code, T) (a2 I2(T, VDD) - a1 I1(T, VDD))        once started, else 0
-   a1 I1, a2 I2 = c0 + c1 dT + c2 dT^2 + dV (s0 + s1 dT + s2 dT^2)
-   R3(code, T)  = (R_UNIT (246 + code) + R_SWITCH) (1 + R_TC1 dT + R_TC2 dT^2)
+   VREF = R3(code, T) IOUT(T, VDD)                           once started, else 0
+   IOUT = a2 I2 - a1 I1 = c0 + c1 dT + c2 dT^2 + dV (s0 + s1 dT + s2 dT^2)
+   R3(code, T)  = (R_UNIT (N_FIXED + code) + R_SWITCH) (1 + R_TC1 dT + R_TC2 dT^2)
    dT = T - 40 C, dV = VDD - 1.8 V
 
-a1 I1 is the current that M5b sinks from VREF and a2 I2 the current that the
-cascode PQ2 sources into it. Each is quadratic in temperature, with a supply
-term that is itself quadratic in temperature, fitted from runs at 1.4 and
-1.8 V. R3 follows the unit resistor and the binary ladder, so every code is
-modelled, not only the trimmed one.
+IOUT is the current that mirror_sub drives out of its VREF pin, the cascode
+PQ2's a2 I2 less the a1 I1 that M5b sinks. It is quadratic in temperature,
+with a supply term that is itself quadratic in temperature, fitted from the
+pin's current at 1.4 and 1.8 V. The bench reads that current with an ammeter
+in series with the pin, so the fit uses no device name inside mirror_sub and
+holds for its extracted layout as well as for its schematic. R3 follows the
+unit resistor and the binary ladder, so every code is modelled, not only the
+trimmed one. N_FIXED, the units of R3's fixed part, is read from the device
+list of res_array (cells/src/res_array.cell).
 
 VREF is 0 while EN is low or VDD is below V_ON, the lowest supply at which the
 output current holds within 1 % of its value at 1.4 V. The start-up delay
@@ -35,7 +39,7 @@ trim_ladder and startup as schematics. Its block decks are in benches/model.
 Deck               Run
 =================  =====================================================================
 generators         the core with VREF held at 500 mV, -40 to 85 C at 1.4 and at 1.8 V,
-                   reading the drain currents of PQ2 and M5b and the VREF pin's current
+                   reading the current out of mirror_sub's VREF pin
 supply             the same core at 40 C from 1.4 V down to 1.0 V, for V_ON
 ladder             R3 at each of the 64 codes at 40 C, and over temperature at code 32
 startup_en         the whole reference, EN rising at 50 us with the supply up

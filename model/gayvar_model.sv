@@ -1,7 +1,7 @@
 // Gayvar 500 mV reference, real-number model
 //
-//   VREF = R3(code, T) (a2 I2(T, VDD) - a1 I1(T, VDD))      once started, else 0
-//   a1 I1, a2 I2 = c0 + c1 dT + c2 dT^2 + dV (s0 + s1 dT + s2 dT^2)
+//   VREF = R3(code, T) IOUT(T, VDD)                          once started, else 0
+//   IOUT = a2 I2 - a1 I1 = c0 + c1 dT + c2 dT^2 + dV (s0 + s1 dT + s2 dT^2)
 //   R3(code, T)  = (R_UNIT (N_FIXED + code) + R_SWITCH) (1 + R_TC1 dT + R_TC2 dT^2)
 //   dT = T - T0, dV = VDD - V0
 //
@@ -33,14 +33,11 @@ endmodule
 module gayvar_model #(
   parameter real T0 = 40.0,                 // C, the trim temperature, centre of the fits
   parameter real V0 = 1.8,                  // V, supply of the main term
-  // a1 I1, the sinking copy (A)
-  parameter real I1_C0 = 3.6e-7, parameter real I1_C1 = -9.1e-10, parameter real I1_C2 = -4.0e-13,
-  parameter real I1_S0 = 7.4e-10, parameter real I1_S1 = -4.6e-12, parameter real I1_S2 = 2.5e-14,
-  // a2 I2, the sourcing copy (A)
-  parameter real I2_C0 = 1.05e-6, parameter real I2_C1 = -1.25e-9, parameter real I2_C2 = -1.0e-12,
-  parameter real I2_S0 = 2.6e-9, parameter real I2_S1 = -1.4e-11, parameter real I2_S2 = 7.2e-14,
+  // a2 I2 - a1 I1, the current out of the mirror's VREF pin (A)
+  parameter real IOUT_C0 = 6.9e-7, parameter real IOUT_C1 = -3.4e-10, parameter real IOUT_C2 = -6.2e-13,
+  parameter real IOUT_S0 = 1.8e-9, parameter real IOUT_S1 = -9.3e-12, parameter real IOUT_S2 = 4.8e-14,
   // R3: the fixed string of res_array and the binary ladder of trim_ladder
-  parameter real N_FIXED = 246.0,           // units of R3 in res_array
+  parameter real N_FIXED = 246.0,           // units of R3 in res_array, from its device list
   parameter real R_UNIT = 2.6e3,            // ohm, one res_high_po unit, L = 10 um
   parameter real R_SWITCH = 1.1e3,          // ohm, the ladder's switches at any code
   parameter real R_TC1 = 4.9e-4,            // 1/C
@@ -66,13 +63,12 @@ module gayvar_model #(
   assign arm = (en === 1'b1) && (vdd >= V_ON);
   gayvar_startup_timer #(.COUNT(COUNT)) timer (.tick(tick), .arm(arm), .ready(ready));
 
-  real dt, dv, i1, i2, r3;
+  real dt, dv, iout, r3;
   always @* begin
     dt = temp_c - T0;
     dv = vdd - V0;
-    i1 = I1_C0 + I1_C1 * dt + I1_C2 * dt * dt + dv * (I1_S0 + I1_S1 * dt + I1_S2 * dt * dt);
-    i2 = I2_C0 + I2_C1 * dt + I2_C2 * dt * dt + dv * (I2_S0 + I2_S1 * dt + I2_S2 * dt * dt);
+    iout = IOUT_C0 + IOUT_C1 * dt + IOUT_C2 * dt * dt + dv * (IOUT_S0 + IOUT_S1 * dt + IOUT_S2 * dt * dt);
     r3 = (R_UNIT * (N_FIXED + real'(trim)) + R_SWITCH) * (1.0 + R_TC1 * dt + R_TC2 * dt * dt);
-    vref = (ready === 1'b1) ? r3 * (i2 - i1) : 0.0;
+    vref = (ready === 1'b1) ? r3 * iout : 0.0;
   end
 endmodule

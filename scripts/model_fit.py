@@ -1,15 +1,17 @@
 """Fit the Gayvar model's parameters from the model bench's block runs at one corner."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parents[1]
+RES_ARRAY = ROOT / "cells" / "src" / "res_array.cell"
 T0 = 40.0          # C, trim temperature, centre of the fits
 V0 = 1.8           # V, supply of the main term
 V_LOW = 1.4        # V, the other supply end
-N_FIXED = 246      # units of R3 in res_array
 CODES = 64
 BAND = 0.01        # settling band and the supply floor's tolerance, as the start-up row
 FINAL_WINDOW = 10e-6
@@ -77,8 +79,20 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def fit_ladder(codes, r3):
-    """R_UNIT and R_SWITCH of R3 = R_UNIT (N_FIXED + code) + R_SWITCH, and the worst step
+def fixed_units(path=RES_ARRAY):
+    """Units in the fixed part of R3, from the device list of res_array (R3[N-1:0])."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise FitError(f"cannot read {path}: {error}") from None
+    found = re.findall(r"^R3\[(\d+):0\]\s", text, re.M)
+    if len(found) != 1:
+        raise FitError(f"{path} names R3[N:0] {len(found)} times, not once")
+    return int(found[0]) + 1
+
+
+def fit_ladder(codes, r3, fixed):
+    """R_UNIT and R_SWITCH of R3 = R_UNIT (fixed + code) + R_SWITCH, and the worst step
     error in units (DNL): a segment one unit short or long reads near -1 or +1."""
     codes = np.asarray(codes, dtype=float)
     if len(codes) != CODES or np.any(np.round(codes) != np.arange(CODES)):
@@ -86,7 +100,7 @@ def fit_ladder(codes, r3):
     unit, intercept = np.polyfit(codes, r3, 1)
     if unit <= 0:
         raise FitError(f"R3 falls with the code ({unit:.4g} ohm a code)")
-    switch = intercept - unit * N_FIXED
+    switch = intercept - unit * fixed
     dnl = worst(np.diff(r3) / unit - 1.0)
     return unit, switch, dnl
 
@@ -135,36 +149,30 @@ def settle_time(time, vref, event, band=BAND):
     return float(time[last + 1] - event), final
 
 
-def fit(folder):
+def fit(folder, cell=RES_ARRAY):
     folder = Path(folder)
     params, figures = {}, {}
 
-    # output copies over temperature at both supply ends
-    high = read_columns(folder / "generators_1v8.dat", ["isrc", "isnk", "iout"], len(TEMPERATURES))
-    low = read_columns(folder / "generators_1v4.dat", ["isrc", "isnk", "iout"], len(TEMPERATURES))
-    for run in (high, low):
+    # output current at the VREF pin over temperature at both supply ends
+    high = read_columns(folder / "generators_1v8.dat", ["iout"], len(TEMPERATURES))
+    low = read_columns(folder / "generators_1v4.dat", ["iout"], len(TEMPERATURES))
+    for run, vdd in ((high, V0), (low, V_LOW)):
         if not np.allclose(run["sweep"], TEMPERATURES):
             raise FitError("the generator runs are not -40 to 85 C in 5 C steps")
-        # the two drain currents must make the current at the VREF pin, less the junctions'
-        # leakage; a gap of more than 1% means that the deck read other devices
-        gap = worst(run["isrc"] - run["isnk"] - run["iout"]) / np.mean(run["iout"])
-        if abs(gap) > 0.01:
-            raise FitError(f"a2 I2 - a1 I1 misses the VREF pin's current by {100 * gap:.3f}%")
-        # the sourcing side carries the leakage, so that the two make the pin's current
-        run["isrc"] = run["iout"] + run["isnk"]
+        # a2 I2 - a1 I1 leaves the mirror's VREF pin; a pin that sinks means a swapped sense
+        # or a copy that has lost its generator
+        if np.any(run["iout"] <= 0):
+            raise FitError(f"the VREF pin sinks current at {vdd} V, {worst(run['iout']):.4g} A")
     temperature = high["sweep"]
-    for name, column in (("I1", "isnk"), ("I2", "isrc")):
-        main, supply = fit_current(temperature, high[column], low[column])
-        for index in range(3):
-            params[f"{name}_C{index}"] = main[index]
-            params[f"{name}_S{index}"] = supply[index]
-    # how far the quadratics miss the output current at either end, in % of it
+    main, supply = fit_current(temperature, high["iout"], low["iout"])
+    for index in range(3):
+        params[f"IOUT_C{index}"] = main[index]
+        params[f"IOUT_S{index}"] = supply[index]
+    # how far the quadratic misses the output current at either end, in % of it
     misses = []
     for run, vdd in ((high, V0), (low, V_LOW)):
-        dt, dv = temperature - T0, vdd - V0
-        modelled = [evaluate([params[f"{n}_C{i}"] + dv * params[f"{n}_S{i}"] for i in range(3)], dt)
-                    for n in ("I2", "I1")]
-        misses.append(worst((modelled[0] - modelled[1]) / run["iout"] - 1.0))
+        modelled = evaluate(main + (vdd - V0) * supply, temperature - T0)
+        misses.append(worst(modelled / run["iout"] - 1.0))
     figures["current_fit_error_pct"] = 100 * worst(misses)
 
     # supply floor, R3 at every code and over temperature
@@ -172,7 +180,8 @@ def fit(folder):
     params["V_ON"] = supply_floor(supply["sweep"], supply["iout"])
 
     codes = read_columns(folder / "ladder_codes.dat", ["r3"], CODES)
-    unit, switch, dnl = fit_ladder(codes["sweep"], codes["r3"])
+    params["N_FIXED"] = fixed_units(cell)
+    unit, switch, dnl = fit_ladder(codes["sweep"], codes["r3"], params["N_FIXED"])
     params["R_UNIT"], params["R_SWITCH"] = unit, switch
     figures["ladder_dnl_lsb"] = dnl
     heat = read_columns(folder / "ladder_temperature.dat", ["r3"], len(TEMPERATURES))
@@ -191,9 +200,8 @@ def fit(folder):
     return params, figures
 
 
-ORDER = ["I1_C0", "I1_C1", "I1_C2", "I1_S0", "I1_S1", "I1_S2",
-         "I2_C0", "I2_C1", "I2_C2", "I2_S0", "I2_S1", "I2_S2",
-         "R_UNIT", "R_SWITCH", "R_TC1", "R_TC2", "V_ON", "T_START"]
+ORDER = ["IOUT_C0", "IOUT_C1", "IOUT_C2", "IOUT_S0", "IOUT_S1", "IOUT_S2",
+         "N_FIXED", "R_UNIT", "R_SWITCH", "R_TC1", "R_TC2", "V_ON", "T_START"]
 
 
 def svh(params, corner, vdd, temp):

@@ -10,19 +10,18 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
 import model_fit  # noqa: E402
 
-# round numbers whose VREF is easy by hand: R3 = 3 kohm (246 + code) + 1.5 kohm
-KNOWN = {"I1_C0": 4.0e-7, "I1_C1": -1.0e-9, "I1_C2": 0.0, "I1_S0": 1.0e-9, "I1_S1": 0.0, "I1_S2": 0.0,
-         "I2_C0": 1.0e-6, "I2_C1": 0.0, "I2_C2": 2.0e-13, "I2_S0": 0.0, "I2_S1": 0.0, "I2_S2": 0.0,
-         "R_UNIT": 3000.0, "R_SWITCH": 1500.0, "R_TC1": 1.0e-4, "R_TC2": 0.0,
+# round numbers whose VREF is easy by hand: R3 = 3 kohm (250 + code) + 1.5 kohm; the fixed
+# count differs from the model's default, so that the test sees it arrive
+KNOWN = {"IOUT_C0": 6.0e-7, "IOUT_C1": 1.0e-9, "IOUT_C2": 2.0e-13, "IOUT_S0": -1.0e-9, "IOUT_S1": 0.0,
+         "IOUT_S2": 0.0, "N_FIXED": 250, "R_UNIT": 3000.0, "R_SWITCH": 1500.0, "R_TC1": 1.0e-4, "R_TC2": 0.0,
          "V_ON": 1.2, "T_START": 100e-6}
 
 
 def vref(temp, vdd, code):
     dt, dv = temp - 40.0, vdd - 1.8
-    i1 = 4.0e-7 - 1.0e-9 * dt + 1.0e-9 * dv
-    i2 = 1.0e-6 + 2.0e-13 * dt * dt
-    r3 = (3000.0 * (246 + code) + 1500.0) * (1 + 1.0e-4 * dt)
-    return r3 * (i2 - i1)
+    iout = 6.0e-7 + 1.0e-9 * dt + 2.0e-13 * dt * dt - 1.0e-9 * dv
+    r3 = (3000.0 * (250 + code) + 1500.0) * (1 + 1.0e-4 * dt)
+    return r3 * iout
 
 
 @pytest.fixture(scope="module")
@@ -42,7 +41,7 @@ def output(tmp_path_factory):
 
 def test_vref_follows_the_equations(output):
     model = model_bench.read_model(output)
-    # 246 + code units: the code nearest 500 mV at 40 C and 1.4 V
+    # 250 + code units: the code nearest 500 mV at 40 C and 1.4 V
     expected = min(range(64), key=lambda code: abs(vref(40.0, 1.4, code) - 0.5))
     assert model["code"] == expected
     for (vdd, temp), value in model["temp"].items():

@@ -1,9 +1,9 @@
-Gayvar model bench: generator currents over temperature at one supply
+Gayvar model bench: output current over temperature at one supply
 * The model bench fills in @HEADER@, @NETLIST@, @ROOT@, @VDD@ and @NAME@ for the output
 * file. The blocks are joined as in gayvar_core of the top-level netlist, with VREF held at
-* 500 mV so that the output copies are read at the operating point. The sourcing copy a2 I2 is the drain current of the
-* cascode PQ2 and the sinking copy a1 I1 that of M5b; mirror_sub stays a schematic in the
-* sign-off, so its device names hold. VIO reads their difference at the VREF pin as a check.
+* 500 mV so that the output current is read at the operating point. VIO reads a2 I2 - a1 I1
+* at mirror_sub's VREF pin, so the deck needs no device name inside a cell and serves a
+* drawn mirror as well as its schematic.
 
 .include "@HEADER@"
 .include "@NETLIST@"
@@ -28,11 +28,8 @@ VHOLD vref 0 0.5
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save i(vio) @m.xmirror.xpq2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xmirror.xm5b.msky130_fd_pr__nfet_01v8[id]
 dc temp -40 85 5
-let isrc = @m.xmirror.xpq2.msky130_fd_pr__pfet_01v8_lvt[id]
-let isnk = @m.xmirror.xm5b.msky130_fd_pr__nfet_01v8[id]
 let iout = i(vio)
-wrdata @NAME@.dat isrc isnk iout
+wrdata @NAME@.dat iout
 .endc
 .end
