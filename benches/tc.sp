@@ -16,11 +16,30 @@ Xcode code vsup t0 t1 t2 t3 t4 t5 trim_code
 Xdut vdd 0 en t0 t1 t2 t3 t4 t5 vref gayvar
 Xload vref 0 vref_load
 
+* Every code starts from nodesets on the loop nodes and VREF at 40 C, code 0, as in the trim
+* bench.
+.param start_n1=0 start_n2=0 start_vref=0
+.nodeset v(xdut.n1)={start_n1} v(xdut.n2)={start_n2} v(vref)={start_vref}
+
 .control
 set num_threads=1
 
-* best code at 40 C; a one-point temperature sweep leaves the corner's .temp alone
+* starting point at 40 C, code 0; a one-point temperature sweep leaves the corner's .temp alone
+dc vcode 0 0 1 temp 40 40 1
+let start_n1 = v(xdut.n1)
+let start_n2 = v(xdut.n2)
+let start_vref = v(vref)
+alterparam start_n1 = $&start_n1
+alterparam start_n2 = $&start_n2
+alterparam start_vref = $&start_vref
+set start = "$&start_vref"
+reset
+
+* best code at 40 C; code 0 must come out as at the starting point, or reset changed the sample
 dc vcode 0 63 1 temp 40 40 1
+let start_vref = $start
+let restart_mv = abs(v(vref)[0] - start_vref) * 1000
+set restart = "$&restart_mv"
 let error = abs(v(vref) - 0.5)
 let best = 0
 let index = 0
@@ -35,26 +54,30 @@ let vref_40 = v(vref)[best]*1000
 set vref40 = "$&vref_40"
 
 * temperature sweep at that code; vectors of the first sweep are gone after it
+* Away from 40 C a Newton start from the nodesets meets reltol up to 5 uV from the answer, so
+* noopiter takes every temperature by gmin stepping, as without nodesets.
 alter vcode dc = $code
+option noopiter
 dc temp -40 85 5
 let vrefs = v(vref)
 let inside = (v(vref) gt 0.43) and (v(vref) lt 0.57)
 let quiet = (v(vdd) - v(xdut.xcore.xstart.k1) lt 0.15) and (v(vdd) - v(xdut.xcore.xstart.k2) lt 0.15)
 let alive = (v(xdut.xcore.sr1) gt 0.15) and (v(xdut.xcore.sr2) gt 0.22)
 let running = inside and quiet and alive
-let failed = length(running) - length(running)*mean(running)
+let restart_mv = $restart
+let failed = length(running) - length(running)*mean(running) + (restart_mv ge 0.05)
 
 * box TC against VREF at 40 C, failing unless every temperature ran
 let vref_40_mv = $vref40
 let tc_ppm = (vecmax(vrefs) - vecmin(vrefs)) / (vref_40_mv/1000) / 125 * 1e6
 if failed > 0
-  echo "note: $&failed temperatures out of the VREF window, kick or generator check"
+  echo "note: $&failed temperatures out of the VREF window, kick or generator check, or a failed restart"
   let tc_ppm = 1e4 + tc_ppm
 end
 let tc_code = $code
 let vref_cold_mv = vrefs[0]*1000
 let vref_hot_mv = vrefs[length(vrefs) - 1]*1000
-print tc_ppm tc_code vref_40_mv vref_cold_mv vref_hot_mv
+print tc_ppm tc_code vref_40_mv vref_cold_mv vref_hot_mv restart_mv
 set wr_vecnames
 wrdata tc.dat v(vref)
 .endc

@@ -4,8 +4,6 @@ Gayvar trim: VREF at every code of TRIM5..TRIM0
 .include "$ROOT/spice/bench_load.spice"
 .include "$ROOT/spice/trim_code.spice"
 
-.options klu
-
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 10
 BEN enx 0 V = v(vsup)

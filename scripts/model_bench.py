@@ -32,9 +32,17 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def log_errors(lines):
+    """Lines of an ngspice log that void its run. An operating point that gmin and source
+    stepping both missed is taken from a transient, which need not have settled, so it
+    counts as an error too."""
+    return [line for line in lines if line.lower().startswith(("error", "fatal"))
+            or "simulation(s) aborted" in line.lower() or "transient op started" in line.lower()]
+
+
 def run_deck(template, folder, fields, outputs):
     """Fill in a deck of benches/model, run it in its own folder, and return the folder.
-    A run fails on a non-zero status, an error line in the log, or a missing output."""
+    A run fails on a non-zero status, an error in the log, or a missing output."""
     folder.mkdir(parents=True, exist_ok=True)
     text = (DECKS / f"{template}.sp").read_text()
     for key, value in fields.items():
@@ -46,9 +54,7 @@ def run_deck(template, folder, fields, outputs):
     with open(folder / f"{template}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, timeout=60 * MINUTES).returncode
-    lines = (folder / f"{template}.log").read_text(errors="replace").splitlines()
-    errors = [line for line in lines if line.lower().startswith(("error", "fatal"))
-              or "simulation(s) aborted" in line.lower()]
+    errors = log_errors((folder / f"{template}.log").read_text(errors="replace").splitlines())
     if status != 0 or errors:
         raise BenchError(f"{template} failed (status {status}): {errors[:3]}")
     for name in outputs:

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
 import model_fit  # noqa: E402
@@ -64,3 +65,12 @@ def test_unknown_values_and_garbled_lines_fail(output):
         model_bench.read_model(output.replace("code ", "code x", 1))
     with pytest.raises(model_bench.BenchError, match="incomplete"):
         model_bench.read_model("\n".join(line for line in output.splitlines() if not line.startswith("ramp")))
+
+
+def test_a_point_from_a_transient_op_voids_a_block_run():
+    lines = (CASES / "model_transient_op.txt").read_text().splitlines()
+    assert model_bench.log_errors(lines) == ["Note: Transient op started"]
+    recovered = [line for line in lines if "Transient op" not in line]
+    assert model_bench.log_errors(recovered) == []
+    broken = recovered + ["Error: no such vector vref", "ngspice-45 done: simulation(s) aborted"]
+    assert model_bench.log_errors(broken) == broken[-2:]
