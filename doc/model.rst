@@ -51,7 +51,9 @@ scripts/model_fit.py fits the parameters from the first five and writes them
 for Icarus. T_START comes from the EN edge. The supply ramp is kept out of the
 fit so that the bench can compare the model's ramp with it. The model then
 trims itself at 40 C (the code nearest 500 mV), and the bench simulates the
-whole reference at that code.
+whole reference at that code. A block run fails on an error in its log, and
+also where ngspice took an operating point from a transient after gmin and
+source stepping both failed, since that transient need not have settled.
 
 Results
 -------

@@ -28,3 +28,11 @@ sourcing side, so that the two copies make the pin's current exactly. The
 quadratics then miss the output current by 0.05 % at slow, and the model
 meets the transistors within 0.27 mV at the corner's supply (model bench,
 slow, extracted core).
+
+The generator runs have since dropped the device currents. They read only
+the current out of mirror_sub's VREF pin, and the fit takes one quadratic
+with its supply term for a2 I2 - a1 I1. Least squares is linear, so this is
+the difference of the two copies' fits above, and the model's VREF comes out
+the same to nine digits at tt, slow and fast (model bench, extracted core).
+The fit needs no device name inside mirror_sub, whose extracted layout
+renames its devices.

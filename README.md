@@ -125,8 +125,8 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 | Bench | Figures | What it does |
 | --- | --- | --- |
 | startup | settle_us, vref_mv, iq_ua, iq_off_ua | ramps VDD in 10 us with EN high, holds EN low for 100 us at 350 us and raises it, pulses EN low for 2 us at 800 us; every enabled interval lasts at least 300 us. At the end of each interval VREF must lie in 430 to 570 mV, both kick gates must sit within 0.15 V of VDD and both generators must carry more than half their current (V(SR1) above 0.15 V, V(SR2) above 0.22 V). settle_us is the worst time from an edge to the last exit from 1% of the run's final VREF, and the whole run length if any check fails. Currents come from the transient |
-| trim | vref_untrimmed_mv, trimmed_error_pct, step_pct | all 64 codes in one DC sweep; kicks and generators are checked at every code and the VREF window at the middle code |
-| tc | tc_ppm | best code at 40 C, then VREF from -40 to 85 C. The row is judged only on extracted ctat_weak, ctat_strong and res_array: its post step fails on schematic netlists and reports the schematic figure |
+| trim | vref_untrimmed_mv, trimmed_error_pct, step_pct | all 64 codes in one DC sweep, each started from nodesets of one operating point of the sample; kicks and generators are checked at every code and the VREF window at the middle code |
+| tc | tc_ppm | best code at 40 C, searched from nodesets as in trim, then VREF from -40 to 85 C. The row is judged only on extracted ctat_weak, ctat_strong and res_array: its post step fails on schematic netlists and reports the schematic figure |
 | line | lr_mv_per_v | VDD from 1.4 to 1.8 V at the middle code, with VREF against the supply in line.dat |
 | loop | pm_weak_deg, pm_strong_deg | each loop broken from S to G by voltage and current injection with the DC loop closed |
 | ladder | ron_over_step | trim_ladder alone, every pass and bypass switch against one LSB |
