@@ -6,23 +6,23 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
 import model_fit  # noqa: E402
 
-# round numbers whose VREF is easy by hand: R3 = 3 kohm (246 + code) + 1.5 kohm
-KNOWN = {"I1_C0": 4.0e-7, "I1_C1": -1.0e-9, "I1_C2": 0.0, "I1_S0": 1.0e-9, "I1_S1": 0.0, "I1_S2": 0.0,
-         "I2_C0": 1.0e-6, "I2_C1": 0.0, "I2_C2": 2.0e-13, "I2_S0": 0.0, "I2_S1": 0.0, "I2_S2": 0.0,
-         "R_UNIT": 3000.0, "R_SWITCH": 1500.0, "R_TC1": 1.0e-4, "R_TC2": 0.0,
+# round numbers whose VREF is easy by hand: R3 = 3 kohm (250 + code) + 1.5 kohm; the fixed
+# count differs from the model's default, so that the test sees it arrive
+KNOWN = {"IOUT_C0": 6.0e-7, "IOUT_C1": 1.0e-9, "IOUT_C2": 2.0e-13, "IOUT_S0": -1.0e-9, "IOUT_S1": 0.0,
+         "IOUT_S2": 0.0, "N_FIXED": 250, "R_UNIT": 3000.0, "R_SWITCH": 1500.0, "R_TC1": 1.0e-4, "R_TC2": 0.0,
          "V_ON": 1.2, "T_START": 100e-6}
 
 
 def vref(temp, vdd, code):
     dt, dv = temp - 40.0, vdd - 1.8
-    i1 = 4.0e-7 - 1.0e-9 * dt + 1.0e-9 * dv
-    i2 = 1.0e-6 + 2.0e-13 * dt * dt
-    r3 = (3000.0 * (246 + code) + 1500.0) * (1 + 1.0e-4 * dt)
-    return r3 * (i2 - i1)
+    iout = 6.0e-7 + 1.0e-9 * dt + 2.0e-13 * dt * dt - 1.0e-9 * dv
+    r3 = (3000.0 * (250 + code) + 1500.0) * (1 + 1.0e-4 * dt)
+    return r3 * iout
 
 
 @pytest.fixture(scope="module")
@@ -42,7 +42,7 @@ def output(tmp_path_factory):
 
 def test_vref_follows_the_equations(output):
     model = model_bench.read_model(output)
-    # 246 + code units: the code nearest 500 mV at 40 C and 1.4 V
+    # 250 + code units: the code nearest 500 mV at 40 C and 1.4 V
     expected = min(range(64), key=lambda code: abs(vref(40.0, 1.4, code) - 0.5))
     assert model["code"] == expected
     for (vdd, temp), value in model["temp"].items():
@@ -65,3 +65,12 @@ def test_unknown_values_and_garbled_lines_fail(output):
         model_bench.read_model(output.replace("code ", "code x", 1))
     with pytest.raises(model_bench.BenchError, match="incomplete"):
         model_bench.read_model("\n".join(line for line in output.splitlines() if not line.startswith("ramp")))
+
+
+def test_a_point_from_a_transient_op_voids_a_block_run():
+    lines = (CASES / "model_transient_op.txt").read_text().splitlines()
+    assert model_bench.log_errors(lines) == ["Note: Transient op started"]
+    recovered = [line for line in lines if "Transient op" not in line]
+    assert model_bench.log_errors(recovered) == []
+    broken = recovered + ["Error: no such vector vref", "ngspice-45 done: simulation(s) aborted"]
+    assert model_bench.log_errors(broken) == broken[-2:]
