@@ -21,7 +21,7 @@ dc vsup 1.4 1.8 0.02
 let vrefs = v(vref)
 let inside = (v(vref) gt 0.43) and (v(vref) lt 0.57)
 let quiet = (v(vdd) - v(xdut.xcore.xstart.k1) lt 0.15) and (v(vdd) - v(xdut.xcore.xstart.k2) lt 0.15)
-let alive = (v(xdut.xcore.sr1) gt 0.15) and (v(xdut.xcore.sr2) gt 0.22)
+let alive = (v(xdut.xcore.sr1) gt 0.16) and (v(xdut.xcore.sr2) gt 0.31)
 let running = inside and quiet and alive
 let failed = length(running) - length(running)*mean(running)
 

@@ -42,7 +42,7 @@ let vrefs = v(vref)
 * window: both kicks off and both generators above half current at every code,
 * VREF in range at the middle code; the end codes may leave the range by design
 let quiet = (v(vdd) - v(xdut.xcore.xstart.k1) lt 0.15) and (v(vdd) - v(xdut.xcore.xstart.k2) lt 0.15)
-let alive = (v(xdut.xcore.sr1) gt 0.15) and (v(xdut.xcore.sr2) gt 0.22)
+let alive = (v(xdut.xcore.sr1) gt 0.16) and (v(xdut.xcore.sr2) gt 0.31)
 let running = quiet and alive
 let inside = (vrefs[32] gt 0.43) and (vrefs[32] lt 0.57)
 
