@@ -1,24 +1,24 @@
 # Gayvar
 
-Gayvar is a 500 mV voltage reference for a low-power radio SoC on SKY130, built from MOSFETs and poly resistors only. Two NMOS V_T-extractor generators make CTAT currents at different inversion levels, one in weak inversion (ctat_weak) and one in moderate-to-strong inversion (ctat_strong). A pfet_01v8_lvt mirror array subtracts a1 I1 from a2 I2 and drives the difference into R3, so that VREF = R3 (a2 I2 - a1 I1). The strong generator's M4 sits at the curvature null of VREF(T), and the weight K between the two slopes is set by a2/a1 in half-current output fingers and by R1/R2 in single resistor units. The output fingers are cascoded. R3 ends in a 6-bit trim ladder at its ground end, and a 29 pF MIM capacitor filters VREF. An EN-gated start-up cell kicks each generator until it carries about a third of its current, and holds both off while EN is low.
+Gayvar is a 500 mV voltage reference for a low-power radio SoC on SKY130, built from MOSFETs and poly resistors only. Two NMOS V_T-extractor generators make CTAT currents at different inversion levels, one in weak inversion (ctat_weak) and one in moderate-to-strong inversion (ctat_strong). A pfet_01v8_lvt mirror array subtracts a1 I1 from a2 I2 and drives the difference into R3, so that VREF = R3 (a2 I2 - a1 I1). The weak generator's M4 is 256 units, so that it stays in weak inversion (i_f below 1) at every corner and temperature. The strong generator's M4 is a 2 by 3 stack of the same unit. A longer stack would null the curvature that the weak generator brings, but it would cost 32 mV of headroom at slow and cold, so VREF(T) keeps a bow of about 1 ppm/C2. The weight K between the two slopes is set by a2/a1 in half-current output fingers and by R1/R2 in single resistor units. The output fingers are cascoded. R3 ends in a 6-bit trim ladder at its ground end, and a 29 pF MIM capacitor filters VREF. An EN-gated start-up cell kicks each generator until it carries about a third of its current, and holds both off while EN is low.
 
 ```
                    VDD
                     |
       +-------------+-----------------------------------------+
       | mirror_sub: pfet_01v8_lvt units W=80 L=10             |
-      |  loop diodes 8 units, copies 2   a1 = 2.5   a2 = 4    |
+      |  loop diodes 8 units, copies 2   a1 = 1.5   a2 = 3.5  |
       |  outputs cascoded (PQ, biased by PK)                  |
       +--+--------+--------+--------+---+----------+----------+
          |DA1 DB1 |S1 NB1  |DA2 DB2 |S2 |a1 I1     |a2 I2
          |        |        |        |   v          |
    +-----+--------+--+  +--+--------+--+ M5 flip --+----------+----> VREF
    | ctat_weak       |  | ctat_strong  |  (sinks a1 I1)        |
-   | M4 = 24 units   |  | M4 = 2 x 3   |                   R3 fixed, 246 u
+   | M4 = 256 units  |  | M4 = 2 x 3   |                   R3 fixed, 247 u
    | weak inversion  |  | stack, null  |                       |  RT
    +-----+-----------+  +------+-------+                   trim_ladder
          | SR1                 | SR2                      6 bits, 1..32 u
-       R1, 252 u             R2, 205 u                   29 pF on VREF
+       R1, 261 u             R2, 221 u                   29 pF on VREF
          |                     |                             |
    -----+---------------------+-----------------------------+----- VSS
 
@@ -27,7 +27,7 @@ Gayvar is a 500 mV voltage reference for a low-power radio SoC on SKY130, built 
    (u = one res_high_po_1p41 L=10 unit, about 2.6 kohm; M4 unit nfet_01v8_lvt W=1.5 L=20)
 ```
 
-ctat_weak, ctat_strong, mirror_sub and res_array are drawn in Magic Tcl and every bench simulates them extracted (capacitance). trim_ladder and startup stay schematic.
+ctat_weak, ctat_strong, mirror_sub and res_array are drawn in Magic Tcl and every bench of the reference simulates them extracted (capacitance). trim_ladder and startup are not drawn yet and are simulated as schematics with estimated wire loads.
 
 ## Results
 
