@@ -14,8 +14,8 @@ set m2_l 16
 set m2_units 1
 set cap_w 50
 set cap_l 50
-set cap_units 2
-set cap_columns 2
+set cap_units 1
+set cap_columns 1
 
 set cell ctat_weak
 set row_gap 0.6
