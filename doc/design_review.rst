@@ -5,9 +5,9 @@ The plan was reviewed from the specification and the plan alone, before any
 design work, and each finding was fixed in the plan. The table keeps each
 failing case with the run that covers it now. Unless a line says otherwise,
 a run is ``signoff run signoff/gayvar.toml`` of this landing, whose benches
-simulate the extracted ctat_weak, ctat_strong and res_array with the other
-three cells as schematic netlists, and its figures are in the README's results
-table.
+simulate the extracted ctat_weak, ctat_strong, mirror_sub and res_array with
+trim_ladder and startup as schematic netlists, and its figures are in the
+README's results table.
 
 Findings of the plan's review
 -----------------------------
@@ -196,10 +196,11 @@ larger mismatch draws, the crossings of the ranges and other supply ramps.
      - serious
      - Strong M4 at the curvature null, then K and R3 again.
      - The K sweep note: the strong M4 became a 2 by 3 stack of the unit, at
-       +0.09 ppm/C2 against +4.4 before. Bench tc on the extracted core gives
-       5.9, 7.9 and 34.9 ppm/C at tt, slow and fast, so tc_typical is met.
-       The design tool's ideal-mirror null sits at a lower W/L, and its design
-       table says why.
+       +0.09 ppm/C2 against +4.4 before, and bench tc on the extracted core
+       gave 5.9, 7.9 and 34.9 ppm/C. With the weak M4 in weak inversion
+       (finding 19) the curvature is back at +1.1 ppm/C2, since the stack
+       that nulls it costs 32 mV of headroom at slow, and bench tc gives
+       30.7, 21.3 and 33.4 ppm/C at tt, slow and fast. tc_typical is met.
    * - 15
      - At slow, -40 C and 1.4 V the strong M1a had 114 mV of V_DS, and the
        curvature move would put it in triode.
@@ -231,3 +232,98 @@ larger mismatch draws, the crossings of the ranges and other supply ramps.
        extracted core, outside CI: 4.9 to 64.9 ppm/C at tt, 6.3 to 60.9 at
        slow and 12.7 to 62.7 at fast, against 175. The nominal rows read 5.9,
        7.9 and 34.9.
+
+Findings of the second landing's review
+---------------------------------------
+
+The reference with ctat_weak, ctat_strong and res_array drawn was reviewed on
+its extracted core, with the crossings of the ranges, other supply ramps,
+minimum supply, supply rejection, integrated noise, a trim code changed while
+running and another draw of mismatch. The plan's later steps were reviewed
+with the ACM fits and short sweeps of the weak M4 alone (findings 25 and 26).
+From this landing on, every bench of signoff/gayvar.toml and
+signoff/crossings.toml simulates ctat_weak, ctat_strong, mirror_sub and
+res_array extracted, with trim_ladder and startup as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Sigma and TC rows were labelled "extracted core" while mirror_sub,
+       which carries most of the VREF variance, was a schematic.
+     - serious
+     - mirror_sub drawn by layout/mirror_sub.tcl, every ratio group on the
+       array's centroid, dummies, an n-tap ring on the PMOS and a p-tap
+       ring on the NMOS.
+     - signoff/mirror_sub.toml (DRC, LVS and the row output_matching,
+       sigma/mean 0.46 % of the output current over 40 samples at tt on
+       the extracted block, limit 1 %). The gayvar and crossings
+       configurations give mirror_sub its layout key, and bench tc's check
+       refuses a schematic mirror_sub. The mirror layout note.
+   * - 19
+     - The weak M4 ran at i_f = 1.21 at 40 C, the edge of moderate
+       inversion.
+     - serious
+     - 256 units of the M4 unit, with a1 = 1.5, a2 = 3.5, R1 = 261,
+       R2 = 221 and R3 = 247 units.
+     - Bench inversion of signoff/headroom.toml and its row weak_inversion:
+       g_m/I_D of weak M4 is 0.852 to 0.937 of the plateau at tt, slow and
+       fast, -40 and 85 C (limit 0.83). The design table gives i_f = 0.35 at
+       40 C. The K sweep note, section on the weak generator.
+   * - 20
+     - The datasheet labelled the trim switch and trim step error rows
+       "extracted core", though both come from trim_ladder alone.
+     - minor
+     - Each row names its netlist.
+     - The datasheet's table (scripts/datasheet.py).
+   * - 21
+     - The datasheet's load note gave R3 as 720 to 820 kohm, and no bench
+       printed R3.
+     - minor
+     - Bench output prints R3, the output resistance and the pole at each
+       corner.
+     - Bench output in every gayvar run; the datasheet's load note quotes
+       it.
+   * - 22
+     - The window thresholds certified 32 to 47 % of each generator's
+       current where the text said half.
+     - minor
+     - V(SR1) above 0.16 V and V(SR2) above 0.31 V. SR2's threshold
+       certifies at least half of I2 at every corner and temperature. SR1
+       can't: V(SR1) falls from 380 mV at slow, -40 C to 180 mV at sf, 85 C,
+       so 0.16 V is as far as the crossings allow.
+     - Every bench's window. The README gives the share that each threshold
+       certifies at each corner.
+   * - 23
+     - crossings.toml gave fs as fast NMOS and slow PMOS.
+     - minor
+     - The kit's fs parameters move nfet_01v8_lvt 27 mV slower and
+       pfet_01v8_lvt 155 mV faster, and the configuration says so.
+     - signoff/crossings.toml.
+   * - 24
+     - headroom_margin took BSIM4's vdsat, 35 mV for PO2 at slow in weak
+       inversion, where the plan takes U_T (sqrt(1 + i_f) + 3).
+     - minor
+     - Bench headroom computes V_DSsat by the plan's definition from each
+       device's g_m/I_D and prints BSIM4's beside it.
+     - headroom_margin: 95.2 mV at the strong M1a (BSIM4 155.1 mV), against
+       85.2 mV on the old sizes.
+   * - 25
+     - Moving the weak M4 with a2 alone would have raised a2 I2 - a1 I1 by
+       half and cut R3 to about 180 units, a trim step of 0.67 %.
+     - serious
+     - a1, a2 and R2 re-set together, R3's fixed part kept at 247 units.
+     - trim_step, 0.400 to 0.410 % over 20 samples at each corner; the
+       output current is 0.69 uA at tt (bench output). The K sweep note.
+   * - 26
+     - A check of 0.85 of the plateau would fail at slow, -40 C, though
+       i_f stays below 1.
+     - serious
+     - The criterion is i_f below 1, a ratio of at least 0.83.
+     - The row weak_inversion, least 0.852 at fast, -40 C.
