@@ -17,7 +17,7 @@ the gate area, so four of them spread as one unit does. At 1 uA, a W=80 L=10
 diode and four W=20 L=10 fingers in parallel differ by 0.41 mV in V_SG (tt,
 one ngspice operating point of the two side by side). Four fingers a unit make
 every finger count even, which the common centroid below needs for odd unit
-counts such as PO1's five.
+counts such as PO1's three.
 
 Floorplan
 ---------
@@ -45,11 +45,11 @@ nets that both tap the substrate would be shorted.
      - ``D PK D``
    * - pfet 2
      - PQ1 (1), PQ2 (2), fingers W=20 L=2
-     - ``D`` and 26 fingers interleaved in proportion, mirrored into the
-       other 26, and ``D``
+     - ``D`` and 20 fingers interleaved in proportion, mirrored into the
+       other 20, and ``D``
    * - pfet 3 to 11
      - the mirror array, fingers W=20 L=10
-     - 9 rows of 19 fingers in common centroid, ``D`` at each end
+     - 9 rows of 17 fingers in common centroid, ``D`` at each end
 
 Every row has a metal1 bus with a tap line under it on its body net (VSS or
 VDD), which joins the ring on both sides. Dummies have every terminal on that
@@ -89,11 +89,10 @@ on the centre where the count of places is odd. The script then counts every
 device's fingers and checks that its mean row and column are the centre, and
 stops otherwise.
 
-With today's counts the array has 164 fingers in 9 rows of 19, with 7
-dummies inside it (one of them on the centre) besides the 18 at the row ends.
-The bottom row reads ``D PA1 PA2 PO2 PO1 PC1 PB1 PN1 PA1 PA2 PO2 PC2 PB2 PN2
-PO1 PA1 PA2 PO2 D PA1 D`` and the top row is the same reversed. Magic's log
-prints every row.
+With today's counts the array has 152 fingers in 9 rows of 17, with one
+dummy inside it, on the centre, besides the 18 at the row ends. The bottom row
+reads ``D PA1 PA2 PO2 PO1 PC1 PB1 PA1 PA2 PO2 PN1 PC2 PB2 PA1 PA2 PN2 PO2 PA1
+D`` and the top row is the same reversed. Magic's log prints every row.
 
 .. list-table::
    :header-rows: 1
@@ -102,10 +101,10 @@ prints every row.
      - Fingers (units)
      - Centroid
    * - PA2, PC2, PO2
-     - 32, 8, 32 (8, 2, 8)
-     - array centre, row 5 of 9, finger 10 of 19
+     - 32, 8, 28 (8, 2, 7)
+     - array centre, row 5 of 9, finger 9 of 17
    * - PA1, PC1, PO1
-     - 32, 8, 20 (8, 2, 5)
+     - 32, 8, 12 (8, 2, 3)
      - array centre
    * - PB1, PN1
      - 8, 8 (2, 2)
@@ -149,28 +148,26 @@ odd counts of every array device (PA1 7, PC1 1, PB1 3, PN1 1, PA2 9, PC2 3,
 PB2 1, PN2 3, PO1 3, PO2 7), and with two fingers a unit, each on a scratch
 copy whose device list was edited to match. Each drew with zero DRC errors
 and an LVS match (``signoff run signoff/mirror_sub.toml --only drc,lvs``).
-The 3/7 array has 152 fingers in 9 rows of 17 and covers 64427 um^2. With one
-finger a unit, PO1's five units give an odd finger count and the script stops
-with a message.
+With one finger a unit, an odd unit count such as PO1's three gives an odd
+finger count, and the script stops with a message.
 
 Area
 ----
 
-The cell measures 273.6 x 258.1 um, 70611 um^2 by signoff's LVS figure. The
-fingers of the array cover 32800 um^2 of gate, and the array with its tracks
-and taps takes about 250 x 202 um of the n-well. The NMOS ring is 233 um wide,
-so a strip of about 40 x 27 um to its right is empty, as are the ends of the
-PK and cascode rows.
+The cell measures 249.6 x 258.1 um, 64427 um^2 by signoff's LVS figure. The
+fingers of the array cover 30400 um^2 of gate. The NMOS ring is narrower
+than the n-well above it, so a strip to its right is empty, as are the ends
+of the PK and cascode rows.
 
 Bench
 -----
 
 Bench ``mirror`` (``benches/mirror_sub.sp``) drives the cell as it sits in
 the reference at tt and 27 C. Current sinks draw the generators' drain
-currents from the loop diodes (I_A1 594 nA, I_B1 144 nA, I_A2 1066 nA, I_B2
-254 nA, read from the reference's schematic operating point there), an
+currents from the loop diodes (I_A1 425 nA, I_B1 105 nA, I_A2 977 nA, I_B2
+233 nA, read from the reference's schematic operating point there), an
 nfet_01v8 W=8 L=16 replica of each generator's M2a loads NB, and S1 and S2
-are held at their loop voltages (776 and 1005 mV) through 1 kohm. VREF is
+are held at their loop voltages (645 and 994 mV) through 1 kohm. VREF is
 held at 500 mV through 1 kohm, beside the input pair of ``bench_load``.
 
 The figure ``iout_na`` is the current into VREF, a2 I2 - a1 I1. It is forced
@@ -192,9 +189,9 @@ balance rather than the output, so this figure does not see them.
 Results
 -------
 
-``signoff run signoff/mirror_sub.toml -j 2`` ends SIGNOFF PASS in about 51 s,
-with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
-match against ``build/lvs/mirror_sub.spice``, and the row met.
+``signoff run signoff/mirror_sub.toml`` ends SIGNOFF PASS, with zero DRC
+errors in the kit's KLayout deck and Magic's full rules, an LVS match against
+``build/lvs/mirror_sub.spice``, and the row met.
 
 .. list-table::
    :header-rows: 1
@@ -202,19 +199,19 @@ match against ``build/lvs/mirror_sub.spice``, and the row met.
    * - Run (bench mirror, tt)
      - Netlist
      - Figure
-   * - ``signoff run signoff/mirror_sub.toml -j 2``, row output_matching
+   * - ``signoff run signoff/mirror_sub.toml``, row output_matching
      - extracted
-     - sigma/mean 0.0060 (limit 0.01), iout_na 688.0 to 705.3 nA
+     - sigma/mean 0.0046 (limit 0.01)
    * - ``signoff sim signoff/mirror_sub.toml mirror --corner tt --samples 40
        --schematic -D netlist=sim``
      - schematic, ``build/sim``
-     - sigma/mean 0.0061, iout_na 687.3 to 706.1 nA
+     - sigma/mean 0.0047, iout_na 687.8 to 702.9 nA
    * - ``signoff sim signoff/mirror_sub.toml mirror --corner tt --samples 0``
      - extracted
-     - iout_na 695.28, error_pct 0.077, headroom_mv 417
+     - iout_na 694.26, error_pct -0.18, headroom_mv 378
    * - the same with ``--corner slow`` and ``--corner fast``
      - extracted
-     - error_pct -1.55 and 1.35, headroom_mv 342 and 469
+     - error_pct -2.09 and 1.34, headroom_mv 311 and 424
 
 The schematic run needs ``-D netlist=sim``. Under ``--schematic`` alone the
 configuration simulates its LVS netlist, whose devices carry ``m=`` without
@@ -222,7 +219,7 @@ the kit's ``mult`` and so share one mismatch draw, and the row then reads
 0.0163. The row only runs at tt, and the slow and fast figures come from the
 tt currents and S voltages, which the generators do not hold there.
 
-The extracted netlist has 255 devices: 164 array fingers with 25 dummies, 52
+The extracted netlist has 228 devices: 152 array fingers with 19 dummies, 40
 cascode fingers with 2 dummies, PK with 2, M2c with 2 and 8 M5 fingers with 2.
 Extraction adds this capacitance (fF, ``scripts/extraction_summary.py`` on
 ``build/sim/mirror_sub.spice`` and ``build/extracted/mirror_sub.spice``):
@@ -234,20 +231,20 @@ Extraction adds this capacitance (fF, ``scripts/extraction_summary.py`` on
      - Added
      - Largest neighbour
    * - DA1, DA2
-     - 882, 991
-     - VDD, 464 and 518
+     - 782, 925
+     - VDD, 411 and 491
    * - DB1, DB2
-     - 338, 318
-     - VDD, 138 and 136
+     - 330, 367
+     - VDD, 135 and 170
    * - NB1, NB2
-     - 203, 190
-     - DB1 51, VDD 72
+     - 194, 182
+     - DB1 50, VDD 71
    * - S1, S2
-     - 196, 181
-     - VDD, 69 and 59
+     - 172, 165
+     - VDD, 44 and 45
    * - VREF
-     - 206
-     - VDD, 64
+     - 181
+     - VDD, 55
 
 Each is small beside what the node already carries: the gates of the loop
 diodes and their copies on DA, 10 pF on S and 29 pF on VREF.
@@ -257,12 +254,14 @@ In the reference
 
 ``signoff/gayvar.toml`` and ``signoff/crossings.toml`` give mirror_sub its
 layout, so every bench of the reference simulates it extracted, and the TC
-bench's post step now also refuses a schematic mirror_sub. Each bench was run
-once at tt with ``signoff sim signoff/gayvar.toml BENCH --corner tt --samples
-0 -j 2``, on this configuration and on a copy without mirror_sub's
-``[[cell]]`` entry, so that the two differ only in mirror_sub's netlist.
-ctat_weak, ctat_strong and res_array are extracted in both, and trim_ladder
-and startup are schematic.
+bench's post step now also refuses a schematic mirror_sub. Before the weak
+generator moved into weak inversion (weak M4 24 units, a1 = 2.5, a2 = 4),
+each bench was run once at tt with ``signoff sim signoff/gayvar.toml BENCH
+--corner tt --samples 0 -j 2``, on this configuration and on a copy without
+mirror_sub's ``[[cell]]`` entry, so that the two differ only in mirror_sub's
+netlist. ctat_weak, ctat_strong and res_array are extracted in both, and
+trim_ladder and startup are schematic. The figures of today's sizes are in
+the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -338,10 +337,7 @@ about 11%.
      - 0.53, the last sign-off run (README, Results)
      - 0.533
 
-The model bench fails on the extracted mirror_sub. Its generator deck reads
-the sourcing and sinking copies as the drain currents of PQ2 and M5b by their
-schematic names, which the extracted netlist does not have, so ngspice stops
-with ``RHS "@m.xmirror.xpq2.msky130_fd_pr__pfet_01v8_lvt[id]" invalid`` and
-the bench exits with an error. The rows model_agreement and ladder_dnl are
-then not measured, which fails them, until that deck reads its currents at
-the pins.
+On those runs the model bench still read its output copies as the drain
+currents of PQ2 and M5b by their schematic names, which the extracted netlist
+does not have, so it stopped with an error. It now reads the current at
+mirror_sub's VREF pin (the model note), and runs on the extracted cell.
