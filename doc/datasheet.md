@@ -1,6 +1,6 @@
 # Gayvar, 500 mV MOSFET-only voltage reference, SKY130
 
-Gayvar gives a 500 mV reference for a radio SoC from a 1.4 to 1.8 V supply, from -40 to 85 C, with about 5 uA of supply current. It has no bipolar device. Two NMOS V_T-extractor generators make CTAT currents at different inversion levels, a pfet_01v8_lvt mirror takes their weighted difference, and that current flows into a res_high_po resistor R3 whose lower end is a 6-bit trim ladder. The output is trimmed once, at 40 C, to the code nearest 500 mV. A 29 pF MIM capacitor filters VREF. A start-up circuit kicks both generators out of their zero-current state after power-up and after every EN edge.
+Gayvar gives a 500 mV reference for a radio SoC from a 1.4 to 1.8 V supply, from -40 to 85 C, with about 4 uA of supply current. It has no bipolar device. Two NMOS V_T-extractor generators make CTAT currents at different inversion levels, a pfet_01v8_lvt mirror takes their weighted difference, and that current flows into a res_high_po resistor R3 whose lower end is a 6-bit trim ladder. The output is trimmed once, at 40 C, to the code nearest 500 mV. A 29 pF MIM capacitor filters VREF. A start-up circuit kicks both generators out of their zero-current state after power-up and after every EN edge.
 
 ## Block diagram
 
@@ -32,7 +32,7 @@ Gayvar gives a 500 mV reference for a radio SoC from a 1.4 to 1.8 V supply, from
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, resistors and capacitors high) and fast (ff, 1.8 V, 85 C, resistors and capacitors low), as the specification sets them. A row with its own temperature or supply runs there at each of its corners. Three more corners hold the crossings of the ranges that once failed: fs_hot (fs, 1.4 V, 85 C), sf_hot_high (sf, 1.8 V, 85 C) and ff_hot_highres (ff, 1.8 V, 85 C, resistors and capacitors high). Min and max are over the corners and the mismatch samples that each row takes, and typ is the tt value.
 
-Each row names its source. "Extracted core" is the whole reference with ctat_weak, ctat_strong and res_array extracted from their layouts (capacitance only) and mirror_sub, trim_ladder and startup as schematics. "Schematic" is the whole reference on schematic netlists. "Drawn cell alone" is one drawn cell extracted in its own bench. "Model against the extracted core" is the SystemVerilog model, fitted at that corner from block runs, compared with the extracted core at its trimmed code. The source also names the bench whose run gave the line.
+Each row names its source. "Extracted core" is the whole reference with ctat_weak, ctat_strong, mirror_sub and res_array extracted from their layouts (capacitance only) and trim_ladder and startup as schematics. "trim_ladder schematic alone" is the ladder on its own, in bench ladder, or with the extracted res_array in the model bench's ladder deck. "Schematic" is the whole reference on schematic netlists. "Drawn cell alone" is one drawn cell extracted in its own bench. "Model against the extracted core" is the SystemVerilog model, fitted at that corner from block runs, compared with the extracted core at its trimmed code. The source also names the bench whose run gave the line.
 
 Supply rejection, integrated noise, R3, the output resistance and pole, the EN-low current and the lowest supply are characterisation lines. Of these, the supply rejection at 100 Hz (at least 26 dB, the specification's line limit of 50 mV/V as a ratio) and the lowest supply (at most 1.4 V, the bottom of the specified supply) are rows of our own with a limit, and the others are printed without one.
 
@@ -101,13 +101,13 @@ The model's box TC is lower than the transistors' at fast (26.6 against 34.9 ppm
 
 ![ctat_weak as drawn by layout/ctat_weak.tcl](plots/ctat_weak.png) ![ctat_strong as drawn by layout/ctat_strong.tcl](plots/ctat_strong.png)
 
-![res_array as drawn by layout/res_array.tcl](plots/res_array.png)
+![res_array as drawn by layout/res_array.tcl](plots/res_array.png) ![mirror_sub as drawn by layout/mirror_sub.tcl](plots/mirror_sub.png)
 
 ## Application notes
 
 ### Trim
 
-Trim at 40 C with the supply that the SoC will run at. Power up with EN high and any code, wait at least 200 us, and measure VREF with a meter whose input draws no DC current. Step the code and keep the one nearest 500 mV. Each code adds one unit to the 246 units of R3, so a step is 0.32 % to 0.41 % of VREF and the best code lies within about 0.2 % of 500 mV. The code is static. Hold it in fuses or a register that is set before EN rises; a code that changes while the reference runs was not simulated.
+Trim at 40 C with the supply that the SoC will run at. Power up with EN high and any code, wait at least 200 us, and measure VREF with a meter whose input draws no DC current. Step the code and keep the one nearest 500 mV. Each code adds one unit to the 247 units of R3, so a step is 0.32 % to 0.41 % of VREF and the best code lies within about 0.2 % of 500 mV. The code is static. Hold it in fuses or a register that is set before EN rises; a code that changes while the reference runs was not simulated.
 
 ### EN and power-up
 
@@ -127,10 +127,10 @@ VREF stays within 1 % of its 1.8 V value down to 1.25 V at slow and -40 C, the w
 
 | Item | Reason |
 | --- | --- |
-| Production trim search | the specification leaves it to a later issue; the trim here is a search over all 64 codes in simulation |
-| Low-noise output filter | a later issue; the noise row is a .noise estimate at the middle code, with the 29 pF filter only |
+| Production trim search | follows in later work; the trim here is a search over all 64 codes in simulation |
+| Low-noise output filter | follows in later work; the noise rows are .noise estimates at the middle code, with the 29 pF filter only |
 | Load regulation | no bench draws a DC load current; the output resistance gives its effect |
 | Mismatch over temperature on every row | only the rows that take samples do so, at their own corners |
 | Long-term drift, ageing and package stress | not in the kit's models |
-| mirror_sub, trim_ladder and startup drawn | they stay schematics, as the specification sets; their layout parasitics are estimated wire loads only |
+| trim_ladder and startup drawn | not drawn yet; they are simulated as schematics, and their layout parasitics are estimated wire loads only |
 | Extraction with resistance | the drawn cells are extracted with capacitance only |
