@@ -125,7 +125,7 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 
 | Bench | Figures | What it does |
 | --- | --- | --- |
-| startup | settle_us, vref_mv, iq_ua, iq_off_ua | ramps VDD in 10 us with EN high, holds EN low for 100 us at 350 us and raises it, pulses EN low for 2 us at 800 us; every enabled interval lasts at least 300 us. At the end of each interval VREF must lie in 430 to 570 mV, both kick gates must sit within 0.15 V of VDD and both generators must carry more than half their current (V(SR1) above 0.15 V, V(SR2) above 0.22 V). settle_us is the worst time from an edge to the last exit from 1% of the run's final VREF, and the whole run length if any check fails. Currents come from the transient. iq_off_ua is taken 99 us after EN falls, which at tt and slow is before the current has settled, so the output bench gives the EN-low current |
+| startup | settle_us, vref_mv, iq_ua, iq_off_ua | ramps VDD in 10 us with EN high, holds EN low for 100 us at 350 us and raises it, pulses EN low for 2 us at 800 us; every enabled interval lasts at least 300 us. At the end of each interval VREF must lie in 430 to 570 mV, both kick gates must sit within 0.15 V of VDD and both generators must pass the window below (V(SR1) above 0.16 V, V(SR2) above 0.31 V). settle_us is the worst time from an edge to the last exit from 1% of the run's final VREF, and the whole run length if any check fails. Currents come from the transient. iq_off_ua is taken 99 us after EN falls, which at tt and slow is before the current has settled, so the output bench gives the EN-low current |
 | trim | vref_untrimmed_mv, trimmed_error_pct, step_pct | all 64 codes in one DC sweep, each started from nodesets of one operating point of the sample; kicks and generators are checked at every code and the VREF window at the middle code |
 | tc | tc_ppm | best code at 40 C, searched from nodesets as in trim, then VREF from -40 to 85 C. The row is judged only on extracted ctat_weak, ctat_strong, mirror_sub and res_array: its post step fails on schematic netlists and reports the schematic figure |
 | line | lr_mv_per_v, min_supply_v | VDD from 1.4 to 1.8 V at the middle code, with VREF against the supply in line.dat, then down from 1.4 to 1.0 V for the lowest supply with VREF within 1% of its 1.8 V value |
@@ -140,6 +140,15 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 | model | max_error_mv, supply_error_mv, ramp_error_us, ladder_dnl_lsb and the fit's figures | a command bench, scripts/model_bench.py: block runs of benches/model at the corner, the fit, the model in Icarus (trim at 40 C, both supply ends, EN edge, supply ramp), then the whole reference at the model's trimmed code over temperature at 1.4 and 1.8 V |
 
 The line, tc, loop, noise, output and headroom benches apply the same window at their operating point and print a failing figure outside it. The output bench also checks that VREF and both generators are down with EN low.
+
+The window is VREF within 430 to 570 mV, both kick gates within 0.15 V of VDD, V(SR1) above 0.16 V and V(SR2) above 0.31 V. V(SR) is the drop on the generator's R, so each threshold certifies a share of that generator's current. V(SR1) falls from 380 mV at slow and -40 C to 180 mV at sf and 85 C, so no one threshold on it certifies half of I1 everywhere, and 0.16 V is as high as the hot crossings allow. The shares below come from V(SR) in a DC temperature sweep at the middle code on the schematic netlists.
+
+| Corner, temperature | V(SR1) (mV) | I1 certified | V(SR2) (mV) | I2 certified |
+| --- | --- | --- | --- | --- |
+| tt, -40 / 27 / 85 C | 362 / 287 / 215 | 44 / 56 / 74 % | 591 / 560 / 529 | 52 / 55 / 59 % |
+| slow, -40 / 85 C | 380 / 235 | 42 / 68 % | 606 / 543 | 51 / 57 % |
+| fast, -40 / 85 C | 344 / 197 | 47 / 81 % | 578 / 517 | 54 / 60 % |
+| fs_hot, sf_hot_high, ff_hot_highres, 85 C | 249, 180, 182 | 64, 89, 88 % | 562, 495, 489 | 55, 63, 63 % |
 
 ## Use
 
