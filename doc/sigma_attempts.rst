@@ -179,3 +179,35 @@ The redesign sized for margin from the shares of the design tool
 The largest shares in the sensitivity run are PA2 33 %, PO2 21 %, the
 strong M2a and M2b 6 % each and PC2 5 %. The same 200 samples give a worst
 trim_reach of 0.173 % and a worst trim_step of 0.419 %.
+
+Weak generator in weak inversion
+--------------------------------
+
+Moving the weak M4 to 256 units with a1 = 1.5 and a2 = 3.5 (the K sweep
+note) lowered the spread, since the output fingers are fewer and the strong
+generator's current per copy is less. The sensitivity run was repeated on the
+new sizes in the same way: a DC operating point at tt, 40 C and the middle
+code on the schematic netlists, each transistor of ctat_weak, ctat_strong and
+mirror_sub in turn given 1 mV more threshold (ngspice's delvto on its BSIM4
+instance), and the change in VREF weighted with the kit's V_T mismatch over
+the square root of its W L mult. The same run on the previous sizes gave
+back the 0.83 % above, which checks the method.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, 40 C, middle code)
+     - Run
+     - Value
+   * - Sensitivity sum
+     - threshold sensitivity run, schematic
+     - 0.625 %
+   * - Sigma/mean, 40 samples (the row)
+     - bench trim, the landing's sign-off run, four drawn cells extracted
+     - see the README
+
+The largest shares are PA2 31 %, PO2 28 %, the strong M2a and M2b 7 % each,
+and PC2, PN2 and PB2 about 4.5 % each. A 200-sample run of bench trim on the
+new sizes was started and stopped unfinished to leave the machine to the
+sign-off run, so the sum stands as the record of margin: 0.625 % against the
+row's 1.5 %.
