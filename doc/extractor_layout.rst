@@ -31,7 +31,7 @@ n-diffusion within 15 um of a p-tap (rule LU.2).
      - ctat_weak
      - ctat_strong
    * - M4, nfet_01v8_lvt W=1.5 L=20
-     - six rows of ``D M M M M D``
+     - 32 rows of ``D``, eight ``M`` and ``D``
      - M4a (A) over M4b (B) at node Y, interleaved as ``D A B B D`` and ``D A A B D``
    * - M1a (A) and M1b (B), nfet_01v8_lvt W=40 L=4
      - ``D A A B A A D``, common centroid
@@ -40,17 +40,18 @@ n-diffusion within 15 um of a p-tap (rule LU.2).
      - ``D A B D``
      - the same
    * - CS, cap_mim_m3_1 W=50 L=50
-     - two units side by side
-     - the same
+     - one unit, about 5 pF
+     - two units side by side, about 10 pF
 
 The MIM bottom plates are one metal3 plate, tied to the ring's bottom side by
 a row of via stacks. Each top plate goes up on a metal4 strap to a metal4 bus
 and through a via3 to the S column.
 
-The cells measure 140.7 x 134.3 um (ctat_weak, 18893 um^2) and 121.2 x 118.7
-um (ctat_strong, 14389 um^2) over the ring. About a fifth of each is the empty
-band to the right of the M1 row, which is 40 um tall and only seven units
-wide.
+The cells measure 224.4 x 234.7 um (ctat_weak, 53127 um^2) and 120.2 x 117.7
+um (ctat_strong, 14389 um^2) inside the ring's centre lines, with the areas as
+signoff reports them. The weak cell's 256 M4 units in rows of eight set its
+width, so the band to the right of the M1 row, which is 40 um tall and only
+seven units wide, and the band beside its single MIM unit are empty.
 
 .. figure:: plots/ctat_weak.png
 
@@ -102,7 +103,7 @@ closes the cell's loop as the top cell does, with S joined to G and a
 ``.nodeset`` on G as its kick. The fixture is the load that mirror_sub gives:
 pfet_01v8_lvt W=80 L=10 diodes PA (8 units) and PB (2 units), copies PC (2
 units) into S and PN (2 units) into NB, and one res_high_po_1p41 whose length
-matches R1 (252 units) or R2 (205 units) at tt.
+matches R1 (261 units) or R2 (221 units) at tt.
 
 At balance V(SR) equals V_G4 at the loop's current, which is the cell's whole
 job. The figure ``error_mv`` is V(SR) less V_G4 of a kit replica of M4 carrying

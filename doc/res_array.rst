@@ -1,8 +1,8 @@
 Resistor array layout
 =====================
 
-The res_array cell holds R1 (252 units, SR1 to VSS), R2 (205 units, SR2 to
-VSS) and the fixed part of R3 (246 units, VREF to RT). Every unit is one
+The res_array cell holds R1 (261 units, SR1 to VSS), R2 (221 units, SR2 to
+VSS) and the fixed part of R3 (247 units, VREF to RT). Every unit is one
 ``sky130_fd_pr__res_high_po_1p41`` with L = 10 um, drawn by the kit's Magic
 device generator, with its body on the substrate. ``layout/res_array.tcl``
 draws the cell and ``make layout`` writes ``build/layout/res_array.mag``.
@@ -14,12 +14,12 @@ when the three disagree, because neither LVS nor the bench would see it.
 Placement
 ---------
 
-The 703 active units sit in 4 rows of 176 at a pitch of 1.89 um, with the
+The 729 active units sit in 4 rows of 183 at a pitch of 1.89 um, with the
 rows 19 um apart so that each row has its own wiring channel above and below.
-Each row ends in a dummy at both sides. The last row has one position left
-over, and it holds a ninth dummy next to the edge dummy. All dummies are tied
-to VSS at both ends. LVS drops shorted dummies, so the schematic's 8 match
-the drawn 9.
+Each row ends in a dummy at both sides. The last row has three positions left
+over, and they hold three more dummies next to the edge dummy. All dummies
+are tied to VSS at both ends. LVS drops shorted dummies, so the schematic's 8
+match the drawn 11.
 
 The three strings are interleaved along one sequence in proportion to their
 counts. At each position we place the string that lags furthest behind its
@@ -59,7 +59,7 @@ VSS. It is the cell's only substrate tap.
      - metal1
      - guard ring, label on its left side
 
-The cell measures 346.5 um by 78.5 um (27299 um² as signoff reports it).
+The cell covers 28341 um² as signoff reports it.
 
 Results
 -------
