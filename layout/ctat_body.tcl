@@ -3,23 +3,13 @@
 if {$m1a_units % 2} {error "M1a needs an even unit count for a common centroid"}
 set half [lrepeat [expr {$m1a_units / 2}] A]
 set m1_pattern [concat D $half [lrepeat $m1b_units B] $half D]
-set m2_pattern D
-for {set i 0} {$i < $m2_units} {incr i} {
-    lappend m2_pattern {*}[expr {$i % 2 ? {B A} : {A B}}]
-}
-lappend m2_pattern D
+set m2_pattern [pair_pattern A B $m2_units]
 
 cellname rename (UNNAMED) ${cell}_draft
 load ${cell}_draft
 
 # channel columns and the left end of every row
-set columns [dict create]
-set x 1.5
-foreach net $channel_nets {
-    dict set columns $net $x
-    set x [expr {$x + 1.5}]
-}
-set row_x $x
+lassign [channel_columns $channel_nets] columns row_x
 set grid_x [expr {$row_x + 1.0}]
 
 # MIM grid, bottom plates joined on metal3 down to the ring

@@ -236,3 +236,24 @@ proc label_net {name layer x y port} {
         port class inout
     }
 }
+
+# two devices interdigitated in mirrored pairs, a dummy at each end
+proc pair_pattern {first second count} {
+    set pattern D
+    for {set i 0} {$i < $count} {incr i} {
+        lappend pattern {*}[expr {$i % 2 ? [list $second $first] : [list $first $second]}]
+    }
+    lappend pattern D
+    return $pattern
+}
+
+# metal3 channel columns at the cell's left, one a net; returns them and the rows' left end
+proc channel_columns {nets} {
+    set columns [dict create]
+    set x 1.5
+    foreach net $nets {
+        dict set columns $net $x
+        set x [expr {$x + 1.5}]
+    }
+    return [list $columns $x]
+}

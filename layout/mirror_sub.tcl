@@ -159,23 +159,13 @@ for {set first 0} {$first < [llength $cascode_units]} {incr first $per_row} {
 
 # M5a and M5b alternate in mirrored pairs of fingers
 set m5_fw [expr {double($m5_w) / $m5_fingers}]
-set m5_pattern D
-for {set i 0} {$i < $m5_fingers} {incr i} {
-    lappend m5_pattern {*}[expr {$i % 2 ? {M5b M5a} : {M5a M5b}}]
-}
-lappend m5_pattern D
+set m5_pattern [pair_pattern M5a M5b $m5_fingers]
 
 cellname rename (UNNAMED) ${cell}_draft
 load ${cell}_draft
 
 # channel columns and the left end of every row
-set columns [dict create]
-set x 1.5
-foreach net $channel_nets {
-    dict set columns $net $x
-    set x [expr {$x + 1.5}]
-}
-set row_x $x
+lassign [channel_columns $channel_nets] columns row_x
 
 # NMOS rows in a p-tap ring on VSS, bottom to top
 set nmos_rows [list \
