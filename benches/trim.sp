@@ -17,10 +17,15 @@ Xload vref 0 vref_load
 
 * Under ngspice's HSPICE mode every point of a dc sweep is a new operating point from the
 * devices' initial guesses, which this circuit only reaches by gmin stepping. Nodesets on
-* the loop nodes and VREF, taken from one operating point of this sample, start each code
-* from there instead.
+* the loop nodes, each generator's DA, DB, NB and SR and VREF, taken from one operating point
+* of this sample, start each code from there instead. With the loop nodes and VREF alone, the
+* drawn mirror_sub left most tt samples stepping at every code.
 .param start_n1=0 start_n2=0 start_vref=0
++ start_da1=0 start_db1=0 start_nb1=0 start_sr1=0 start_da2=0 start_db2=0 start_nb2=0 start_sr2=0
 .nodeset v(xdut.n1)={start_n1} v(xdut.n2)={start_n2} v(vref)={start_vref}
++ v(xdut.xcore.da1)={start_da1} v(xdut.xcore.db1)={start_db1} v(xdut.xcore.nb1)={start_nb1}
++ v(xdut.xcore.sr1)={start_sr1} v(xdut.xcore.da2)={start_da2} v(xdut.xcore.db2)={start_db2}
++ v(xdut.xcore.nb2)={start_nb2} v(xdut.xcore.sr2)={start_sr2}
 
 .control
 set num_threads=1
@@ -33,6 +38,22 @@ let start_vref = v(vref)
 alterparam start_n1 = $&start_n1
 alterparam start_n2 = $&start_n2
 alterparam start_vref = $&start_vref
+let start_da1 = v(xdut.xcore.da1)
+alterparam start_da1 = $&start_da1
+let start_db1 = v(xdut.xcore.db1)
+alterparam start_db1 = $&start_db1
+let start_nb1 = v(xdut.xcore.nb1)
+alterparam start_nb1 = $&start_nb1
+let start_sr1 = v(xdut.xcore.sr1)
+alterparam start_sr1 = $&start_sr1
+let start_da2 = v(xdut.xcore.da2)
+alterparam start_da2 = $&start_da2
+let start_db2 = v(xdut.xcore.db2)
+alterparam start_db2 = $&start_db2
+let start_nb2 = v(xdut.xcore.nb2)
+alterparam start_nb2 = $&start_nb2
+let start_sr2 = v(xdut.xcore.sr2)
+alterparam start_sr2 = $&start_sr2
 set start = "$&start_vref"
 reset
 

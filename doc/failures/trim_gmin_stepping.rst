@@ -90,3 +90,23 @@ bench's block decks, 29 s and 28 s (generators at 1.8 and 1.4 V), 23 s
 (supply), 8 s (ladder), 12 s and 10 s (start-up) and 43 s and 42 s
 (reference). The model bench now fails a block run whose log shows a
 transient operating point.
+
+With mirror_sub drawn
+---------------------
+
+Once mirror_sub was simulated extracted, the nodesets on N1, N2 and VREF no
+longer held the tt samples. In the CI run on a clean clone (four drawn
+cells, seven configurations side by side on 8 cores) the trim runs at tt
+took 11 to 208 s and most of them between 40 and 200 s, against 10 to 25 s
+at slow and fast. A copy of trim, tt, 40 C, sample 1 stepped at all 64 codes
+and took 137 s of analysis on the loaded machine.
+
+The fix adds nodesets on each generator's DA, DB, NB and SR, the nodes
+between the generators and the mirror, taken from the same first operating
+point. The same copy then stepped once and took 9.9 s of analysis, and
+``signoff sim signoff/gayvar.toml trim --corner tt --samples 2`` took 16 s
+and 14 s a sample with one stepping between them. VREF at the middle code
+moved by 2e-6 mV (sample 1) and 6e-7 mV (sample 2), and the restart check
+reads 0.0002 and 0.0011 mV. Bench tc takes the same nodesets: at tt its TC
+moved from 30.66736 to 30.66749 ppm/C, and it still steps at its 27
+temperatures, as the previous section says.
