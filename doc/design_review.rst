@@ -319,7 +319,7 @@ res_array extracted, with trim_ladder and startup as schematics.
        half and cut R3 to about 180 units, a trim step of 0.67 %.
      - serious
      - a1, a2 and R2 re-set together, R3's fixed part kept at 247 units.
-     - trim_step, 0.400 to 0.410 % over 20 samples at each corner; the
+     - trim_step, 0.400 to 0.409 % over 20 samples at each corner; the
        output current is 0.69 uA at tt (bench output). The K sweep note.
    * - 26
      - A check of 0.85 of the plateau would fail at slow, -40 C, though

@@ -303,6 +303,10 @@ least-TC points of tt and fast, and R3 = 247 units centres VREF at tt.
      - 30.7
      - 21.3
      - 33.5
+   * - tc_ppm, bench tc, extracted core with mirror_sub drawn (CI run)
+     - 30.67
+     - 21.28
+     - 33.44
    * - tc_ppm, bench tc, schematic core
      - 30.7
      - 21.3

@@ -74,7 +74,7 @@ ROWS = (
     Row("res_array", "resistor_ratio", "Resistor ratio, wiring check", "R2/R1 and R3/R1 against their unit counts",
         "res_array_ratio"),
     Row("mirror_sub", "output_matching", "mirror_sub output current spread",
-        "a2 I2 - a1 I1 into 500 mV, generator currents at tt", "mirror", unit="%", scale=100),
+        "a2 I2 - a1 I1 into 500 mV, the generators' tt currents", "mirror", unit="%", scale=100),
 )
 
 
