@@ -146,11 +146,12 @@ alike, so that case is not in the table.
 Results
 -------
 
-``signoff run signoff/ctat_weak.toml`` and ``signoff run
-signoff/ctat_strong.toml`` each end SIGNOFF PASS in about 14 s, with zero DRC
-errors in the kit's KLayout deck and Magic's full rules and an LVS match
-against ``build/lvs/CELL.spice``. The figures below are theirs, on the
-extracted layout.
+In the CI run of this landing on a clean clone, ``signoff run
+signoff/ctat_weak.toml`` and ``signoff run signoff/ctat_strong.toml`` each
+end SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and Magic's
+full rules and an LVS match against ``build/lvs/CELL.spice``. The figures
+below are theirs, bench extractor on the extracted layout, with the weak M4
+at 256 units and CS at 5 pF.
 
 .. list-table::
    :header-rows: 1
@@ -165,117 +166,66 @@ extracted layout.
      - I_B (nA)
    * - ctat_weak
      - tt
-     - -0.0009
-     - -0.88
-     - 3.0%
-     - 386.6
-     - 775.6
-     - 144.2
+     - -0.0008
+     - -0.46
+     - 1.6%
+     - 286.4
+     - 645.1
+     - 104.6
    * - ctat_weak
      - slow
-     - -0.0007
-     - -1.44
-     - 5.7%
-     - 462.2
-     - 950.6
-     - 153.1
+     - -0.0003
+     - -1.06
+     - 4.3%
+     - 380.1
+     - 847.4
+     - 123.3
    * - ctat_weak
      - fast
-     - -0.0137
-     - -0.51
-     - 1.5%
-     - 319.7
-     - 621.7
-     - 136.4
+     - -0.0226
+     - 0.02
+     - -0.1%
+     - 196.9
+     - 453.5
+     - 82.4
    * - ctat_strong
      - tt
-     - -0.0123
+     - -0.0114
      - -1.51
      - 5.0%
-     - 564.0
-     - 1005.0
-     - 253.9
+     - 557.1
+     - 993.8
+     - 232.6
    * - ctat_strong
      - slow
-     - -0.0115
+     - -0.0106
      - -2.09
-     - 7.9%
-     - 611.4
-     - 1139.7
-     - 244.0
+     - 8.0%
+     - 605.7
+     - 1130.4
+     - 224.1
    * - ctat_strong
      - fast
-     - -0.0249
-     - -1.23
+     - -0.0245
+     - -1.21
      - 3.5%
-     - 525.1
-     - 894.0
-     - 270.0
+     - 517.1
+     - 880.8
+     - 246.6
 
-The extracted netlist of ctat_weak has 49 devices (36 M4 units with 12
-dummies, 7 M1 units with 2 dummies, 4 M2 units with 2 dummies, 2 MIM units),
-that of ctat_strong 23 (10 M4 units with 4 dummies). Extraction adds this
-capacitance (fF, to every other net):
+The device counts of the extracted netlists and the capacitance that
+extraction adds on each net are in the Extraction review, sections Devices
+and Capacitance on the ports, with the loop and start-up figures at slow on
+extracted and schematic cells.
 
-.. list-table::
-   :header-rows: 1
+Every bench of ``signoff/gayvar.toml`` simulates both cells extracted, beside
+the extracted res_array and mirror_sub. In the same CI run bench ``loop``
+gives phase margins of 63.5, 64.2 and 65.4 deg for the weak loop and 75.6,
+77.6 and 76.1 deg for the strong loop at tt, slow and fast, and bench ``tc``
+gives 30.7, 21.3 and 33.4 ppm/C, against the specification's 175.
 
-   * - Net
-     - ctat_weak
-     - ctat_strong
-   * - S
-     - 458
-     - 458
-   * - G
-     - 49
-     - 49
-   * - SR
-     - 35
-     - 35
-   * - DA
-     - 35
-     - 35
-   * - DB
-     - 10
-     - 10
-   * - NB
-     - 24
-     - 24
-   * - X (M4 diode)
-     - 271
-     - 92
-   * - Y (inside the M4 stack)
-     -
-     - 23
-
-About 420 fF of the figure on S is metal4 over metal3 inside the MIM units,
-which the kit's Magic extraction rules count on top of the MIM device, so S
-reads about 4% above its 10 pF. That errs towards more phase margin.
-
-We also ran the top cell's benches with both cells extracted, beside the
-extracted res_array that ``signoff/gayvar.toml`` already takes, and the other
-leaves on their schematics (``signoff sim`` on a copy of that configuration
-with the two ``[[cell]]`` entries added). Bench ``loop`` gives these phase
-margins (degrees, weak and strong):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Netlist of ctat_weak and ctat_strong
-     - tt
-     - slow
-     - fast
-   * - extracted
-     - 71.4, 78.1
-     - 72.9, 78.3
-     - 70.0, 76.9
-   * - schematic
-     - 68.8, 76.3
-     - 70.6, 78.3
-     - 69.7, 75.1
-
-Bench ``tc`` on that extracted core gives 5.9 ppm/C at tt, 7.9 at slow and
-34.9 at fast, against the specification's 175.
+The fault table above was run on the earlier sizes (weak M4 of 24 units)
+and was not rerun at 256 units.
 
 Under ngspice's ``ngbehavior=hsa``, which the sign-off runs use, a kit FET
 whose W and L are given as expressions simulates differently at ss and ff from
