@@ -203,11 +203,16 @@ back the 0.83 % above, which checks the method.
      - threshold sensitivity run, schematic
      - 0.625 %
    * - Sigma/mean, 40 samples (the row)
-     - bench trim, the landing's sign-off run, four drawn cells extracted
-     - see the README
+     - bench trim, the CI run of the landing, four drawn cells extracted
+     - 0.603 %
+   * - Sigma/mean, 200 samples
+     - bench trim, ``signoff sim signoff/gayvar.toml trim --corner tt
+       --samples 200 --at temp=40``, four drawn cells extracted, outside CI
+     - 0.628 %
 
 The largest shares are PA2 31 %, PO2 28 %, the strong M2a and M2b 7 % each,
-and PC2, PN2 and PB2 about 4.5 % each. A 200-sample run of bench trim on the
-new sizes was started and stopped unfinished to leave the machine to the
-sign-off run, so the sum stands as the record of margin: 0.625 % against the
-row's 1.5 %.
+and PC2, PN2 and PB2 about 4.5 % each. The 200-sample run agrees with
+the sum within 0.01 %, and both leave the row's 1.5 % with a margin of more
+than two. Over those 200 samples the untrimmed VREF spans 491.0 to 508.8 mV,
+the best code lands within 0.183 % of 500 mV and the largest step is
+0.415 %.
