@@ -1,6 +1,7 @@
 """Datasheet plots from the curves that the tc, startup, line and noise benches write."""
 
 import argparse
+import textwrap
 import sys
 from functools import partial
 from pathlib import Path
@@ -45,7 +46,7 @@ def read_table(path, columns):
 
 def title(bench, runs, source):
     corners = ", ".join(label for label, _ in runs)
-    return f"bench {bench}, {corners}\n{source}"
+    return "\n".join([f"bench {bench}, {corners}"] + textwrap.wrap(source, 70))
 
 
 def finish(figure, axes, heading, out):
