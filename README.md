@@ -31,30 +31,36 @@ ctat_weak, ctat_strong, mirror_sub and res_array are drawn in Magic Tcl and ever
 
 ## Results
 
-Figures from this landing's `signoff run signoff/gayvar.toml`. Its benches simulate the extracted core (ctat_weak, ctat_strong and res_array from their layouts, capacitance only) with mirror_sub, trim_ladder and startup as schematic netlists. signoff's own table calls every figure of a configuration of kind models "met on the schematic", whatever the cells. The model rows compare the SystemVerilog model, fitted at each corner, with that extracted core. Where a row takes mismatch samples, the worst sample of that corner is given. The datasheet, doc/datasheet.md, gives min, typ and max with each figure's source.
+Figures from `signoff run signoff/gayvar.toml` in the CI run of this landing on a clean clone. Its benches simulate the extracted core (ctat_weak, ctat_strong, mirror_sub and res_array from their layouts, capacitance only) with trim_ladder and startup as schematic netlists. signoff's own table calls every figure of a configuration of kind models "met on the schematic", whatever the cells. The model rows compare the SystemVerilog model, fitted at each corner, with that extracted core. Where a row takes mismatch samples, the worst sample of that corner is given. The datasheet, doc/datasheet.md, gives min, typ and max with each figure's source.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| tc, box TC -40 to 85 C after trim at 40 C (ppm/C) | at most 175 | 5.88 | 7.9 | 34.85 | met |
-| tc_typical (stretch, ppm/C) | at most 50 | 5.88 | | | met |
-| sigma, untrimmed VREF sigma/mean, 40 samples, 40 C | at most 0.015 | 0.0090 | | | met |
-| trim_reach, error at the best code, 20 samples, 40 C (%) | at most 0.25 | 0.164 | 0.170 | 0.169 | met |
-| trim_step, largest step, 20 samples, 40 C (%) | at most 0.5 | 0.408 | 0.407 | 0.408 | met |
-| trim_switch, worst RON over one step | at most 0.25 | | 0.085 | | met |
-| line, 1.4 to 1.8 V, worst of -40 and 85 C (mV/V) | at most 50 | 1.60 | 1.82 | 1.29 | met |
-| iq, 1.8 V, 27 C (uA) | at most 8 | 4.82 | | | met |
-| startup, settling after the supply ramp, -40 and 85 C, 10 samples each (us) | at most 200 | | 155.4 | | met |
-| function_typical, untrimmed VREF at 40 C (mV) | 490 to 510 | 499.4 | | | met |
-| function_corners, untrimmed VREF (mV) | 430 to 570 | 499.5 | 503.9 | 499.0 | met |
-| stability_weak, phase margin (deg) | at least 45 | 71.4 | 72.9 | 70.0 | met |
-| stability_strong, phase margin (deg) | at least 45 | 78.1 | 78.3 | 76.9 | met |
-| model_agreement, model against the extracted core over -40 to 85 C at the trimmed code (mV) | at most 2 | 0.257 | 0.268 | 0.280 | met |
+| tc, box TC -40 to 85 C after trim at 40 C (ppm/C) | at most 175 | 30.67 | 21.28 | 33.44 | met |
+| tc_typical (stretch, ppm/C) | at most 50 | 30.67 | | | met |
+| sigma, untrimmed VREF sigma/mean, 40 samples, 40 C | at most 0.015 | 0.0060 | | | met |
+| trim_reach, error at the best code, 20 samples, 40 C (%) | at most 0.25 | 0.169 | 0.178 | 0.173 | met |
+| trim_step, largest step, 20 samples, 40 C (%) | at most 0.5 | 0.408 | 0.408 | 0.409 | met |
+| trim_switch, worst RON over one step (LSB) | at most 0.25 | | 0.085 | | met |
+| line, 1.4 to 1.8 V, worst of -40 and 85 C (mV/V) | at most 50 | 1.51 | 1.66 | 1.23 | met |
+| iq, 1.8 V, 27 C (uA) | at most 8 | 3.89 | | | met |
+| startup, settling after the supply ramp, -40 and 85 C, 10 samples each (us) | at most 200 | | 163.0 | | met |
+| function_typical, untrimmed VREF at 40 C (mV) | 490 to 510 | 500.3 | | | met |
+| function_corners, untrimmed VREF (mV) | 430 to 570 | 500.4 | 507.6 | 498.9 | met |
+| stability_weak, phase margin (deg) | at least 45 | 63.5 | 64.2 | 65.4 | met |
+| stability_strong, phase margin (deg) | at least 45 | 75.6 | 77.6 | 76.1 | met |
+| model_agreement, model against the extracted core over -40 to 85 C at the trimmed code (mV) | at most 2 | 0.276 | 0.246 | 0.336 | met |
 | ladder_dnl, one code step of R3 against one unit, model bench (LSB, our own row) | at most 0.5 | 0.004 | 0.012 | 0.003 | met |
-| noise (stretch), at 10 kHz (uV/rtHz) | at most 1 | 0.52 | | | met |
+| noise (stretch), at 10 kHz (uV/rtHz) | at most 1 | 0.39 | | | met |
+| psrr_low, supply rejection at 100 Hz (dB, our own row) | at least 26 | 61.5 | 49.7 | 66.0 | met |
+| min_supply, lowest supply for VREF within 1 % of its 1.8 V value, worst of -40 and 85 C (V, our own row) | at most 1.4 | 1.19 | 1.24 | 1.15 | met |
+
+The same run prints, with no limit, the supply rejection at 1, 10 and 100 kHz, R3, the output resistance and pole, the rms noise from 0.1 to 10 Hz and from 10 Hz to 100 kHz, and the EN-low supply current; the datasheet gives them.
+
+The TC rows are met with a wide margin but miss our own aim of 15 ppm/C at every corner. With M4 of the weak generator at 256 units its V_G curves by about -1.6 uV/C2, which the 2 by 3 strong stack does not cancel, and the weight K that nulls the slope at tt leaves fast with a slope of its own, since K moves with the resistor corner (doc/k_sweep.rst, "Weak generator in weak inversion").
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, high resistors and capacitors) and fast (ff, 1.8 V, 85 C, low resistors and capacitors). A row with its own temperature or supply runs there at each of its corners. Two circuit faults are planted. The weak generator without its kick turns the startup row into a failing one (1149 us, the run length, at slow). The trim ladder's 2^4 segment one unit short fails ladder_dnl at 1.02 LSB in the model bench. signoff's fault check passes on both.
 
-The model bench also prints the model's error at the other supply end (at most 0.52 mV, at 1.4 V at tt and fast) and over a 10 us supply ramp, where the model settles 1.2 to 5.3 us before the transistors. doc/model.rst describes the model and its fit, and doc/records.rst holds the long records made with it: TC at all 64 codes, VREF over temperature and supply, and the trim transfer curve.
+The model bench also prints the model's error at the other supply end (at most 0.56 mV, at 1.4 V at fast) and over a 10 us supply ramp, where the model settles 1.1 to 5.0 us before the transistors. doc/model.rst describes the model and its fit, and doc/records.rst holds the long records made with it: TC at all 64 codes, VREF over temperature and supply, and the trim transfer curve.
 
 Outside CI, a 200-sample run of bench trim at tt and 40 C gives a sigma/mean of 0.744 %, and the sensitivity sum of every device's V_T mismatch is 0.83 % (see doc/sigma_attempts.rst). Bench tc with 30 mismatch samples on the extracted core gives 4.9 to 64.9 ppm/C at tt, 6.3 to 60.9 at slow and 12.7 to 62.7 at fast. The start-up rows, judged on 10 samples, were run with 200 samples on the extracted core: `signoff sim signoff/gayvar.toml startup --corner slow --samples 200 --at temp=-40,85` reads 152.4 to 157.9 us at -40 C (mean 155.0, sigma 0.9) and 146.9 to 148.8 us at 85 C (mean 147.8, sigma 0.3), and startup_fs_hot with 200 samples reads 143.4 to 155.1 us (mean 149.4, sigma 1.8), each at least 28 sigma below the 200 us limit.
 
@@ -64,10 +70,11 @@ Outside CI, a 200-sample run of bench trim at tt and 40 C gives a sigma/mean of 
 
 | Configuration | Row | Corner | Limit | Figure | Status |
 | --- | --- | --- | --- | --- | --- |
-| crossings | startup_fs_hot, 10 samples (us) | fs, 1.4 V, 85 C | at most 200 | 151.1 | met |
-| crossings | line_kick_floor (mV/V) | sf, 1.8 V, 85 C and ff with high resistors, 1.8 V, 85 C | at most 50 | 0.53 | met |
-| headroom | headroom_margin, least V_DS past V_DSsat = U_T (sqrt(1 + i_f) + 3) (mV) | slow | at least 50 | 85.2 | met |
-| headroom | headroom_droop, VREF from 1.8 to 1.3 V (%) | slow | at most 1 | 0.33 | met |
+| crossings | startup_fs_hot, 10 samples (us) | fs, 1.4 V, 85 C | at most 200 | 149.0 | met |
+| crossings | line_kick_floor (mV/V) | sf, 1.8 V, 85 C and ff with high resistors, 1.8 V, 85 C | at most 50 | 0.50 | met |
+| headroom | headroom_margin, least V_DS past V_DSsat = U_T (sqrt(1 + i_f) + 3) (mV) | slow | at least 50 | 95.2 (BSIM4 vdsat: 155.1) | met |
+| headroom | headroom_droop, VREF from 1.8 to 1.3 V (%) | slow | at most 1 | 0.26 | met |
+| headroom | weak_inversion, g_m/I_D of weak M4 over the weak-inversion plateau, -40 and 85 C | tt, slow and fast | at least 0.83 | 0.852 | met |
 
 The other crossings were run once with benches startup, line and loop and met every limit on the schematic core: ss at 85 C, ff at -40 and 85 C at 1.4 V, sf and fs at both ends at 1.4 V, ss with low resistors and ff with high resistors at both ends. The worst were 146 us of settling (ss, 85 C), 2.2 mV/V of line regulation (ss, low resistors, -40 C) and 67 deg of phase margin.
 
@@ -75,14 +82,14 @@ Each drawn cell also signs off alone, on its extracted layout, with zero DRC err
 
 | Configuration | Row | tt | slow | fast |
 | --- | --- | --- | --- | --- |
-| signoff/ctat_weak.toml | extractor.error_mv, V(SR) against a replica M4 (mV, -0.5 to 0.5) | -0.0009 | -0.0007 | -0.0137 |
-| signoff/ctat_strong.toml | extractor.error_mv (mV, -0.5 to 0.5) | -0.0123 | -0.0115 | -0.0249 |
-| signoff/res_array.toml | resistor_ratio, worst R2/R1 and R3/R1 error (%, at most 0.1) | 6.0e-10 | 3.9e-10 | 3.2e-10 |
-| signoff/mirror_sub.toml | output_matching, sigma/mean of a2 I2 - a1 I1 over 40 samples (at most 0.01) | 0.0060 | | |
+| signoff/ctat_weak.toml | extractor.error_mv, V(SR) against a replica M4 (mV, -0.5 to 0.5) | -0.0008 | -0.0003 | -0.0226 |
+| signoff/ctat_strong.toml | extractor.error_mv (mV, -0.5 to 0.5) | -0.0114 | -0.0106 | -0.0245 |
+| signoff/res_array.toml | resistor_ratio, worst R2/R1 and R3/R1 error (%, at most 0.1) | 5.4e-10 | 2.7e-10 | 3.4e-10 |
+| signoff/mirror_sub.toml | output_matching, sigma/mean of a2 I2 - a1 I1 over 40 samples (at most 0.01) | 0.0046 | | |
 
 The layout fault (one R2 unit wired into R1's string) passes LVS, since series resistors merge, and is caught by resistor_ratio at 0.88 %.
 
-doc/extraction_review.rst reads the three extracted netlists against their schematics (every active unit is there at its size, and extraction adds 458 fF on S, 49 fF on G, 35 fF on SR and DA and 10 to 24 fF on DB and NB of each extractor) and reruns loop and startup at slow on both. No row moved by as much as a tenth of its margin: the weak loop's phase margin by +2.2 deg, the strong loop's by -0.2 deg and the worst start-up of 20 samples by +2.0 us.
+doc/extraction_review.rst reads the four extracted netlists against their schematics (every active unit is there at its size, and netgen matches each cell) and lists the capacitance that extraction adds: 2.39 pF on X of ctat_weak from the wiring of its 256 M4 units, 0.78 and 0.93 pF on the mirror's loop diodes DA1 and DA2, 231 and 458 fF on S of the two generators, and under 4 fF on each port of res_array. It reruns loop and startup at slow on the schematic netlists beside the CI run's extracted ones. No row moved by as much as a tenth of its margin: the worst start-up of 20 samples by +2.7 us (163.0 against 160.3 us), and the phase margins by -1.5 deg (weak) and -0.5 deg (strong) in a sweep of 400 points a decade, which bench loop's 20 points a decade read as +1.3 and +0.3 deg.
 
 ![VREF against temperature after trim, bench tc, extracted core](doc/plots/vref_temperature.png)
 
@@ -134,6 +141,7 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 | noise | vn_10k_uv, vn_low_uv, vn_wide_uv | .noise at the middle code: the density at 10 kHz and the rms noise from 0.1 to 10 Hz and from 10 Hz to 100 kHz, with the output density in noise.dat |
 | output | psrr_100_db, psrr_1k_db, psrr_10k_db, psrr_100k_db, r3_kohm, rout_kohm, pole_khz, c_vref_pf, iq_off_na | at the middle code: supply rejection by .ac from the supply source behind its 10 ohm, R3 as VREF over the output current, the output impedance from an AC current into VREF (its value at 1 Hz and its 3 dB pole), then the supply current from a settled transient with EN held low |
 | headroom | margin_mv, margin_bsim_mv, gate_room_mv, droop_pct | least V_DS past V_DSsat of the core devices that are not diode-connected, room of G under VDD, and the fall of VREF from 1.8 to 1.3 V. margin_mv takes V_DSsat = U_T (sqrt(1 + i_f) + 3) with i_f from each device's g_m/I_D and the design tool's n, margin_bsim_mv takes BSIM4's vdsat, and the log names the worst device |
+| inversion | gmid_ratio, gmid_weak, gmid_plateau, if_weak, m4_na | the g_m/I_D of weak M4 in the running reference at the middle code, over that of one M4 unit at 1 pA (the weak-inversion plateau), with the i_f that the ratio implies and M4's current; the ratio reads 0 outside the window |
 | ctat_weak, ctat_strong | error_mv | one extracted generator with S joined to G, a kit PMOS load and R: V(SR) against a replica of M4 at the loop's I_B, corrected for the load's own error |
 | res_array_ratio | ratio_error_pct, r1_kohm | the extracted array with every string at 500 mV: R2/R1 and R3/R1 against their unit counts |
 | mirror | iout_na, error_pct, headroom_mv | mirror_sub alone with the generators' tt currents on its loop diodes, S held at its loop voltage, M2a replicas on NB and VREF held at 500 mV: the output current, its error from the unit counts' ratio, and the least V_SD of the output devices. iout_na is 0 unless the error is within 5% and every output device keeps 100 mV |

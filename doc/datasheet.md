@@ -38,37 +38,54 @@ Supply rejection, integrated noise, R3, the output resistance and pole, the EN-l
 
 <!-- table: electrical -->
 
-Written by scripts/datasheet.py from the values.csv that `signoff run` left in build/signoff for gayvar, crossings, headroom, ctat_weak, ctat_strong and res_array. Typ is the value at tt (the mean of its samples where it has samples), and min and max span every corner and sample of the line.
+Written by scripts/datasheet.py from the values.csv that `signoff run` left in /tmp/ci.OS4g/main/build/signoff for gayvar, crossings, headroom, ctat_weak, ctat_strong, res_array and mirror_sub. Typ is the value at tt (the mean of its samples where it has samples), and min and max span every corner and sample of the line. The source names the netlist and the bench of each line.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Output voltage, untrimmed | middle code, 40 C, tt | 499.4 | 499.4 | 499.4 | mV | extracted core |
-| Output voltage, untrimmed | middle code, each corner's supply and temperature, tt, slow and fast | 499 | 499.5 | 503.9 | mV | extracted core |
-| Output spread, untrimmed | middle code, 40 C, tt, sigma/mean of 40 samples | 0.008996 | 0.008996 | 0.008996 |  | extracted core |
-| Error from 500 mV after trim | best code, 40 C, tt, slow and fast, 20 samples each | 0.001421 | 0.09332 | 0.1705 | % | extracted core |
-| Trim step, largest | adjacent codes, relative to VREF, 40 C, tt, slow and fast, 20 samples each | 0.398 | 0.4013 | 0.4085 | % | extracted core |
-| Trim switch resistance over one step | worst switch, slow | 0.08547 |  | 0.08547 |  | extracted core |
-| Temperature coefficient, box | -40 to 85 C, trimmed at 40 C, tt, slow and fast | 5.879 | 5.879 | 34.85 | ppm/C | extracted core |
-| Temperature coefficient, box, stretch goal | -40 to 85 C, trimmed at 40 C, tt | 5.879 | 5.879 | 5.879 | ppm/C | extracted core |
-| Line regulation | VDD 1.4 to 1.8 V, middle code, -40 C, tt, slow and fast | 1.29 | 1.603 | 1.815 | mV/V | extracted core |
-| Line regulation | VDD 1.4 to 1.8 V, middle code, 85 C, tt, slow and fast | 0.4038 | 0.5491 | 0.6149 | mV/V | extracted core |
-| Supply current | enabled, 27 C, 1.8 V, tt | 4.817 | 4.817 | 4.817 | uA | extracted core |
-| Start-up time to within 1 % | 10 us supply ramp, -40 C, 1.4 V, slow, 10 samples | 153.6 |  | 155.4 | us | extracted core |
-| Start-up time to within 1 % | 10 us supply ramp, 85 C, 1.4 V, slow, 10 samples | 147.2 |  | 148 | us | extracted core |
-| Phase margin, weak generator loop | middle code, tt, slow and fast | 70 | 71.37 | 72.95 | deg | extracted core |
-| Phase margin, strong generator loop | middle code, tt, slow and fast | 76.94 | 78.08 | 78.29 | deg | extracted core |
-| Output noise density | 10 kHz, middle code, tt | 0.5202 | 0.5202 | 0.5202 | uV/rtHz | extracted core |
-| Model error, trimmed VREF(T) | -40 to 85 C, tt, slow and fast | 0.2566 | 0.2566 | 0.2798 | mV | model against the extracted core |
-| Trim step error | one code step of R3 against one unit, tt, slow and fast | 0.003 | 0.0039 | 0.012 | LSB | extracted core |
-| Start-up time to within 1 % | 10 us supply ramp, fs_hot, 10 samples | 147.9 |  | 151.1 | us | extracted core |
-| Line regulation | VDD 1.4 to 1.8 V, middle code, sf_hot_high and ff_hot_highres | 0.4846 |  | 0.5253 | mV/V | extracted core |
-| Least V_DS past V_DSsat in the core | devices not diode-connected, slow | 145.3 |  | 145.3 | mV | schematic |
-| Fall of VREF from 1.8 to 1.3 V | middle code, slow | 0.3256 |  | 0.3256 | % | schematic |
-| ctat_weak extractor error | V(SR) against a replica M4, tt, slow and fast | -0.01373 | -0.0009299 | -0.0006833 | mV | drawn cell alone, extracted |
-| ctat_strong extractor error | V(SR) against a replica M4, tt, slow and fast | -0.02488 | -0.01234 | -0.0115 | mV | drawn cell alone, extracted |
-| Resistor ratio error | R2/R1 and R3/R1 against their unit counts, tt, slow and fast | 3.162e-10 | 6.011e-10 | 6.011e-10 | % | drawn cell alone, extracted |
+| Output voltage, untrimmed | middle code, 40 C, tt | 500.3 | 500.3 | 500.3 | mV | extracted core, bench startup |
+| Output voltage, untrimmed | middle code, each corner's supply and temperature, tt, slow and fast | 498.9 | 500.4 | 507.6 | mV | extracted core, bench startup |
+| Output spread, untrimmed | middle code, 40 C, tt, sigma/mean of 40 samples | 0.6028 | 0.6028 | 0.6028 | % | extracted core, bench trim |
+| Error from 500 mV after trim | best code, 40 C, tt, slow and fast, 20 samples each | 0.007161 | 0.08562 | 0.1776 | % | extracted core, bench trim |
+| Trim step, largest | adjacent codes, relative to VREF, 40 C, tt, slow and fast, 20 samples each | 0.3995 | 0.4036 | 0.4091 | % | extracted core, bench trim |
+| Trim switch resistance over one step | worst switch, slow | 0.08547 |  | 0.08547 | LSB | trim_ladder schematic alone, bench ladder |
+| Temperature coefficient, box | -40 to 85 C, trimmed at 40 C, tt, slow and fast | 21.28 | 30.67 | 33.44 | ppm/C | extracted core, bench tc |
+| Temperature coefficient, box, stretch goal | -40 to 85 C, trimmed at 40 C, tt | 30.67 | 30.67 | 30.67 | ppm/C | extracted core, bench tc |
+| Line regulation | VDD 1.4 to 1.8 V, middle code, -40 C, tt, slow and fast | 1.226 | 1.507 | 1.659 | mV/V | extracted core, bench line |
+| Line regulation | VDD 1.4 to 1.8 V, middle code, 85 C, tt, slow and fast | 0.3632 | 0.5028 | 0.5549 | mV/V | extracted core, bench line |
+| Lowest supply for VREF within 1 % of its 1.8 V value | middle code, -40 C, tt, slow and fast | 1.149 | 1.188 | 1.243 | V | extracted core, bench line |
+| Lowest supply for VREF within 1 % of its 1.8 V value | middle code, 85 C, tt, slow and fast | 1 | 1.013 | 1.044 | V | extracted core, bench line |
+| Supply rejection | 100 Hz, middle code, tt, slow and fast | 49.69 | 61.49 | 65.95 | dB | extracted core, bench output |
+| Supply rejection | 1 kHz, middle code, tt, slow and fast | 47.96 | 54.48 | 56.2 | dB | extracted core, bench output |
+| Supply rejection | 10 kHz, middle code, tt, slow and fast | 38.04 | 39.66 | 39.66 | dB | extracted core, bench output |
+| Supply rejection | 100 kHz, middle code, tt, slow and fast | 34.75 | 35.84 | 36.12 | dB | extracted core, bench output |
+| Supply current | enabled, 27 C, 1.8 V, tt | 3.885 | 3.885 | 3.885 | uA | extracted core, bench startup |
+| Supply current, EN low | EN held low, each corner's supply and temperature, tt, slow and fast | 0.1799 | 0.5882 | 84.32 | nA | extracted core, bench output |
+| Start-up time to within 1 % | 10 us supply ramp, -40 C, 1.4 V, slow, 10 samples | 161.1 |  | 163 | us | extracted core, bench startup |
+| Start-up time to within 1 % | 10 us supply ramp, 85 C, 1.4 V, slow, 10 samples | 153.3 |  | 154 | us | extracted core, bench startup |
+| Phase margin, weak generator loop | middle code, tt, slow and fast | 63.45 | 63.45 | 65.4 | deg | extracted core, bench loop |
+| Phase margin, strong generator loop | middle code, tt, slow and fast | 75.6 | 75.6 | 77.56 | deg | extracted core, bench loop |
+| Output resistor R3 | middle code, VREF over the output current, tt, slow and fast | 640.2 | 721.2 | 792.7 | kohm | extracted core, bench output |
+| Output resistance | 1 Hz, middle code, tt, slow and fast | 635.7 | 713.1 | 778.9 | kohm | extracted core, bench output |
+| Output pole | middle code, 29 pF filter and the bench load, tt, slow and fast | 6.09 | 7.425 | 9.357 | kHz | extracted core, bench output |
+| Output noise density | 10 kHz, middle code, tt | 0.393 | 0.393 | 0.393 | uV/rtHz | extracted core, bench noise |
+| Output noise, rms | 0.1 to 10 Hz, middle code, tt, slow and fast | 15.87 | 15.92 | 16.55 | uV | extracted core, bench noise |
+| Output noise, rms | 10 Hz to 100 kHz, middle code, tt, slow and fast | 62.35 | 72.19 | 82.21 | uV | extracted core, bench noise |
+| Model error, trimmed VREF(T) | -40 to 85 C, tt, slow and fast | 0.2455 | 0.2763 | 0.3356 | mV | model against the extracted core, bench model |
+| Trim step error | one code step of R3 against one unit, tt, slow and fast | 0.003 | 0.0038 | 0.0119 | LSB | trim_ladder schematic with the extracted res_array, bench model |
+| Start-up time to within 1 % | 10 us supply ramp, fs_hot, 10 samples | 142.7 |  | 149 | us | extracted core, bench startup |
+| Line regulation | VDD 1.4 to 1.8 V, middle code, sf_hot_high and ff_hot_highres | 0.4699 |  | 0.5012 | mV/V | extracted core, bench line |
+| Least V_DS past V_DSsat in the core | devices not diode-connected, V_DSsat = U_T (sqrt(1 + i_f) + 3), slow | 95.17 |  | 95.17 | mV | schematic, bench headroom |
+| Fall of VREF from 1.8 to 1.3 V | middle code, slow | 0.2573 |  | 0.2573 | % | schematic, bench headroom |
+| ctat_weak extractor error | V(SR) against a replica M4, tt, slow and fast | -0.02263 | -0.0007713 | -0.0003207 | mV | drawn cell alone, extracted, bench extractor |
+| ctat_strong extractor error | V(SR) against a replica M4, tt, slow and fast | -0.02452 | -0.01137 | -0.01061 | mV | drawn cell alone, extracted, bench extractor |
+| Weak M4 g_m/I_D, share of its weak-inversion plateau | in the reference, against one M4 unit at 1 pA, -40 C, tt, slow and fast | 85.19 | 85.69 | 86.03 | % | schematic, bench inversion |
+| Weak M4 g_m/I_D, share of its weak-inversion plateau | in the reference, against one M4 unit at 1 pA, 85 C, tt, slow and fast | 93.64 | 93.71 | 93.73 | % | schematic, bench inversion |
+| Resistor ratio, wiring check | R2/R1 and R3/R1 against their unit counts, tt, slow and fast | 2.742e-10 | 5.427e-10 | 5.427e-10 | % | drawn cell alone, extracted, bench res_array_ratio |
+| mirror_sub output current spread | a2 I2 - a1 I1 into 500 mV, the generators' tt currents, tt, sigma/mean of 40 samples | 0.4566 | 0.4566 | 0.4566 | % | drawn cell alone, extracted, bench mirror |
 
 <!-- end table -->
+
+The untrimmed spread row takes the 40 samples of the sign-off run. Outside CI, 200 samples of the same bench (trim, tt, 40 C, extracted core) give a sigma/mean of 0.628 %, with VREF from 491.0 to 508.8 mV, and the sum of every transistor's threshold sensitivity weighted by its mismatch gives 0.625 % (schematic, tt, 40 C).
 
 ### From the model
 
@@ -111,17 +128,17 @@ Trim at 40 C with the supply that the SoC will run at. Power up with EN high and
 
 ### EN and power-up
 
-VREF is within 1 % of its final value 200 us after EN is high and VDD has reached 1.4 V, at every corner, temperature and mismatch sample that was simulated. The typical start takes about 100 us (the model bench's EN-edge run at tt, extracted core). A supply ramp with EN already high needs no EN edge. With EN low the generators, the mirror and the start-up kicks are off, VREF falls to 0 through R3 (13 mV at fast, where leakage flows into it), and the supply current is leakage only: 0.49 nA at tt, 0.08 nA at slow and 94.6 nA at fast (bench output, a settled transient with EN held low, extracted core), and about 0.31 uA at fs and 85 C (bench startup of the crossings, extracted core). Every EN rising edge restarts the reference through its kicks, and a pulse of EN low as short as 2 us is followed by a full restart.
+VREF is within 1 % of its final value 200 us after EN is high and VDD has reached 1.4 V, at every corner, temperature and mismatch sample that was simulated. The typical start takes about 100 us (the model bench's EN-edge run at tt, extracted core). A supply ramp with EN already high needs no EN edge. With EN low the generators, the mirror and the start-up kicks are off, VREF falls toward 0 through R3 (below 50 mV at every corner, which bench output checks), and the supply current is leakage only: 0.59 nA at tt, 0.18 nA at slow and 84.3 nA at fast (bench output, a settled transient with EN held low, extracted core), and about 0.27 uA at fs, 1.4 V and 85 C (bench startup of the crossings, 99 us after EN falls, extracted core). Every EN rising edge restarts the reference through its kicks, and a pulse of EN low as short as 2 us is followed by a full restart.
 
 ### Load
 
-VREF comes from a current into R3, which is 638 kohm at fast, 719 kohm at tt and 790 kohm at slow at the middle code (VREF over the output current). The output devices' own resistance lies across it, so the output resistance that a load sees is about 2 % lower: 628, 703 and 765 kohm at 1 Hz. VREF is designed for a MOSFET gate load, such as the nfet_01v8 input pair of the bias generator or ADC with up to about 100 fF of wire, as in every bench. Any DC load current shifts VREF by the current times the output resistance: 1 nA is 0.63 to 0.77 mV, or up to 0.15 %. A resistive or leaky load needs a buffer.
+VREF comes from a current into R3, which is 640 kohm at fast, 721 kohm at tt and 793 kohm at slow at the middle code (VREF over the output current, 0.78, 0.69 and 0.64 uA). The output devices' own resistance lies across it, so the output resistance that a load sees is about 1 % lower: 636, 713 and 779 kohm at 1 Hz. VREF is designed for a MOSFET gate load, such as the nfet_01v8 input pair of the bias generator or ADC with up to about 100 fF of wire, as in every bench. Any DC load current shifts VREF by the current times the output resistance: 1 nA is 0.64 to 0.78 mV, or up to 0.16 %. A resistive or leaky load needs a buffer.
 
-The 29 pF filter capacitor, as the kit models it at each corner, the bench load and the wiring put 26.6 pF on VREF at fast, 29.9 pF at tt and 33.4 pF at slow. With the output resistance they set the output pole at 9.5 kHz, 7.6 kHz and 6.2 kHz, and a load capacitance adds to them and lowers the pole. These figures come from bench output at each corner on the extracted core, with mirror_sub, trim_ladder and startup as schematics.
+The 29 pF filter capacitor, as the kit models it at each corner, the bench load and the wiring put 26.8 pF on VREF at fast, 30.1 pF at tt and 33.6 pF at slow. With the output resistance they set the output pole at 9.36 kHz, 7.42 kHz and 6.09 kHz, and a load capacitance adds to them and lowers the pole. These figures come from bench output at each corner on the extracted core (ctat_weak, ctat_strong, mirror_sub and res_array extracted, trim_ladder and startup as schematics).
 
 ### Supply
 
-VREF stays within 1 % of its 1.8 V value down to 1.25 V at slow and -40 C, the worst case, and down to 1.01 to 1.20 V at the other corners and temperature ends (bench line, extracted core). Its supply rejection at the middle code is 48 to 66 dB at 100 Hz, 47 to 60 dB at 1 kHz, 41 to 44 dB at 10 kHz and 40 to 42 dB at 100 kHz over tt, slow and fast (bench output, extracted core). Up to 10 kHz it is lowest at slow, where the supply is 1.4 V.
+VREF stays within 1 % of its 1.8 V value down to 1.24 V at slow and -40 C, the worst case, and down to 1.00 to 1.19 V at the other corners and temperature ends (bench line, extracted core). Its supply rejection at the middle code is 49.7 to 66.0 dB at 100 Hz, 48.0 to 56.2 dB at 1 kHz, 38.0 to 39.7 dB at 10 kHz and 34.7 to 36.1 dB at 100 kHz over tt, slow and fast (bench output, extracted core). Up to 10 kHz it is lowest at slow, where the supply is 1.4 V.
 
 ## Not characterised
 
