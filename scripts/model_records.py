@@ -203,10 +203,10 @@ def document(results):
              "Gayvar's real-number model gives VREF from the two output currents and R3 at any",
              "temperature, supply and trim code. Its parameters are fitted at each corner by the model",
              "bench (``signoff sim signoff/gayvar.toml model --corner X``), whose block runs simulate",
-             "ctat_weak, ctat_strong and res_array extracted from their layouts and the other cells as",
-             "schematics. The records bench ``model/tb_records.sv`` then runs that model in Icarus. Every",
-             "figure below comes from the model. Each corner keeps its own supply, and its trimmed code is",
-             "the one nearest 500 mV at 40 C.", ""]
+             "ctat_weak, ctat_strong, mirror_sub and res_array extracted from their layouts and the",
+             "other cells as schematics. The records bench ``model/tb_records.sv`` then runs that model",
+             "in Icarus. Every figure below comes from the model. Each corner keeps its own supply, and",
+             "its trimmed code is the one nearest 500 mV at 40 C.", ""]
     if failed:
         lines += ["Some corners gave no record:", ""]
         lines += [f"- {corner}: {reason}" for corner, reason in failed.items()]

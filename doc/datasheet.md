@@ -93,14 +93,14 @@ These figures come from the model, fitted at each corner by the model bench on t
 
 | Parameter | Condition | tt | slow | fast | Unit |
 | --- | --- | --- | --- | --- | --- |
-| Trimmed code | nearest 500 mV at 40 C | 32 | 30 | 33 | |
-| Box TC at the trimmed code | -40 to 85 C | 5.55 | 4.61 | 26.6 | ppm/C |
-| Box TC, any of the 64 codes | -40 to 85 C, trimmed at 40 C to that code's value | 5.55 | 4.61 | 26.6 | ppm/C |
-| VREF range over temperature and supply | -40 to 85 C, 1.4 to 1.8 V, trimmed code | 498.9 to 499.8 | 500.5 to 501.6 | 498.1 to 500.5 | mV |
-| Trim range | codes 0 to 63, 40 C | 442.1 to 555.2 | 446.5 to 560.6 | 440.5 to 553.1 | mV |
-| Trim step | 40 C | 0.324 to 0.406 | 0.324 to 0.406 | 0.324 to 0.406 | % |
+| Trimmed code | nearest 500 mV at 40 C | 32 | 28 | 34 | |
+| Box TC at the trimmed code | -40 to 85 C | 32.9 | 23.3 | 28.0 | ppm/C |
+| Box TC, any of the 64 codes | -40 to 85 C, trimmed at 40 C to that code's value | 32.9 | 23.3 | 28.0 | ppm/C |
+| VREF range over temperature and supply | -40 to 85 C, 1.4 to 1.8 V, trimmed code | 499.9 to 502.4 | 499.2 to 501.5 | 499.9 to 502.1 | mV |
+| Trim range | codes 0 to 63, 40 C | 443.1 to 555.9 | 448.5 to 562.7 | 440.1 to 552.1 | mV |
+| Trim step | 40 C | 0.323 to 0.404 | 0.323 to 0.404 | 0.323 to 0.404 | % |
 
-The model's box TC is lower than the transistors' at fast (26.6 against 34.9 ppm/C), though the two agree within 0.28 mV at every temperature. The model gives R3 one temperature factor at all codes, so its TC does not move with the code.
+The model's box TC differs from the transistors' by up to 5.5 ppm/C (28.0 against 33.4 ppm/C at fast, bench tc), though the two agree within 0.34 mV at every temperature. A box TC of 30 ppm/C is only 1.9 mV over the 125 C range, so 0.34 mV moves it by up to 5.4 ppm/C. The model gives R3 one temperature factor at all codes, so its TC does not move with the code.
 
 ## Typical curves
 
@@ -124,7 +124,7 @@ The model's box TC is lower than the transistors' at fast (26.6 against 34.9 ppm
 
 ### Trim
 
-Trim at 40 C with the supply that the SoC will run at. Power up with EN high and any code, wait at least 200 us, and measure VREF with a meter whose input draws no DC current. Step the code and keep the one nearest 500 mV. Each code adds one unit to the 247 units of R3, so a step is 0.32 % to 0.41 % of VREF and the best code lies within about 0.2 % of 500 mV. The code is static. Hold it in fuses or a register that is set before EN rises; a code that changes while the reference runs was not simulated.
+Trim at 40 C with the supply that the SoC will run at. Power up with EN high and any code, wait at least 200 us, and measure VREF with a meter whose input draws no DC current. Step the code and keep the one nearest 500 mV. Each code adds one unit to the 247 units of R3, so a step is 0.32 % to 0.42 % of VREF (0.415 % at most over 200 mismatch samples at tt, bench trim, extracted core) and the best code lies within 0.19 % of 500 mV. The code is static. Hold it in fuses or a register that is set before EN rises; a code that changes while the reference runs was not simulated.
 
 ### EN and power-up
 
