@@ -62,7 +62,7 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, high resistors and cap
 
 The model bench also prints the model's error at the other supply end (at most 0.56 mV, at 1.4 V at fast) and over a 10 us supply ramp, where the model settles 1.1 to 5.0 us before the transistors. doc/model.rst describes the model and its fit, and doc/records.rst holds the long records made with it: TC at all 64 codes, VREF over temperature and supply, and the trim transfer curve.
 
-Outside CI, a 200-sample run of bench trim at tt and 40 C gives a sigma/mean of 0.744 %, and the sensitivity sum of every device's V_T mismatch is 0.83 % (see doc/sigma_attempts.rst). Bench tc with 30 mismatch samples on the extracted core gives 4.9 to 64.9 ppm/C at tt, 6.3 to 60.9 at slow and 12.7 to 62.7 at fast. The start-up rows, judged on 10 samples, were run with 200 samples on the extracted core: `signoff sim signoff/gayvar.toml startup --corner slow --samples 200 --at temp=-40,85` reads 152.4 to 157.9 us at -40 C (mean 155.0, sigma 0.9) and 146.9 to 148.8 us at 85 C (mean 147.8, sigma 0.3), and startup_fs_hot with 200 samples reads 143.4 to 155.1 us (mean 149.4, sigma 1.8), each at least 28 sigma below the 200 us limit.
+Outside CI, on the sizes of this landing with the four drawn cells extracted: `signoff sim signoff/gayvar.toml trim --corner tt --samples 200 --at temp=40` gives a sigma/mean of 0.628 %, and the sensitivity sum of every transistor's V_T mismatch is 0.625 % (doc/sigma_attempts.rst). Bench tc with 30 mismatch samples (`signoff sim signoff/gayvar.toml tc --corner tt,slow,fast --samples 30`) gives 17.2 to 45.8 ppm/C at tt, 11.3 to 36.4 at slow and 29.1 to 43.5 at fast. The start-up rows, judged on 10 samples, were run with 200: `signoff sim signoff/gayvar.toml startup --corner slow --samples 200 --at temp=-40,85` reads 160.1 to 163.7 us at -40 C (mean 161.9, sigma 0.62) and 153.0 to 154.5 us at 85 C (mean 153.7, sigma 0.26), and `signoff sim signoff/crossings.toml startup --corner fs_hot --samples 200` reads 138.7 to 152.8 us (mean 146.3, sigma 2.4). Each mean lies at least 22 sigma below the 200 us limit.
 
 ### Crossings and blocks
 
