@@ -26,12 +26,12 @@ Findings of the plan's review
        model bins, so K from one fit is about 5% off and TC at tt lands near
        200 ppm/C.
      - serious
-     - Both M4 are built from the nfet_01v8_lvt unit W=1.5 L=20, 24 units
+     - Both M4 are built from the nfet_01v8_lvt unit W=1.5 L=20, 256 units
        in parallel in ctat_weak and a stack of 2 in series by 3 in parallel
        in ctat_strong.
      - The design tool fits the unit and sweeps the stack as drawn (its design
-       table). Bench tc gives 5.9 ppm/C at tt, 7.9 at slow and 34.9 at fast,
-       with K set by a transistor sweep.
+       table). Bench tc gives 30.7 ppm/C at tt, 21.3 at slow and 33.4 at
+       fast, with K set by a transistor sweep.
    * - 2
      - TC is steep in K (2% error gives about 110 ppm/C), and whole fingers
        alone can't set K closely enough.
@@ -76,11 +76,10 @@ Findings of the plan's review
        gives about 3% sigma at 100 um2 a unit.
      - serious
      - Mirror units of 300 um2 or more.
-     - The sigma row, 0.90 % on 40 samples at tt and 40 C, with 800 um2
+     - The sigma row, 0.60 % on 40 samples at tt and 40 C, with 800 um2
        units (W=80 L=10) at eight to a loop diode. The sensitivity sum is
-       0.83 % on transistors and 0.88 % in the design tool's Pelgrom shares,
-       and 200 samples give 0.744 % (the note on the untrimmed VREF
-       spread).
+       0.625 % on transistors, and 200 samples outside CI give 0.628 % (the
+       note on the untrimmed VREF spread).
    * - 7
      - Short PMOS output fingers give V_A near 4 V and about 100 mV/V of
        line regulation.
@@ -122,17 +121,18 @@ Findings of the plan's review
        trim reach.
      - minor
      - Currents corrected.
-     - function_typical, 499.4 mV at tt and 40 C, with R3 set from the
+     - function_typical, 500.3 mV at tt and 40 C, with R3 set from the
        transistor run.
    * - 12
      - 80 trim runs of 64 operating points each take far longer than the
        plan's estimate.
      - minor
      - Trim budget of 30 s a run.
-     - The trim bench sweeps its 64 codes in one DC analysis. With the
-       extracted res_array a run takes 40 to 90 s, over the budget, and the
-       100 trim runs are most of the CI time. .ci/run prints its own run
-       time.
+     - The trim bench sweeps its 64 codes in one DC analysis, each code
+       started from nodesets of one operating point of the sample. A run
+       takes 9 to 17 s with the four drawn cells extracted (200 samples at
+       tt, eight at a time), against 40 to 200 s before (the failure note on
+       gmin stepping in the trim bench). .ci/run prints its own run time.
 
 Cases of the second review
 --------------------------
@@ -188,9 +188,9 @@ larger mismatch draws, the crossings of the ranges and other supply ramps.
      - serious
      - Mirror, M2 and M5 areas from the Pelgrom shares, to a sensitivity sum
        near 0.8 %.
-     - Sensitivity sum 0.83 % (transistor run) and 0.88 % (design tool),
-       200 samples 0.744 %, the row 0.90 % on its 40. The failure note on the
-       sigma draw and the note on the untrimmed VREF spread.
+     - Sensitivity sum 0.625 % (transistor run), 200 samples 0.628 %, the
+       row 0.60 % on its 40. The failure note on the sigma draw and the note
+       on the untrimmed VREF spread.
    * - 14
      - VREF(T) was U-shaped and K alone stopped near 70 ppm/C at tt.
      - serious
@@ -206,7 +206,9 @@ larger mismatch draws, the crossings of the ranges and other supply ramps.
        curvature move would put it in triode.
      - serious
      - PMOS units at W/L 8 with V_SG near 0.61 V, wide M1, cascoded outputs.
-     - The headroom configuration, margin 145 mV and droop 0.33 % at slow.
+     - The headroom configuration, margin 95.2 mV with V_DSsat = U_T
+       (sqrt(1 + i_f) + 3) (155.1 mV on BSIM4's vdsat) and droop 0.26 % at
+       slow.
        The crossings were run once with benches startup, line, loop and
        headroom at every corner of the finding and all met their limits.
    * - 16
@@ -216,11 +218,11 @@ larger mismatch draws, the crossings of the ranges and other supply ramps.
      - Each kick holds until its generator carries about a third of its
        current, its sense a copy of the generator's own I_A against a copy of
        the other's I_A and a floor 20 times the sense leakage.
-     - The row startup_fs_hot of the crossings configuration, 147.9 to
-       151.1 us over 10 samples on the extracted core. Outside CI, 200
+     - The row startup_fs_hot of the crossings configuration, 142.7 to
+       149.0 us over 10 samples on the extracted core. Outside CI, 200
        samples (``signoff sim signoff/crossings.toml startup --corner
-       fs_hot --samples 200``) read 143.4 to 155.1 us, mean 149.4 us and
-       sigma 1.8 us, 28 sigma below the 200 us limit. The failure note on
+       fs_hot --samples 200``) read 138.7 to 152.8 us, mean 146.3 us and
+       sigma 2.4 us, 22 sigma below the 200 us limit. The failure note on
        the fs start-up, and the one on the kick half on at 1.8 V, whose
        corners are the row line_kick_floor.
    * - 17
@@ -229,9 +231,9 @@ larger mismatch draws, the crossings of the ranges and other supply ramps.
      - minor
      - Follows from 13 and 14, recorded outside CI on the extracted core.
      - ``signoff sim signoff/gayvar.toml tc --corner X --samples 30`` on the
-       extracted core, outside CI: 4.9 to 64.9 ppm/C at tt, 6.3 to 60.9 at
-       slow and 12.7 to 62.7 at fast, against 175. The nominal rows read 5.9,
-       7.9 and 34.9.
+       extracted core, outside CI: 17.2 to 45.8 ppm/C at tt, 11.3 to 36.4 at
+       slow and 29.1 to 43.5 at fast, against 175. The nominal rows read
+       30.7, 21.3 and 33.4.
 
 Findings of the second landing's review
 ---------------------------------------

@@ -326,15 +326,15 @@ about 11%.
      - 0.0081, 0.164 %, 0.413 %
    * - ``signoff sim signoff/gayvar.toml startup --corner slow -j 2``
      - startup, worst of 10 samples at -40 and 10 at 85 C (us)
-     - 155.4, the last sign-off run (README, Results)
+     - 155.4, the sign-off run of those sizes
      - 157.6
    * - ``signoff sim signoff/crossings.toml startup -j 2``
      - startup_fs_hot, worst of 10 samples (us)
-     - 151.1, the last sign-off run (README, Results)
+     - 151.1, the sign-off run of those sizes
      - 158.4
    * - ``signoff sim signoff/crossings.toml line --samples 0 -j 2``
      - line_kick_floor (mV/V)
-     - 0.53, the last sign-off run (README, Results)
+     - 0.53, the sign-off run of those sizes
      - 0.533
 
 On those runs the model bench still read its output copies as the drain
