@@ -58,16 +58,16 @@ source stepping both failed, since that transient need not have settled.
 Results
 -------
 
-Model bench, extracted core, each corner run alone with ``signoff sim
-signoff/gayvar.toml model --corner X``:
+Model bench, extracted core (ctat_weak, ctat_strong, mirror_sub and res_array
+drawn), in the CI run of this landing on a clean clone:
 
 =======  =====  ==========  ===========  ===========  ==========  =========  ======  =========
 Corner   Code   Error at    Error at     Error at     Ramp        EN edge    V_ON    T_START
                 corner VDD  1.4 V        1.8 V        settling    settling
 =======  =====  ==========  ===========  ===========  ==========  =========  ======  =========
-tt       32     0.257 mV    -0.480 mV    0.257 mV     -2.07 us    0.01 us    1.10 V  98.4 us
-slow     30     0.268 mV    0.268 mV     0.486 mV     -5.25 us    -0.06 us   1.14 V  143.2 us
-fast     33     0.280 mV    -0.516 mV    0.280 mV     -1.23 us    0.00 us    1.08 V  76.6 us
+tt       32     0.276 mV    -0.488 mV    0.276 mV     -1.95 us    0.01 us    1.08 V  103.2 us
+slow     28     0.246 mV    -0.246 mV    0.433 mV     -5.02 us    -0.05 us   1.12 V  150.2 us
+fast     34     0.336 mV    -0.564 mV    0.336 mV     -1.09 us    -0.05 us   1.06 V  86.2 us
 =======  =====  ==========  ===========  ===========  ==========  =========  ======  =========
 
 The errors are model minus transistors, the largest over -40 to 85 C in 5 C
