@@ -110,3 +110,6 @@ moved by 2e-6 mV (sample 1) and 6e-7 mV (sample 2), and the restart check
 reads 0.0002 and 0.0011 mV. Bench tc takes the same nodesets: at tt its TC
 moved from 30.66736 to 30.66749 ppm/C, and it still steps at its 27
 temperatures, as the previous section says.
+
+``.ci/run`` on a clean clone took 1327 s before this fix and 1065 s after it,
+with the seven configurations side by side on 8 cores.

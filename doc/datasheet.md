@@ -38,7 +38,7 @@ Supply rejection, integrated noise, R3, the output resistance and pole, the EN-l
 
 <!-- table: electrical -->
 
-Written by scripts/datasheet.py from the values.csv that `signoff run` left in /tmp/ci.OS4g/main/build/signoff for gayvar, crossings, headroom, ctat_weak, ctat_strong, res_array and mirror_sub. Typ is the value at tt (the mean of its samples where it has samples), and min and max span every corner and sample of the line. The source names the netlist and the bench of each line.
+Written by scripts/datasheet.py from the values.csv that `signoff run` left in build/signoff for gayvar, crossings, headroom, ctat_weak, ctat_strong, res_array and mirror_sub. Typ is the value at tt (the mean of its samples where it has samples), and min and max span every corner and sample of the line. The source names the netlist and the bench of each line.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
