@@ -182,9 +182,10 @@ samples at tt, where every extracted finger draws its own mismatch. PA2, PO2,
 PA1, PO1, M5a and M5b are the devices whose mismatch it sees, and they carry
 62% of the VREF variance in the design tool's share table. Their part of the
 specification's 1.5% untrimmed sigma is 1.5 sqrt(0.62) = 1.18%, and the limit
-of 0.01 keeps a sixth of that as margin for the 40-sample estimate. The
-shares predict 0.64%. The loop copies PC, PB and PN set the generators'
-balance rather than the output, so this figure does not see them.
+of 0.01 keeps a sixth of that as margin for the 40-sample estimate. The shares
+predict 0.53% (sensitivity sum 0.68 % in the design table). The loop copies
+PC, PB and PN set the generators' balance rather than the output, so this
+figure does not see them.
 
 Results
 -------
@@ -202,6 +203,10 @@ errors in the kit's KLayout deck and Magic's full rules, an LVS match against
    * - ``signoff run signoff/mirror_sub.toml``, row output_matching
      - extracted
      - sigma/mean 0.0046 (limit 0.01)
+   * - ``signoff sim signoff/mirror_sub.toml mirror --corner tt --samples
+       200``, outside CI
+     - extracted
+     - sigma/mean 0.0042, iout_na 686.6 to 701.3 nA
    * - ``signoff sim signoff/mirror_sub.toml mirror --corner tt --samples 40
        --schematic -D netlist=sim``
      - schematic, ``build/sim``

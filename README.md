@@ -85,7 +85,7 @@ Each drawn cell also signs off alone, on its extracted layout, with zero DRC err
 | signoff/ctat_weak.toml | extractor.error_mv, V(SR) against a replica M4 (mV, -0.5 to 0.5) | -0.0008 | -0.0003 | -0.0226 |
 | signoff/ctat_strong.toml | extractor.error_mv (mV, -0.5 to 0.5) | -0.0114 | -0.0106 | -0.0245 |
 | signoff/res_array.toml | resistor_ratio, worst R2/R1 and R3/R1 error (%, at most 0.1) | 5.4e-10 | 2.7e-10 | 3.4e-10 |
-| signoff/mirror_sub.toml | output_matching, sigma/mean of a2 I2 - a1 I1 over 40 samples (at most 0.01) | 0.0046 | | |
+| signoff/mirror_sub.toml | output_matching, sigma/mean of a2 I2 - a1 I1 over 40 samples (at most 0.01); 0.0042 over 200 samples outside CI | 0.0046 | | |
 
 The layout fault (one R2 unit wired into R1's string) passes LVS, since series resistors merge, and is caught by resistor_ratio at 0.88 %.
 

@@ -85,7 +85,7 @@ Written by scripts/datasheet.py from the values.csv that `signoff run` left in b
 
 <!-- end table -->
 
-The untrimmed spread row takes the 40 samples of the sign-off run. Outside CI, 200 samples of the same bench (trim, tt, 40 C, extracted core) give a sigma/mean of 0.628 %, with VREF from 491.0 to 508.8 mV, and the sum of every transistor's threshold sensitivity weighted by its mismatch gives 0.625 % (schematic, tt, 40 C).
+The untrimmed spread row takes the 40 samples of the sign-off run. Outside CI, 200 samples of the same bench (trim, tt, 40 C, extracted core) give a sigma/mean of 0.628 %, with VREF from 491.0 to 508.8 mV, and the sum of every transistor's threshold sensitivity weighted by its mismatch gives 0.625 % (schematic, tt, 40 C). The mirror_sub spread row also takes 40 samples, and 200 samples of bench mirror on the extracted cell at tt give 0.42 %.
 
 ### From the model
 
