@@ -11,7 +11,12 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 all: netlists
 	signoff sim $(CONFIG) startup --corner tt
 
-netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
+netlists: $(SIM_NETLISTS) $(LVS_NETLISTS) build/cosim/gayvar_trim.vvp
+
+# gayvar_trim compiled for the search bench, where d_cosim runs it in Icarus
+build/cosim/gayvar_trim.vvp: logic/gayvar_trim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $<
 
 # schematics and symbols are generated from the device lists
 .PRECIOUS: cells/%.sch cells/%.sym

@@ -80,6 +80,7 @@ class Design:
     ladder_units: int
     resistor_length: float
     cascode: Cascode = None
+    half_units: float = 0.0
 
     def gain(self, digit):
         """Output finger over the generator current, the loop diode carrying N times that current."""
@@ -101,8 +102,8 @@ class Design:
 
     @property
     def output_units(self):
-        """R3 at the middle code, where only the ladder's largest segment is in series."""
-        return self.r3_units + self.ladder_units
+        """R3 at the middle code, where the ladder's largest segment and its half segment are in series."""
+        return self.r3_units + self.ladder_units + self.half_units
 
     def devices(self):
         for prefix, generator in (("weak", self.weak), ("strong", self.strong)):
@@ -267,11 +268,14 @@ def read_design(cells=CELLS):
     r3, _ = resistor_units(cell, "R3", path)
 
     path = cells / "trim_ladder.cell"
-    segments = [bus_count(name) for name, device in read_cell(path)[1].items() if device["kind"] == "res"]
+    ladder = {name: device for name, device in read_cell(path)[1].items() if device["kind"] == "res"}
+    # the half segment is two units in parallel
+    half = {base_name(name): bus_count(name) for name in ladder}.get("RH")
+    segments = [bus_count(name) for name in ladder if base_name(name) != "RH"]
     if not segments:
         raise SizeError(f"{path}: no ladder segments")
 
-    design = Design(weak, strong, mirror, r1, r2, r3, max(segments), length, cascode)
+    design = Design(weak, strong, mirror, r1, r2, r3, max(segments), length, cascode, 1.0 / half if half else 0.0)
     for generator, digit, label in ((weak, "1", "ctat_weak"), (strong, "2", "ctat_strong")):
         diode, copy = mirror[f"PA{digit}"].ratio, mirror[f"PC{digit}"].ratio
         if abs(diode / copy - generator.n) > 1e-9:

@@ -160,9 +160,10 @@ def retune(design, present, candidate, sweeps, resistor, outputs=range(1, 17)):
         changed = with_ratio(changed, a2=a2, r2_units=r2)
         strong = reference.extractor(sweeps[geometry], changed.strong.m4.ratio, changed.strong.n, r2, resistor)
         vref = vref_gain * modelled_vref(changed, candidate.prediction.weak, strong, k_gain)
-        output = int(round(changed.output_units * reference.TARGET / vref))
+        fixed = int(round(changed.output_units * reference.TARGET / vref - changed.ladder_units - changed.half_units))
+        output = fixed + changed.ladder_units + changed.half_units
         vref *= output / changed.output_units
-        options.append(Ratio(with_ratio(changed, r3_units=output - changed.ladder_units), vref))
+        options.append(Ratio(with_ratio(changed, r3_units=fixed), vref))
     chosen = min(options, key=lambda option: abs(option.design.output_units - design.output_units))
     return Retune(target, options, chosen)
 

@@ -10,8 +10,9 @@ BEN enx 0 V = v(vsup)
 REN enx en 1k
 VCODE code 0 32
 Xcode code vsup t0 t1 t2 t3 t4 t5 trim_code
+Xidle half en_cmp az strobe search_idle
 
-Xdut vdd 0 en t0 t1 t2 t3 t4 t5 vref s1 g1 s2 g2 gayvar_core
+Xdut vdd 0 en t0 t1 t2 t3 t4 t5 half vref vtrim en_cmp az strobe cmp s1 g1 s2 g2 gayvar_core
 VJ1 g1 s1 0
 VJ2 g2 s2 0
 Xload vref 0 vref_load

@@ -10,9 +10,10 @@ VEN enx 0 {vdd}
 REN enx en 1k
 VCODE code 0 32
 Xcode code vsup t0 t1 t2 t3 t4 t5 trim_code
+Xidle half en_cmp az strobe search_idle
 
 * the 0 V sources keep each DC loop closed
-Xdut vdd 0 en t0 t1 t2 t3 t4 t5 vref s1 g1 s2 g2 gayvar_core
+Xdut vdd 0 en t0 t1 t2 t3 t4 t5 half vref vtrim en_cmp az strobe cmp s1 g1 s2 g2 gayvar_core
 VI1 g1 s1 dc 0 ac 0
 II1 0 g1 dc 0 ac 0
 VI2 g2 s2 dc 0 ac 0

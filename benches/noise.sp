@@ -11,8 +11,9 @@ VEN enx 0 {vdd}
 REN enx en 1k
 VCODE code 0 32
 Xcode code vsup t0 t1 t2 t3 t4 t5 trim_code
+Xidle half en_cmp az strobe search_idle
 
-Xdut vdd 0 en t0 t1 t2 t3 t4 t5 vref gayvar
+Xdut vdd 0 en t0 t1 t2 t3 t4 t5 half vref vtrim en_cmp az strobe cmp gayvar
 Xload vref 0 vref_load
 
 .control

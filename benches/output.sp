@@ -12,15 +12,16 @@ BEN enx 0 V = v(vsup) * v(enable)
 REN enx en 1k
 VCODE code 0 32
 Xcode code vsup t0 t1 t2 t3 t4 t5 trim_code
+Xidle half en_cmp az strobe search_idle
 
-Xdut vdd 0 en t0 t1 t2 t3 t4 t5 vref gayvar
+Xdut vdd 0 en t0 t1 t2 t3 t4 t5 half vref vtrim en_cmp az strobe cmp gayvar
 Xload vref 0 vref_load
 IOUT 0 vref dc 0 ac 0
 
 * R3 on its own: a second res_array and trim_ladder at the same code, held at 500 mV
 VR3 r3top 0 0.5
 XR3 0 0 r3top r3bottom 0 res_array
-XR3TRIM r3bottom r3top 0 vdd t0 t1 t2 t3 t4 t5 trim_ladder
+XR3TRIM r3bottom r3top 0 vdd t0 t1 t2 t3 t4 t5 half trim_ladder
 
 .control
 set num_threads=1

@@ -7,39 +7,42 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -110 60 -110 {}
-L 4 60 -110 60 110 {}
-L 4 60 110 -60 110 {}
-L 4 -60 110 -60 -110 {}
-B 5 -82.5 -92.5 -77.5 -87.5 {name=RT dir=inout}
-L 4 -80 -90 -60 -90 {}
-T {RT} -55 -96 0 0 0.2 0.2 {}
-B 5 -82.5 -72.5 -77.5 -67.5 {name=VREF dir=inout}
-L 4 -80 -70 -60 -70 {}
-T {VREF} -55 -76 0 0 0.2 0.2 {}
-B 5 -82.5 -52.5 -77.5 -47.5 {name=VSS dir=inout}
-L 4 -80 -50 -60 -50 {}
-T {VSS} -55 -56 0 0 0.2 0.2 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=VDD dir=inout}
-L 4 -80 -30 -60 -30 {}
-T {VDD} -55 -36 0 0 0.2 0.2 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=T0 dir=inout}
-L 4 -80 -10 -60 -10 {}
-T {T0} -55 -16 0 0 0.2 0.2 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=T1 dir=inout}
-L 4 -80 10 -60 10 {}
-T {T1} -55 4 0 0 0.2 0.2 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=T2 dir=inout}
-L 4 -80 30 -60 30 {}
-T {T2} -55 24 0 0 0.2 0.2 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=T3 dir=inout}
-L 4 -80 50 -60 50 {}
-T {T3} -55 44 0 0 0.2 0.2 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=T4 dir=inout}
-L 4 -80 70 -60 70 {}
-T {T4} -55 64 0 0 0.2 0.2 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=T5 dir=inout}
-L 4 -80 90 -60 90 {}
-T {T5} -55 84 0 0 0.2 0.2 {}
-T {@symname} 0 -140 0 0 0.25 0.25 {}
-T {@name} 0 115 0 0 0.25 0.25 {}
+L 4 -60 -120 60 -120 {}
+L 4 60 -120 60 120 {}
+L 4 60 120 -60 120 {}
+L 4 -60 120 -60 -120 {}
+B 5 -82.5 -102.5 -77.5 -97.5 {name=RT dir=inout}
+L 4 -80 -100 -60 -100 {}
+T {RT} -55 -106 0 0 0.2 0.2 {}
+B 5 -82.5 -82.5 -77.5 -77.5 {name=VREF dir=inout}
+L 4 -80 -80 -60 -80 {}
+T {VREF} -55 -86 0 0 0.2 0.2 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=VSS dir=inout}
+L 4 -80 -60 -60 -60 {}
+T {VSS} -55 -66 0 0 0.2 0.2 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=VDD dir=inout}
+L 4 -80 -40 -60 -40 {}
+T {VDD} -55 -46 0 0 0.2 0.2 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=T0 dir=inout}
+L 4 -80 -20 -60 -20 {}
+T {T0} -55 -26 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=T1 dir=inout}
+L 4 -80 0 -60 0 {}
+T {T1} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=T2 dir=inout}
+L 4 -80 20 -60 20 {}
+T {T2} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=T3 dir=inout}
+L 4 -80 40 -60 40 {}
+T {T3} -55 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=T4 dir=inout}
+L 4 -80 60 -60 60 {}
+T {T4} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=T5 dir=inout}
+L 4 -80 80 -60 80 {}
+T {T5} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=HALF dir=inout}
+L 4 -80 100 -60 100 {}
+T {HALF} -55 94 0 0 0.2 0.2 {}
+T {@symname} 0 -150 0 0 0.25 0.25 {}
+T {@name} 0 125 0 0 0.25 0.25 {}

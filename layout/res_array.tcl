@@ -4,7 +4,7 @@
 set strings {R1 R2 R3}
 set count(R1) 261
 set count(R2) 221
-set count(R3) 247
+set count(R3) 246
 set rows 4
 
 # chain ends, first unit then last unit

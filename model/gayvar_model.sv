@@ -2,7 +2,7 @@
 //
 //   VREF = R3(code, T) IOUT(T, VDD)                          once started, else 0
 //   IOUT = a2 I2 - a1 I1 = c0 + c1 dT + c2 dT^2 + dV (s0 + s1 dT + s2 dT^2)
-//   R3(code, T)  = (R_UNIT (N_FIXED + code) + R_SWITCH) (1 + R_TC1 dT + R_TC2 dT^2)
+//   R3(code, T)  = (R_UNIT (N_FIXED + code + N_HALF (1 - HALF)) + R_SWITCH) (1 + R_TC1 dT + R_TC2 dT^2)
 //   dT = T - T0, dV = VDD - V0
 //
 // The model bench fits every parameter at each corner (scripts/model_fit.py). The defaults
@@ -38,6 +38,7 @@ module gayvar_model #(
   parameter real IOUT_S0 = 1.8e-9, parameter real IOUT_S1 = -9.3e-12, parameter real IOUT_S2 = 4.8e-14,
   // R3: the fixed string of res_array and the binary ladder of trim_ladder
   parameter real N_FIXED = 246.0,           // units of R3 in res_array, from its device list
+  parameter real N_HALF = 0.5,              // units of the half segment, bypassed while HALF is high
   parameter real R_UNIT = 2.6e3,            // ohm, one res_high_po unit, L = 10 um
   parameter real R_SWITCH = 1.1e3,          // ohm, the ladder's switches at any code
   parameter real R_TC1 = 4.9e-4,            // 1/C
@@ -51,6 +52,7 @@ module gayvar_model #(
   input  real        vdd,                   // supply, V
   input  logic       en,                    // enable, high to run
   input  logic [5:0] trim,                  // trim code, 0 to 63
+  input  logic       half,                  // high during the trim search, VREF half a step low
   output real        vref                   // V
 );
   localparam int unsigned COUNT = int'(T_START * 1.0e9 / TICK_NS);
@@ -68,7 +70,7 @@ module gayvar_model #(
     dt = temp_c - T0;
     dv = vdd - V0;
     iout = IOUT_C0 + IOUT_C1 * dt + IOUT_C2 * dt * dt + dv * (IOUT_S0 + IOUT_S1 * dt + IOUT_S2 * dt * dt);
-    r3 = (R_UNIT * (N_FIXED + real'(trim)) + R_SWITCH) * (1.0 + R_TC1 * dt + R_TC2 * dt * dt);
+    r3 = (R_UNIT * (N_FIXED + real'(trim) + ((half === 1'b1) ? 0.0 : N_HALF)) + R_SWITCH) * (1.0 + R_TC1 * dt + R_TC2 * dt * dt);
     vref = (ready === 1'b1) ? r3 * iout : 0.0;
   end
 endmodule

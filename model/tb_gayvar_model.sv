@@ -36,6 +36,9 @@ module tb_gayvar_model;
     // trim at 40 C: the code nearest 500 mV
     trim_nearest(best);
     $display("code %0d", best);
+    half = 1'b1;
+    #1 $display("half_vref %.9g", vref);
+    half = 1'b0;
 
     // temperature at both supply ends, trimmed code
     foreach (supply_ends[i]) begin

@@ -3,9 +3,10 @@
   real        temp_c, vdd, vref;
   logic       en;
   logic [5:0] trim;
+  logic       half = 1'b0;
   int         unknown = 0;
 
-  gayvar_model #(`GAYVAR_FIT) dut (.temp_c(temp_c), .vdd(vdd), .en(en), .trim(trim), .vref(vref));
+  gayvar_model #(`GAYVAR_FIT) dut (.temp_c(temp_c), .vdd(vdd), .en(en), .trim(trim), .half(half), .vref(vref));
 
   // no unknown value at any time, and no VREF that is not a number
   always @(vref or dut.ready)

@@ -40,11 +40,11 @@ def log_errors(lines):
             or "simulation(s) aborted" in line.lower() or "transient op started" in line.lower()]
 
 
-def run_deck(template, folder, fields, outputs):
-    """Fill in a deck of benches/model, run it in its own folder, and return the folder.
-    A run fails on a non-zero status, an error in the log, or a missing output."""
+def run_deck(template, folder, fields, outputs, decks=DECKS):
+    """Fill in a deck of benches/model (or of decks), run it in its own folder, and return the
+    folder. A run fails on a non-zero status, an error in the log, or a missing output."""
     folder.mkdir(parents=True, exist_ok=True)
-    text = (DECKS / f"{template}.sp").read_text()
+    text = (decks / f"{template}.sp").read_text()
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
     if "@" in text.replace("@m.", ""):
@@ -74,7 +74,7 @@ def block_runs(env, work):
     runs = {supply_name("generators", vdd): ("generators", {"VDD": vdd, "NAME": supply_name("generators", vdd)},
                                              [supply_name("generators", vdd) + ".dat"]) for vdd in SUPPLY_ENDS}
     runs |= {"supply": ("supply", {}, ["generators_supply.dat"]),
-             "ladder": ("ladder", {}, ["ladder_codes.dat", "ladder_temperature.dat"]),
+             "ladder": ("ladder", {}, ["ladder_codes.dat", "ladder_half.dat", "ladder_temperature.dat"]),
              "startup_en": ("startup_en", {}, ["startup_en.dat"]),
              "startup_ramp": ("startup_ramp", {}, ["startup_ramp.dat"])}
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -129,7 +129,7 @@ def read_model(text):
                 model["temp"][(float(words[1]), float(words[2]))] = float(words[3])
             elif words[0] == "code":
                 model["code"] = int(words[1])
-            elif words[0] in ("powerup_us", "en_settle_us", "en_final", "ramp_settle_us",
+            elif words[0] in ("powerup_us", "half_vref", "en_settle_us", "en_final", "ramp_settle_us",
                               "ramp_final", "unknown"):
                 model[words[0]] = float(words[1])
         except (IndexError, ValueError):

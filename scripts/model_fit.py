@@ -105,6 +105,17 @@ def fit_ladder(codes, r3, fixed):
     return unit, switch, dnl
 
 
+def fit_half(r3, r3_half, unit):
+    """Units of the half segment: R3 with it in, less R3 with it bypassed, at every code."""
+    r3, r3_half = np.asarray(r3, dtype=float), np.asarray(r3_half, dtype=float)
+    if r3.shape != r3_half.shape:
+        raise FitError(f"the half-segment run holds {r3_half.size} codes, not {r3.size}")
+    half = float(np.mean(r3 - r3_half)) / unit
+    if not 0.0 < half < 1.0:
+        raise FitError(f"the half segment reads {half:.4g} units")
+    return half
+
+
 def fit_resistor_tc(temperature, r3):
     """R_TC1 and R_TC2 of R3(T) / R3(T0), quadratic in T - T0."""
     coefficients = quadratic(temperature - T0, r3)
@@ -180,8 +191,12 @@ def fit(folder, cell=RES_ARRAY):
     params["V_ON"] = supply_floor(supply["sweep"], supply["iout"])
 
     codes = read_columns(folder / "ladder_codes.dat", ["r3"], CODES)
+    halved = read_columns(folder / "ladder_half.dat", ["r3"], CODES)
     params["N_FIXED"] = fixed_units(cell)
-    unit, switch, dnl = fit_ladder(codes["sweep"], codes["r3"], params["N_FIXED"])
+    unit, _, _ = fit_ladder(codes["sweep"], codes["r3"], params["N_FIXED"])
+    params["N_HALF"] = fit_half(codes["r3"], halved["r3"], unit)
+    figures["half_step_lsb"] = params["N_HALF"]
+    unit, switch, dnl = fit_ladder(codes["sweep"], codes["r3"], params["N_FIXED"] + params["N_HALF"])
     params["R_UNIT"], params["R_SWITCH"] = unit, switch
     figures["ladder_dnl_lsb"] = dnl
     heat = read_columns(folder / "ladder_temperature.dat", ["r3"], len(TEMPERATURES))
@@ -201,7 +216,7 @@ def fit(folder, cell=RES_ARRAY):
 
 
 ORDER = ["IOUT_C0", "IOUT_C1", "IOUT_C2", "IOUT_S0", "IOUT_S1", "IOUT_S2",
-         "N_FIXED", "R_UNIT", "R_SWITCH", "R_TC1", "R_TC2", "V_ON", "T_START"]
+         "N_FIXED", "N_HALF", "R_UNIT", "R_SWITCH", "R_TC1", "R_TC2", "V_ON", "T_START"]
 
 
 def svh(params, corner, vdd, temp):

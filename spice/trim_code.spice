@@ -15,3 +15,12 @@ R3 b3 t3 1k
 R4 b4 t4 1k
 R5 b5 t5 1k
 .ends
+
+* Search pins as gayvar_trim holds them with SEARCH low: HALF, EN_CMP, AZ and STROBE low
+* through 1 kohm. VTRIM is left open, as the tester leaves it outside the search.
+.subckt search_idle half en_cmp az strobe
+RH half 0 1k
+RE en_cmp 0 1k
+RA az 0 1k
+RS strobe 0 1k
+.ends

@@ -15,7 +15,7 @@ def test_present_design():
     assert (design.weak.m4.ratio, design.strong.m4.ratio) == pytest.approx((19.2, 0.1125))
     assert design.weak.n == 4
     assert (design.a1, design.a2) == pytest.approx((1.5, 3.5))
-    assert (design.r1_units, design.r2_units, design.output_units) == (261, 221, 279)
+    assert (design.r1_units, design.r2_units, design.output_units) == (261, 221, 278.5)
     assert design.k == pytest.approx(3.5 * 261 / (1.5 * 221))
 
 

@@ -26,11 +26,13 @@ OUTPUT = ([6.0e-7, -3.0e-10, -5.0e-13], [1.8e-9, -1.0e-11, 6.0e-14])
 # a device list whose R3 holds 200 units, whatever the design's count
 CELL = CASES / "model_res_array.cell"
 FIXED = 200
+# the half segment, away from 0.5 so that a fit that assumes it can't pass
+HALF = 0.45
 
 
-def ladder(unit=3000.0, switch=1500.0, short_bit=None):
+def ladder(unit=3000.0, switch=1500.0, short_bit=None, half=0.0):
     codes = np.arange(64)
-    units = FIXED + codes.astype(float)
+    units = FIXED + half + codes.astype(float)
     if short_bit is not None:
         units -= (codes >> short_bit) & 1
     return codes, unit * units + switch
@@ -49,8 +51,10 @@ def synthetic_folder(folder, short_bit=None):
     supply = np.arange(1.4, 0.999, -0.02)
     iout = np.where(supply > 1.19, 6.0e-7, 3.0e-7)
     write(folder / "generators_supply.dat", ["v-sweep", "iout"], [supply, iout])
-    codes, r3 = ladder(short_bit=short_bit)
+    codes, r3 = ladder(short_bit=short_bit, half=HALF)
     write(folder / "ladder_codes.dat", ["v-sweep", "r3"], [codes, r3])
+    codes, r3 = ladder(short_bit=short_bit)
+    write(folder / "ladder_half.dat", ["v-sweep", "r3"], [codes, r3])
     heat = 800e3 * (1 + 5e-4 * (TEMPS - 40) + 1e-6 * (TEMPS - 40) ** 2)
     write(folder / "ladder_temperature.dat", ["temp-sweep", "r3"], [TEMPS, heat])
     for name, event, rise in (("startup_en.dat", 50e-6, 190e-6), ("startup_ramp.dat", 0.0, 155e-6)):
@@ -68,6 +72,7 @@ def test_fit_recovers_known_parameters(tmp_path):
         assert params[f"IOUT_C{index}"] == pytest.approx(main[index], rel=1e-6)
         assert params[f"IOUT_S{index}"] == pytest.approx(supply[index], rel=1e-5)
     assert params["N_FIXED"] == FIXED
+    assert params["N_HALF"] == pytest.approx(HALF, rel=1e-9)
     assert params["R_UNIT"] == pytest.approx(3000.0, rel=1e-9)
     assert params["R_SWITCH"] == pytest.approx(1500.0, abs=1e-3)
     assert params["R_TC1"] == pytest.approx(5e-4, rel=1e-6)
@@ -86,6 +91,16 @@ def test_short_segment_reads_one_unit():
         unit, _, dnl = model_fit.fit_ladder(codes, r3, FIXED)
         assert abs(dnl) == pytest.approx(1.0, abs=0.05)
         assert unit == pytest.approx(3000.0, rel=0.03)
+
+
+def test_half_segment_in_either_state():
+    _, with_half = ladder(half=HALF)
+    _, without = ladder()
+    assert model_fit.fit_half(with_half, without, 3000.0) == pytest.approx(HALF)
+    with pytest.raises(model_fit.FitError, match="half segment reads"):
+        model_fit.fit_half(without, with_half, 3000.0)
+    with pytest.raises(model_fit.FitError, match="codes"):
+        model_fit.fit_half(with_half, without[:32], 3000.0)
 
 
 def test_parameter_file_names_every_parameter(tmp_path):

@@ -11,17 +11,18 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
 import model_fit  # noqa: E402
 
-# round numbers whose VREF is easy by hand: R3 = 3 kohm (250 + code) + 1.5 kohm; the fixed
-# count differs from the model's default, so that the test sees it arrive
+# round numbers whose VREF is easy by hand: R3 = 3 kohm (250 + code + 0.4) + 1.5 kohm with the
+# half segment in; the fixed and half counts differ from the model's defaults, so that the test
+# sees them arrive
 KNOWN = {"IOUT_C0": 6.0e-7, "IOUT_C1": 1.0e-9, "IOUT_C2": 2.0e-13, "IOUT_S0": -1.0e-9, "IOUT_S1": 0.0,
-         "IOUT_S2": 0.0, "N_FIXED": 250, "R_UNIT": 3000.0, "R_SWITCH": 1500.0, "R_TC1": 1.0e-4, "R_TC2": 0.0,
+         "IOUT_S2": 0.0, "N_FIXED": 250, "N_HALF": 0.4, "R_UNIT": 3000.0, "R_SWITCH": 1500.0, "R_TC1": 1.0e-4, "R_TC2": 0.0,
          "V_ON": 1.2, "T_START": 100e-6}
 
 
-def vref(temp, vdd, code):
+def vref(temp, vdd, code, half=False):
     dt, dv = temp - 40.0, vdd - 1.8
     iout = 6.0e-7 + 1.0e-9 * dt + 2.0e-13 * dt * dt - 1.0e-9 * dv
-    r3 = (3000.0 * (250 + code) + 1500.0) * (1 + 1.0e-4 * dt)
+    r3 = (3000.0 * (250 + code + (0.0 if half else 0.4)) + 1500.0) * (1 + 1.0e-4 * dt)
     return r3 * iout
 
 
@@ -47,6 +48,7 @@ def test_vref_follows_the_equations(output):
     assert model["code"] == expected
     for (vdd, temp), value in model["temp"].items():
         assert value == pytest.approx(vref(temp, vdd, expected), rel=1e-8)
+    assert model["half_vref"] == pytest.approx(vref(40.0, 1.4, expected, half=True), rel=1e-8)
 
 
 def test_start_waits_for_en_and_supply(output):
