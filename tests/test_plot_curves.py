@@ -70,3 +70,39 @@ def test_file_without_header_keeps_first_row(tmp_path):
     table = plot_curves.read_table(path, 2)
     assert table.shape == (3, 2)
     assert table[0, 0] == -40
+
+
+def search_wave(path, strobe=True):
+    time = np.arange(0.0, 400e-6, 0.5e-6)
+    vdd = np.full_like(time, 1.4)
+    pulse = lambda start, width: np.where((time >= start) & (time < start + width), 1.4, 0.0)
+    columns = [time, vdd, np.full_like(time, 0.5), np.full_like(time, 0.5), pulse(50e-6, 400e-6), pulse(50e-6, 400e-6),
+               pulse(50e-6, 400e-6), pulse(306e-6, 8e-6), pulse(322e-6, 1e-6) if strobe else 0 * time,
+               pulse(322e-6, 100e-6), 0 * time] + [pulse(50e-6, 400e-6) if bit == 5 else 0 * time for bit in range(6)]
+    header = ["time", "v(vdd)", "v(vref)", "v(vtrim)", "v(search)", "v(half)", "v(en_cmp)", "v(az)", "v(strobe)",
+              "v(cmp)", "v(done)"] + [f"v(t{bit})" for bit in range(6)]
+    return write(path, header, np.column_stack(columns))
+
+
+def test_search_timing_diagram(tmp_path, capsys):
+    good = search_wave(tmp_path / "search.dat")
+    assert plot_curves.main(["--source", "schematic", "--search", f"tt={good}", "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "search.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    bad = search_wave(tmp_path / "nostrobe.dat", strobe=False)
+    assert plot_curves.main(["--source", "schematic", "--search", f"tt={bad}", "--out", str(tmp_path)]) == 1
+    assert "no STROBE" in capsys.readouterr().err
+
+
+def test_search_error_strip(tmp_path, capsys):
+    lines = ["row,where,value,unit,netlist"]
+    for corner in ("tt", "slow", "fast"):
+        for sample in range(1, 6):
+            lines.append(f"search_error,{corner} temp=40 sample {sample},{0.1 + 0.01 * sample},%,schematic")
+            lines.append(f"search_error_noiseless,{corner} temp=40 sample {sample},{0.05 + 0.01 * sample},%,schematic")
+    values = tmp_path / "values.csv"
+    values.write_text("\n".join(lines) + "\n")
+    assert plot_curves.main(["--source", "schematic", "--search-errors", f"all={values}", "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "search_errors.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    values.write_text("\n".join(line for line in lines if "noiseless" not in line) + "\n")
+    assert plot_curves.main(["--source", "schematic", "--search-errors", f"all={values}", "--out", str(tmp_path)]) == 1
+    assert "no samples of search_error_noiseless" in capsys.readouterr().err
