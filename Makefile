@@ -1,4 +1,4 @@
-CELLS := ctat_weak ctat_strong mirror_sub res_array trim_ladder startup
+CELLS := ctat_weak ctat_strong mirror_sub res_array trim_ladder startup cmp_trim
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 CONFIG := signoff/gayvar.toml
@@ -11,12 +11,12 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 all: netlists
 	signoff sim $(CONFIG) startup --corner tt
 
-netlists: $(SIM_NETLISTS) $(LVS_NETLISTS) build/cosim/gayvar_trim.vvp
+netlists: $(SIM_NETLISTS) $(LVS_NETLISTS) build/cosim/search_logic.vvp
 
-# gayvar_trim compiled for the search bench, where d_cosim runs it in Icarus
-build/cosim/gayvar_trim.vvp: logic/gayvar_trim.sv
+# gayvar_trim and the tester's clock compiled for the search bench, where d_cosim runs them in Icarus
+build/cosim/search_logic.vvp: benches/search/tester_clock.sv logic/gayvar_trim.sv
 	@mkdir -p build/cosim
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^
 
 # schematics and symbols are generated from the device lists
 .PRECIOUS: cells/%.sch cells/%.sym
@@ -47,6 +47,8 @@ test:
 model-check:
 	verilator --lint-only -Wall -Wno-DECLFILENAME --timing --top-module gayvar_model model/gayvar_model.sv
 	yosys -q -p "read_slang --top gayvar_startup_timer model/gayvar_model.sv; synth -noabc -top gayvar_startup_timer; check -assert"
+	verilator --lint-only -Wall --top-module gayvar_trim logic/gayvar_trim.sv
+	yosys -q -p "read_slang --top gayvar_trim logic/gayvar_trim.sv; synth -top gayvar_trim; check -assert"
 
 clean:
 	rm -rf build
@@ -117,3 +119,16 @@ build/layout/res_array_flat.mag: build/layout/res_array.mag layout/flatten.tcl
 
 doc/plots/res_array.png: build/layout/res_array_flat.mag scripts/plot_layout.py
 	python3 scripts/plot_layout.py $< $@ --title "res_array from layout/res_array.tcl"
+
+# trim search logic by hand: the Icarus bench, the reset test, and the stock flow in build/logic/flow
+LOGIC_RUNS := build/logic
+
+.PHONY: logic-bench logic-reset logic-flow
+logic-bench:
+	python3 scripts/trim_logic_bench.py logic --out $(LOGIC_RUNS)/bench
+
+logic-reset:
+	python3 scripts/trim_logic_bench.py reset --out $(LOGIC_RUNS)/reset
+
+logic-flow:
+	python3 scripts/trim_logic_bench.py flow --out $(LOGIC_RUNS)

@@ -15,7 +15,7 @@ import model_fit  # noqa: E402
 
 ROOT = Path.cwd()
 DECKS = ROOT / "benches" / "search"
-LOGIC = ROOT / "build" / "cosim" / "gayvar_trim.vvp"
+LOGIC = ROOT / "build" / "cosim" / "search_logic.vvp"
 TARGET = 0.5
 SEARCH_START = 50e-6
 SEARCH_DROP = 2550e-6
