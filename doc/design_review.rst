@@ -329,3 +329,68 @@ res_array extracted, with trim_ladder and startup as schematics.
      - serious
      - The criterion is i_f below 1, a ratio of at least 0.83.
      - The row weak_inversion, least 0.852 at fast, -40 C.
+
+Findings on the trim search
+---------------------------
+
+The plan's production trim search was reviewed from the plan alone (findings
+27 to 31; finding 28 is on the macro). The search was then built with
+cmp_trim, the half segment and gayvar_trim, and every bench of
+signoff/gayvar.toml now has cmp_trim as a schematic beside trim_ladder and
+startup.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - CLK stopped, then SEARCH dropped, or power-up in the field with no
+       clock: a registered TRIM and HALF would keep the last trial code,
+       anywhere from 441 to 557 mV.
+     - serious
+     - TRIM = SEARCH ? trial : TRIM_IN and HALF = SEARCH, both
+       combinational, with EN_CMP, AZ and STROBE gated by SEARCH; RST_N is
+       asynchronous.
+     - The logic bench of signoff/gayvar_trim.toml drops SEARCH with CLK
+       running and with CLK held and checks the pins at once (0 failures);
+       its reset test counts X and Z on every output with CLK held and
+       running (0).
+   * - 28
+     - The macro's LVS against gayvar_core, which holds 14 ideal wire-load
+       capacitors, fails, and rows judged at the pins alone lose the window
+       on kick gates and generator currents.
+     - serious
+     - An LVS netlist of the top without the wire loads; the macro's benches
+       keep the full window on the flat names.
+     - Open: the top cell is not drawn yet. Every bench of this landing
+       keeps the full window on the schematic names, bench search included.
+   * - 29
+     - The 0.3 % search budget left out VREF's own noise, which a noiseless
+       transient can't show.
+     - minor
+     - Three sigma of VREF's noise from .noise is added to each sample's
+       error in full.
+     - FIG_ROW29
+   * - 30
+     - A 2 us EN pulse inside a settling wait restarts the reference for
+       about 150 us, so a kept bit can be wrong by up to 32 steps while the
+       search still ends with DONE.
+     - minor
+     - EN into gayvar_trim; EN low, however short, sets a flag
+       asynchronously and the search ends with DONE low and FAIL high.
+     - The logic bench's 200 ns EN pulses at several points of the search,
+       some across a clock edge (0 failures).
+   * - 31
+     - A floor search that ends at code 0 made its last decision at code 1,
+       and one that ends at 63 at code 62, so RANGE would flag every part
+       that lands at an end code.
+     - minor
+     - A seventh decision at code 0; code 63 is reported as the top of the
+       range.
+     - The logic bench's targets beyond both ends and at codes 0 and 63
+       (0 failures).

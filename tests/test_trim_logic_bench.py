@@ -15,22 +15,22 @@ BASE = Path("sky130hd") / "gayvar_trim" / "base"
 
 
 def test_worst_slack_of_each_corner_in_either_order():
-    slack = trim_logic_bench.read_slack((CASES / "timing.log").read_text())
+    slack = trim_logic_bench.read_slack((CASES / "timing.txt").read_text())
     # the clock group is the worse one listed second at slow max and first at slow min
     assert slack == {"slow max": 394.0408, "slow min": 1.1136, "fast max": -2.5, "fast min": -0.04}
 
 
 def test_garbled_or_cut_timing_fails():
     with pytest.raises(BenchError, match="unreadable"):
-        trim_logic_bench.read_slack((CASES / "timing_garbled.log").read_text())
+        trim_logic_bench.read_slack((CASES / "timing_garbled.txt").read_text())
     with pytest.raises(BenchError, match="fast max, fast min"):
-        trim_logic_bench.read_slack((CASES / "timing_truncated.log").read_text())
+        trim_logic_bench.read_slack((CASES / "timing_truncated.txt").read_text())
     with pytest.raises(BenchError, match="no slack"):
         trim_logic_bench.read_slack("")
 
 
 def test_antenna_counts():
-    assert trim_logic_bench.read_antennas((CASES / "timing.log").read_text()) == {"net": 3, "pin": 5}
+    assert trim_logic_bench.read_antennas((CASES / "timing.txt").read_text()) == {"net": 3, "pin": 5}
     with pytest.raises(BenchError, match="no pin count"):
         trim_logic_bench.read_antennas("[INFO ANT-0002] Found 0 net violations.")
 
@@ -63,7 +63,7 @@ def test_figures_from_bench_output():
 def flow_folder(folder, route_drc=4, cells=335):
     (folder / "logs" / BASE).mkdir(parents=True)
     (folder / "reports" / BASE).mkdir(parents=True)
-    shutil.copy(CASES / "timing.log", folder / "timing.log")
+    shutil.copy(CASES / "timing.txt", folder / "timing.log")
     shutil.copy(CASES / "drc_two.lyrdb", folder / "reports" / BASE / "6_drc.lyrdb")
     (folder / "logs" / BASE / "5_2_route.json").write_text(json.dumps({"detailedroute__route__drc_errors": route_drc}))
     (folder / "logs" / BASE / "6_report.json").write_text(json.dumps({
