@@ -6,7 +6,7 @@ design work, and each finding was fixed in the plan. The table keeps each
 failing case with the run that covers it now. Unless a line says otherwise,
 a run is ``signoff run signoff/gayvar.toml`` of this landing, whose benches
 simulate the extracted ctat_weak, ctat_strong, mirror_sub and res_array with
-trim_ladder and startup as schematic netlists, and its figures are in the
+trim_ladder, startup and cmp_trim as schematic netlists, and its figures are in the
 README's results table.
 
 Findings of the plan's review

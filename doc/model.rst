@@ -2,13 +2,13 @@ The Gayvar model
 ================
 
 model/gayvar_model.sv is a real-number SystemVerilog model of the reference.
-It gives VREF from die temperature, supply, trim code and EN:
+It gives VREF from die temperature, supply, trim code, HALF and EN:
 
 .. code-block:: text
 
    VREF = R3(code, T) IOUT(T, VDD)                           once started, else 0
    IOUT = a2 I2 - a1 I1 = c0 + c1 dT + c2 dT^2 + dV (s0 + s1 dT + s2 dT^2)
-   R3(code, T)  = (R_UNIT (N_FIXED + code) + R_SWITCH) (1 + R_TC1 dT + R_TC2 dT^2)
+   R3(code, T)  = (R_UNIT (N_FIXED + code + N_HALF (1 - HALF)) + R_SWITCH) (1 + R_TC1 dT + R_TC2 dT^2)
    dT = T - 40 C, dV = VDD - 1.8 V
 
 IOUT is the current that mirror_sub drives out of its VREF pin, the cascode
@@ -19,7 +19,10 @@ in series with the pin, so the fit uses no device name inside mirror_sub and
 holds for its extracted layout as well as for its schematic. R3 follows the
 unit resistor and the binary ladder, so every code is modelled, not only the
 trimmed one. N_FIXED, the units of R3's fixed part, is read from the device
-list of res_array (cells/src/res_array.cell).
+list of res_array (cells/src/res_array.cell). N_HALF is the ladder's half
+segment, which the trim search bypasses with HALF high; it is fitted as the
+mean difference of R3 with the segment in and out over all 64 codes (0.5002
+units at tt in a run of the model bench on this landing's netlists).
 
 VREF is 0 while EN is low or VDD is below V_ON, the lowest supply at which the
 output current holds within 1 % of its value at 1.4 V. The start-up delay
@@ -32,8 +35,8 @@ Fitting
 
 The model bench (bench ``model`` of signoff/gayvar.toml, scripts/model_bench.py)
 runs once a corner on the same netlists as the other benches: ctat_weak,
-ctat_strong and res_array extracted from their layouts, mirror_sub,
-trim_ladder and startup as schematics. Its block decks are in benches/model.
+ctat_strong, mirror_sub and res_array extracted from their layouts,
+trim_ladder, startup and cmp_trim as schematics. Its block decks are in benches/model.
 
 =================  =====================================================================
 Deck               Run
@@ -41,7 +44,8 @@ Deck               Run
 generators         the core with VREF held at 500 mV, -40 to 85 C at 1.4 and at 1.8 V,
                    reading the current out of mirror_sub's VREF pin
 supply             the same core at 40 C from 1.4 V down to 1.0 V, for V_ON
-ladder             R3 at each of the 64 codes at 40 C, and over temperature at code 32
+ladder             R3 at each of the 64 codes at 40 C with the half segment in and out,
+                   and over temperature at code 32
 startup_en         the whole reference, EN rising at 50 us with the supply up
 startup_ramp       the whole reference from a 10 us supply ramp with EN high
 reference          the whole reference at the trimmed code, -40 to 85 C, at 1.4 and 1.8 V

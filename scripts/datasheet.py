@@ -69,6 +69,8 @@ ROWS = (
         "searched code, 40 C, 3 sigma of VREF's noise added", "search"),
     Row("gayvar", "search_error_noiseless", "Error from 500 mV after the trim search, noiseless transient",
         "searched code, 40 C", "search"),
+    Row("gayvar", "search_error_both_noises", "Error from 500 mV after the trim search, with comparator noise",
+        "searched code, 40 C, 3 sigma of VREF's and cmp_trim's noise added", "search"),
     Row("gayvar", "search_pick", "Searched code against the nearest code", "sweep of all 64 codes, 40 C", "search"),
     Row("gayvar", "search_time", "Trim search time", "SEARCH high to DONE, 1 MHz clock, 40 C", "search"),
     Row("gayvar", "half_step", "Half segment error", "its step against half a unit", "ladder", source=LADDER),

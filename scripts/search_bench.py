@@ -89,22 +89,51 @@ def read_search(path):
             "vref": end["v(vref)"], "code0": table["v(vref)"][0], "window": window}
 
 
-def figures(search, sweep, code0_sweep, noise_uv):
+def tied_netlist(text, levels):
+    """The cells with cmp_trim's auto-zeroed nodes tied to their levels through 1 Gohm."""
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "cmp_trim"]]
+    if len(starts) != 1:
+        raise SearchError(f"the netlist holds cmp_trim {len(starts)} times, not once")
+    end = next((i for i in range(starts[0], len(lines)) if lines[i].lower().startswith(".ends")), None)
+    if end is None:
+        raise SearchError("cmp_trim has no .ends")
+    ties = [f"VTIE_{node} tie_{node} VSS {level:.9g}" for node, level in levels.items()]
+    ties += [f"RTIE_{node} {node} tie_{node} 1e9" for node in levels]
+    return "\n".join(lines[:end] + ties + lines[end:]) + "\n"
+
+
+def comparator_noise(work, fields):
+    """cmp_trim's input noise in its compare state: its auto-zeroed levels, then .noise."""
+    folder = model_bench.run_deck("cmp_levels", work / "cmp_levels", fields, [], DECKS)
+    log = (folder / "cmp_levels.log").read_text(errors="replace")
+    hold = printed(log, "hold_v")
+    levels = {"hold": hold, "hold_ref": hold, "coupled": printed(log, "coupled_v")}
+    netlist = work / "cmp_noise" / "cells_tied.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(tied_netlist(Path(fields["NETLIST"]).read_text(), levels))
+    folder = model_bench.run_deck("cmp_noise", work / "cmp_noise", fields | {"NETLIST": netlist}, [], DECKS)
+    return printed((folder / "cmp_noise.log").read_text(errors="replace"), "vn_cmp_uv")
+
+
+def figures(search, sweep, code0_sweep, noise_uv, cmp_noise_uv):
     """The bench's figures; a search that did not end cleanly reads far over any limit."""
     best = nearest_code(sweep["v(vref)"], sweep["quiet"] * sweep["alive"])
     noiseless = 100 * abs(search["vref"] - TARGET) / TARGET
-    # the transient is noiseless, so 3 sigma of VREF's own noise is added in full
+    # the transient is noiseless, so 3 sigma of VREF's noise is added in full, and beside it
+    # 3 sigma of VREF's and the comparator's noise together
     error = noiseless + 100 * 3 * noise_uv * 1e-6 / TARGET
+    both = noiseless + 100 * 3 * np.hypot(noise_uv, cmp_noise_uv) * 1e-6 / TARGET
     sample_mv = 1e3 * abs(search["code0"] - code0_sweep)
     clean = (search["window"] and search["done_us"] is not None and not search["fail"]
              and sample_mv < SAME_SAMPLE_MV)
     if not clean:
-        error, noiseless = 100 + error, 100 + noiseless
-    return {"error_pct": error, "error_noiseless_pct": noiseless,
+        error, noiseless, both = 100 + error, 100 + noiseless, 100 + both
+    return {"error_pct": error, "error_noiseless_pct": noiseless, "error_both_noises_pct": both,
             "search_us": search["done_us"] if search["done_us"] is not None else 1e4,
             "search_code": search["code"], "best_code": best, "code_miss": abs(search["code"] - best),
             "range_flag": search["range"], "best_error_pct": 100 * abs(sweep["v(vref)"][best] - TARGET) / TARGET,
-            "vn_rms_uv": noise_uv, "sample_check_mv": sample_mv}
+            "vn_rms_uv": noise_uv, "vn_cmp_uv": cmp_noise_uv, "sample_check_mv": sample_mv}
 
 
 def main():
@@ -117,12 +146,14 @@ def main():
                   "LOGIC": LOGIC}
         with ThreadPoolExecutor(2) as pool:
             jobs = {name: pool.submit(model_bench.run_deck, name, work / name, fields, [f"{name}.dat"], DECKS)
-                    for name in ("sweep", "search")}
+                    for name in ("search", "sweep")}
+            comparator = pool.submit(comparator_noise, work, fields)
             folders = {name: job.result() for name, job in jobs.items()}
+            cmp_noise_uv = comparator.result()
         log = (folders["sweep"] / "sweep.log").read_text(errors="replace")
         sweep = model_fit.read_columns(folders["sweep"] / "sweep.dat", ["v(vref)", "quiet", "alive"], CODES)
         result = figures(read_search(folders["search"] / "search.dat"), sweep,
-                         printed(log, "code0_mv") / 1e3, printed(log, "vn_search_uv"))
+                         printed(log, "code0_mv") / 1e3, printed(log, "vn_search_uv"), cmp_noise_uv)
     except (SearchError, model_bench.BenchError, model_fit.FitError, subprocess.TimeoutExpired, OSError) as error:
         print(f"search bench: {error}", file=sys.stderr)
         return 1

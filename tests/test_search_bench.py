@@ -60,23 +60,24 @@ def test_nearest_code_in_both_orders():
 def test_noise_is_added_and_a_wrong_sample_fails(tmp_path):
     search = search_bench.read_search(transient(tmp_path / "search.dat"))
     vref = 0.44 + 0.002 * np.arange(64)
-    result = search_bench.figures(search, sweep(vref), 0.4431, 100.0)
-    # 1.2 mV off, and 3 x 100 uV of noise on 500 mV
+    result = search_bench.figures(search, sweep(vref), 0.4431, 60.0, 80.0)
+    # 1.2 mV off, 3 x 60 uV of VREF's noise, and 3 x 100 uV with the comparator's 80 uV, on 500 mV
     assert result["error_noiseless_pct"] == pytest.approx(0.24)
-    assert result["error_pct"] == pytest.approx(0.30)
+    assert result["error_pct"] == pytest.approx(0.276)
+    assert result["error_both_noises_pct"] == pytest.approx(0.30)
     assert result["best_code"] == 30 and result["code_miss"] == 15
-    other = search_bench.figures(search, sweep(vref), 0.4441, 100.0)
+    other = search_bench.figures(search, sweep(vref), 0.4441, 60.0, 80.0)
     assert other["error_pct"] > 100
 
 
 def test_a_search_that_fails_or_never_ends_reads_failing(tmp_path):
     vref = sweep(0.44 + 0.002 * np.arange(64))
     failed = search_bench.read_search(transient(tmp_path / "fail.dat", fail=True))
-    assert search_bench.figures(failed, vref, 0.4431, 50.0)["error_pct"] > 100
+    assert search_bench.figures(failed, vref, 0.4431, 50.0, 50.0)["error_pct"] > 100
     endless = search_bench.read_search(transient(tmp_path / "endless.dat", done_at=3000e-6, code=0))
-    assert search_bench.figures(endless, vref, 0.4431, 50.0)["search_us"] == 1e4
+    assert search_bench.figures(endless, vref, 0.4431, 50.0, 50.0)["search_us"] == 1e4
     stuck = search_bench.read_search(transient(tmp_path / "stuck.dat", kick=VDD - 0.4))
-    assert search_bench.figures(stuck, vref, 0.4431, 50.0)["error_pct"] > 100
+    assert search_bench.figures(stuck, vref, 0.4431, 50.0, 50.0)["error_pct"] > 100
 
 
 def test_a_level_between_the_rails_fails():
@@ -95,3 +96,30 @@ def test_short_or_garbled_inputs_fail(tmp_path):
         search_bench.printed("vn_search_uv = nan-ish\n", "vn_search_uv")
     with pytest.raises(search_bench.SearchError, match="codes"):
         search_bench.nearest_code(np.ones(10), np.ones(10))
+
+
+CELLS = """.subckt ctat_weak VSS G S
+M1 a b c d nfet
+.ends
+.subckt cmp_trim VDD VSS VREF VTRIM EN_CMP AZ STROBE OUT
+XSH1 stage1 az_early hold VSS nfet
+.ends
+"""
+
+
+def test_comparator_nodes_are_tied_inside_cmp_trim_only():
+    text = search_bench.tied_netlist(CELLS, {"hold": 0.486, "coupled": 0.467})
+    lines = text.splitlines()
+    ends = [i for i, line in enumerate(lines) if line == ".ends"]
+    assert lines.index("VTIE_hold tie_hold VSS 0.486") > ends[0]
+    assert lines.index("RTIE_coupled coupled tie_coupled 1e9") < ends[1]
+    assert "RTIE" not in "".join(lines[:ends[0]])
+
+
+def test_a_netlist_without_one_cmp_trim_fails():
+    with pytest.raises(search_bench.SearchError, match="0 times"):
+        search_bench.tied_netlist(CELLS.replace("cmp_trim", "other"), {"hold": 0.5})
+    with pytest.raises(search_bench.SearchError, match="2 times"):
+        search_bench.tied_netlist(CELLS + CELLS, {"hold": 0.5})
+    with pytest.raises(search_bench.SearchError, match="no .ends"):
+        search_bench.tied_netlist(CELLS[:CELLS.rindex(".ends")], {"hold": 0.5})

@@ -2,6 +2,8 @@
 
 Gayvar is a 500 mV voltage reference for a low-power radio SoC on SKY130, built from MOSFETs and poly resistors only. Two NMOS V_T-extractor generators make CTAT currents at different inversion levels, one in weak inversion (ctat_weak) and one in moderate-to-strong inversion (ctat_strong). A pfet_01v8_lvt mirror array subtracts a1 I1 from a2 I2 and drives the difference into R3, so that VREF = R3 (a2 I2 - a1 I1). The weak generator's M4 is 256 units, so that it stays in weak inversion (i_f below 1) at every corner and temperature. The strong generator's M4 is a 2 by 3 stack of the same unit. A longer stack would null the curvature that the weak generator brings, but it would cost 32 mV of headroom at slow and cold, so VREF(T) keeps a bow of about 1 ppm/C2. The weight K between the two slopes is set by a2/a1 in half-current output fingers and by R1/R2 in single resistor units. The output fingers are cascoded. R3 ends in a 6-bit trim ladder at its ground end, and a 29 pF MIM capacitor filters VREF. An EN-gated start-up cell kicks each generator until it carries about a third of its current, and holds both off while EN is low.
 
+At production test the chip trims itself. The tester holds the die at 40 C, drives VTRIM with 500 mV, raises SEARCH and clocks 1 MHz into gayvar_trim, a small synthesised block beside the macro. It runs a successive approximation of the code with cmp_trim, an auto-zeroed comparator in the macro, while HALF bypasses a half-unit segment at the bottom of the ladder, so that the floor code that the search finds is the code nearest 500 mV in normal use. doc/trim_search.rst describes the search, its timing and its error budget.
+
 ```
                    VDD
                     |
@@ -14,24 +16,28 @@ Gayvar is a 500 mV voltage reference for a low-power radio SoC on SKY130, built 
          |        |        |        |   v          |
    +-----+--------+--+  +--+--------+--+ M5 flip --+----------+----> VREF
    | ctat_weak       |  | ctat_strong  |  (sinks a1 I1)        |
-   | M4 = 256 units  |  | M4 = 2 x 3   |                   R3 fixed, 247 u
+   | M4 = 256 units  |  | M4 = 2 x 3   |                   R3 fixed, 246 u
    | weak inversion  |  | stack, null  |                       |  RT
    +-----+-----------+  +------+-------+                   trim_ladder
-         | SR1                 | SR2                      6 bits, 1..32 u
-       R1, 261 u             R2, 221 u                   29 pF on VREF
-         |                     |                             |
+         | SR1                 | SR2                      6 bits, 1..32 u,
+       R1, 261 u             R2, 221 u                   half segment 1/2 u
+         |                     |                         29 pF on VREF
    -----+---------------------+-----------------------------+----- VSS
+
+   cmp_trim: VREF (gate) against VTRIM, auto-zeroed, on while EN_CMP is high -> CMP
+   gayvar_trim (beside the macro): SEARCH, CLK, CMP -> TRIM5..0, HALF, EN_CMP, AZ, STROBE,
+            DONE, FAIL, RANGE, CODE5..0
 
    startup: EN buffer, power-down of G1 G2 DA DB, a kick into S1 and S2
             until a copy of each generator's I_A beats a copy of the other's
    (u = one res_high_po_1p41 L=10 unit, about 2.6 kohm; M4 unit nfet_01v8_lvt W=1.5 L=20)
 ```
 
-ctat_weak, ctat_strong, mirror_sub and res_array are drawn in Magic Tcl and every bench of the reference simulates them extracted (capacitance). trim_ladder and startup are not drawn yet and are simulated as schematics with estimated wire loads.
+ctat_weak, ctat_strong, mirror_sub and res_array are drawn in Magic Tcl and every bench of the reference simulates them extracted (capacitance). trim_ladder, startup and cmp_trim are not drawn yet and are simulated as schematics with estimated wire loads.
 
 ## Results
 
-Figures from `signoff run signoff/gayvar.toml` in the CI run of this landing on a clean clone. Its benches simulate the extracted core (ctat_weak, ctat_strong, mirror_sub and res_array from their layouts, capacitance only) with trim_ladder and startup as schematic netlists. signoff's own table calls every figure of a configuration of kind models "met on the schematic", whatever the cells. The model rows compare the SystemVerilog model, fitted at each corner, with that extracted core. Where a row takes mismatch samples, the worst sample of that corner is given. The datasheet, doc/datasheet.md, gives min, typ and max with each figure's source.
+Figures from `signoff run signoff/gayvar.toml` in the CI run of this landing on a clean clone. Its benches simulate the extracted core (ctat_weak, ctat_strong, mirror_sub and res_array from their layouts, capacitance only) with trim_ladder, startup and cmp_trim as schematic netlists. signoff's own table calls every figure of a configuration of kind models "met on the schematic", whatever the cells. The model rows compare the SystemVerilog model, fitted at each corner, with that extracted core. Where a row takes mismatch samples, the worst sample of that corner is given. The datasheet, doc/datasheet.md, gives min, typ and max with each figure's source.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -108,8 +114,14 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 | VDD | supply | 1.4 to 1.8 V |
 | VSS | ground | |
 | EN | input | high enables the reference, VDD logic |
-| TRIM5..TRIM0 | input | static trim code, 100000 is the untrimmed middle code, VDD logic |
+| TRIM5..TRIM0 | input | trim code from gayvar_trim, 100000 is the untrimmed middle code, VDD logic |
+| HALF | input | high bypasses the ladder's half segment, from gayvar_trim during a search, VDD logic |
 | VREF | output | 500 mV after trim at 40 C, drives an nfet_01v8 input pair and its wire, no DC load |
+| VTRIM | input | the tester's 500 mV during a search, may float otherwise |
+| EN_CMP, AZ, STROBE | input | cmp_trim's power, auto-zero and latch, from gayvar_trim, low outside a search, VDD logic |
+| CMP | output | high when VREF is above VTRIM, held from one STROBE to the next, to gayvar_trim |
+
+gayvar_trim (logic/gayvar_trim.sv) has CLK, RST_N, EN, SEARCH, CMP and TRIM_IN[5:0] in, and TRIM[5:0], HALF, EN_CMP, AZ, STROBE, DONE, FAIL, RANGE and CODE[5:0] out. With SEARCH low it passes TRIM_IN to TRIM and holds HALF low with no clock, so the static code of normal use comes through it.
 
 ## Layout of the repository
 
@@ -117,15 +129,16 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 | --- | --- |
 | `cells/src/*.cell` | device list of each leaf cell, with the reason for each size beside it (hand-written) |
 | `cells/*.sch`, `cells/*.sym` | xschem schematics and symbols, generated from the device lists by `scripts/mkschem.py` |
-| `spice/gayvar.spice` | hand-written top: `gayvar_core` with the six leaves and named wire loads between blocks, and `gayvar`, which joins S to G of each generator |
-| `spice/bench_load.spice`, `spice/trim_code.spice`, `spice/extractor_fixture.spice` | stimulus and loads of the benches: an nfet_01v8 input pair with its wire on VREF, the trim pins driven from a code through 1 kohm, and the PMOS load and replicas of the extractor benches |
-| `benches/` | ngspice benches, one a figure group, and the resistor-type decks; `benches/model/` holds the model bench's block decks |
+| `spice/gayvar.spice` | hand-written top: `gayvar_core` with the seven leaves and named wire loads between blocks, and `gayvar`, which joins S to G of each generator |
+| `spice/bench_load.spice`, `spice/trim_code.spice`, `spice/extractor_fixture.spice` | stimulus and loads of the benches: an nfet_01v8 input pair with its wire on VREF, the trim pins driven from a code through 1 kohm, the search pins held low as gayvar_trim leaves them outside a search, and the PMOS load and replicas of the extractor benches |
+| `benches/` | ngspice benches, one a figure group, and the resistor-type decks; `benches/model/` holds the model bench's block decks and `benches/search/` the search bench's decks and its clock wrapper of gayvar_trim |
+| `logic/` | gayvar_trim in SystemVerilog, its self-checking Icarus bench and reset test, and its stock OpenROAD flow (`logic/flow/`) |
 | `model/` | the real-number SystemVerilog model (`gayvar_model.sv`), its Icarus bench and the records bench |
 | `layout/` | Magic Tcl scripts of the drawn cells (ctat_weak, ctat_strong and mirror_sub with their shared procs, res_array), run by `make layout` |
 | `acm/` | the ACM and Pelgrom design tool, `python3 -m acm`: fits of the kit's devices, extractor and VREF predictions, sigma shares, headroom at slow and cold, and proposed sizes |
-| `scripts/` | start-up figures, the TC bench's extracted-netlist check, the schematic generator (which also refuses net names that differ only in case), the model bench and its fit, the model's records, the datasheet's table and plots, the layout plots and the extraction summary |
-| `signoff/` | the locked limits, the configurations (gayvar, crossings, headroom and one for each drawn cell) and the pending list |
-| `doc/` | the datasheet, design review table, the design tool's generated table, sizing and K sweep records, resistor choice, the layout notes, the extraction review, the model and its records, and the notes on each design failure |
+| `scripts/` | start-up figures, the TC bench's extracted-netlist check, the schematic generator (which also refuses net names that differ only in case), the model bench and its fit, the model's records, the search bench, the logic's benches and flow reader, the datasheet's table and plots, the layout plots and the extraction summary |
+| `signoff/` | the locked limits, the configurations (gayvar, crossings, headroom, gayvar_trim for the search logic and one for each drawn cell) and the pending list |
+| `doc/` | the datasheet, design review table, the design tool's generated table, sizing and K sweep records, resistor choice, the layout notes, the extraction review, the model and its records, the trim search and cmp_trim, and the notes on each design failure |
 | `tests/` | tests of the scripts and the design tool, their cases and the planted faults |
 
 ## Benches
@@ -137,7 +150,7 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 | tc | tc_ppm | best code at 40 C, searched from nodesets as in trim, then VREF from -40 to 85 C. The row is judged only on extracted ctat_weak, ctat_strong, mirror_sub and res_array: its post step fails on schematic netlists and reports the schematic figure |
 | line | lr_mv_per_v, min_supply_v | VDD from 1.4 to 1.8 V at the middle code, with VREF against the supply in line.dat, then down from 1.4 to 1.0 V for the lowest supply with VREF within 1% of its 1.8 V value |
 | loop | pm_weak_deg, pm_strong_deg | each loop broken from S to G by voltage and current injection with the DC loop closed |
-| ladder | ron_over_step | trim_ladder alone, every pass and bypass switch against one LSB |
+| ladder | ron_over_step, half_step_lsb, half_error_lsb | trim_ladder alone, every pass and bypass switch against one LSB, and the half segment's step against half a unit |
 | noise | vn_10k_uv, vn_low_uv, vn_wide_uv | .noise at the middle code: the density at 10 kHz and the rms noise from 0.1 to 10 Hz and from 10 Hz to 100 kHz, with the output density in noise.dat |
 | output | psrr_100_db, psrr_1k_db, psrr_10k_db, psrr_100k_db, r3_kohm, rout_kohm, pole_khz, c_vref_pf, iq_off_na | at the middle code: supply rejection by .ac from the supply source behind its 10 ohm, R3 as VREF over the output current, the output impedance from an AC current into VREF (its value at 1 Hz and its 3 dB pole), then the supply current from a settled transient with EN held low |
 | headroom | margin_mv, margin_bsim_mv, gate_room_mv, droop_pct | least V_DS past V_DSsat of the core devices that are not diode-connected, room of G under VDD, and the fall of VREF from 1.8 to 1.3 V. margin_mv takes V_DSsat = U_T (sqrt(1 + i_f) + 3) with i_f from each device's g_m/I_D and the design tool's n, margin_bsim_mv takes BSIM4's vdsat, and the log names the worst device |
@@ -146,6 +159,9 @@ Everything not yet built or met is listed, with its reason, in `signoff/pending`
 | res_array_ratio | ratio_error_pct, r1_kohm | the extracted array with every string at 500 mV: R2/R1 and R3/R1 against their unit counts |
 | mirror | iout_na, error_pct, headroom_mv | mirror_sub alone with the generators' tt currents on its loop diodes, S held at its loop voltage, M2a replicas on NB and VREF held at 500 mV: the output current, its error from the unit counts' ratio, and the least V_SD of the output devices. iout_na is 0 unless the error is within 5% and every output device keeps 100 mV |
 | model | max_error_mv, supply_error_mv, ramp_error_us, ladder_dnl_lsb and the fit's figures | a command bench, scripts/model_bench.py: block runs of benches/model at the corner, the fit, the model in Icarus (trim at 40 C, both supply ends, EN edge, supply ramp), then the whole reference at the model's trimmed code over temperature at 1.4 and 1.8 V |
+| search | error_pct, error_noiseless_pct, search_us, search_code, best_code, code_miss, range_flag, vn_rms_uv | a command bench, scripts/search_bench.py, at 40 C: one deck sweeps all 64 codes in normal mode and runs .noise, the other runs the search on transistors with gayvar_trim in Icarus through d_cosim, on the same sample. error_pct is the final VREF's error from 500 mV with three times VREF's rms noise (0.1 Hz to 100 kHz) added, and reads over 100 unless DONE rose, FAIL stayed low, the code bits sit at logic levels and the window holds at the end |
+| cmp_offset, cmp_decision, cmp_kick | offset_uv; wrong_decisions, level_mv, iq_off_na, iq_search_ua; kick_uv | cmp_trim alone: its trip point against the 500 mV behind R3 by successive decisions, and six decisions at 0.1 and 50 mV of overdrive in the search's timing with its supply currents; then the whole reference with cmp_trim cycling and VTRIM at VREF's own value, VREF at each strobe against idle |
+| trim_logic, trim_reset, trim_flow (signoff/gayvar_trim.toml) | logic_failures, logic_checks; reset_xz, reset_value_errors, reset_changes; slack at slow and fast, DRC, antenna, cells, area | command benches of scripts/trim_logic_bench.py: gayvar_trim against the model in Icarus, the reset test, and the stock OpenROAD flow on sky130_fd_sc_hd with the final timing at slow and fast |
 
 The line, tc, loop, noise, output and headroom benches apply the same window at their operating point and print a failing figure outside it. The output bench also checks that VREF and both generators are down with EN low.
 
@@ -173,7 +189,8 @@ make test
 
 ```
 make               # netlists, then the start-up bench at typical, which prints VREF (vref_mv) and IQ (iq_ua)
-make model-check   # Verilator's lint of the model, and Yosys's synthesis of its start-up timer
+make model-check   # Verilator's lint of the model and of gayvar_trim, and Yosys's synthesis of the start-up timer and gayvar_trim
+make logic-bench logic-reset logic-flow   # the search logic's Icarus bench, reset test and stock flow, in build/logic
 make layout        # build/layout/*.mag from the Magic scripts
 make design        # doc/design_table.rst: ACM fits, curvature null, Pelgrom shares and headroom, about a minute
 make plot-runs     # the line and noise runs behind the plots, in build/plots
@@ -187,4 +204,4 @@ A whole sign-off is `signoff run signoff/NAME.toml` from the project's root for 
 
 ## Not built, and not run
 
-Every row, cell and fault of the specification is built. A production trim search and a low-noise output filter follow in later work, as the specification says. Yosys does not synthesise the model's real-valued module, since its front end takes no run-time real; it synthesises the model's start-up timer, and Verilator's lint elaborates the whole file (doc/model.rst). The datasheet lists what is not characterised.
+Every row, cell and fault of the specification is built, and so is the production trim search. The low-noise output filter follows in later work, as the specification says. trim_ladder, startup and cmp_trim are not drawn yet. Yosys does not synthesise the model's real-valued module, since its front end takes no run-time real; it synthesises the model's start-up timer, and Verilator's lint elaborates the whole file (doc/model.rst). The datasheet lists what is not characterised.

@@ -10,12 +10,19 @@ Gayvar gives a 500 mV reference for a radio SoC from a 1.4 to 1.8 V supply, from
        ┌─────────┴──┐  kick     ┌─────────────┐  ┌───┴──────────────┐
  EN ──►│ startup    ├──────────►│ ctat_weak   │◄►│ mirror_sub       │
        │ EN buffer, │  power-   │ I1, weak    │  │ pfet_01v8_lvt,   │  a2 I2 - a1 I1
-       │ kicks      ├──down────►│ ctat_strong │◄►│ cascoded outputs ├─────────────┬──► VREF
-       └─────────┬──┘           │ I2, strong  │  └───┬──────────────┘             │
-                 │              └──────┬──────┘      │                    R3, res_array
-                 │               R1, R2, res_array   │                            │
-                 │                     │             │         TRIM5..0 ──► trim_ladder, 29 pF
- VSS ────────────┴─────────────────────┴─────────────┴────────────────────────────┴────────
+       │ kicks      ├──down────►│ ctat_strong │◄►│ cascoded outputs ├─────────────┬──────┬──► VREF
+       └─────────┬──┘           │ I2, strong  │  └───┬──────────────┘             │      │
+                 │              └──────┬──────┘      │                    R3, res_array  │
+                 │               R1, R2, res_array   │                            │   ┌──┴───────┐
+                 │                     │             │   TRIM5..0, HALF ──► trim_ladder │ cmp_trim │◄── VTRIM
+                 │                     │             │                     29 pF  │   │ EN_CMP AZ├──► CMP
+ VSS ────────────┴─────────────────────┴─────────────┴────────────────────────────┴───┴─STROBE───┴──
+
+ beside the macro:  ┌──────────────────────────────────────────┐
+ CLK, RST_N, EN ───►│ gayvar_trim                              ├──► TRIM5..0, HALF, EN_CMP, AZ, STROBE
+ SEARCH, CMP ──────►│ successive approximation, MSB first      ├──► DONE, FAIL, RANGE, CODE5..0
+ TRIM_IN5..0 ──────►│ TRIM = SEARCH ? trial : TRIM_IN          │
+                    └──────────────────────────────────────────┘
 ```
 
 ## Pins
@@ -25,14 +32,34 @@ Gayvar gives a 500 mV reference for a radio SoC from a 1.4 to 1.8 V supply, from
 | VDD | supply | 1.4 to 1.8 V |
 | VSS | ground | |
 | EN | digital input, VDD level | high runs the reference, low powers it down and holds VREF at 0 |
-| TRIM5..TRIM0 | digital inputs, VDD level | static trim code, TRIM5 the most significant; 100000 (32) is the untrimmed middle code, and each code adds one unit to R3 |
+| TRIM5..TRIM0 | digital inputs, VDD level | trim code, TRIM5 the most significant; 100000 (32) is the untrimmed middle code, and each code adds one unit to R3. gayvar_trim drives them, from TRIM_IN outside a search |
+| HALF | digital input, VDD level | high bypasses the half segment at the bottom of R3, VREF half a step low; gayvar_trim holds it high during a search and low otherwise |
 | VREF | analog output | 500 mV after trim, for a high-impedance load (see Application notes) |
+| VTRIM | analog input | the tester's 500 mV during a search; may float otherwise, and draws no DC current |
+| EN_CMP, AZ, STROBE | digital inputs, VDD level | power, auto-zero and latch of cmp_trim, from gayvar_trim, low outside a search |
+| CMP | digital output, VDD level | high when VREF is above VTRIM, held from one STROBE to the next |
+
+gayvar_trim, the search logic, is a separate block from its own flow, placed beside the macro:
+
+| Pin | Type | Description |
+| --- | --- | --- |
+| CLK | input | 1 MHz during a search; it may stop at any time |
+| RST_N | input | asynchronous reset, active low |
+| EN | input | the reference's EN; low at any time during a search aborts it with FAIL |
+| SEARCH | input | high runs one search; low returns TRIM to TRIM_IN and HALF low at once, with no clock |
+| TRIM_IN5..0 | inputs | the stored code for normal use |
+| TRIM5..0, HALF, EN_CMP, AZ, STROBE | outputs | to the macro's pins of the same names |
+| CMP | input | from the macro |
+| DONE | output | high when a search has ended with a code |
+| FAIL | output | high when EN fell during a search |
+| RANGE | output | high when the result is code 63, or code 0 with VREF still above VTRIM there |
+| CODE5..0 | outputs | the code nearest VTRIM, held until the next search or RST_N |
 
 ## Electrical characteristics
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, resistors and capacitors high) and fast (ff, 1.8 V, 85 C, resistors and capacitors low), as the specification sets them. A row with its own temperature or supply runs there at each of its corners. Three more corners hold the crossings of the ranges that once failed: fs_hot (fs, 1.4 V, 85 C), sf_hot_high (sf, 1.8 V, 85 C) and ff_hot_highres (ff, 1.8 V, 85 C, resistors and capacitors high). Min and max are over the corners and the mismatch samples that each row takes, and typ is the tt value.
 
-Each row names its source. "Extracted core" is the whole reference with ctat_weak, ctat_strong, mirror_sub and res_array extracted from their layouts (capacitance only) and trim_ladder and startup as schematics. "trim_ladder schematic alone" is the ladder on its own, in bench ladder, or with the extracted res_array in the model bench's ladder deck. "Schematic" is the whole reference on schematic netlists. "Drawn cell alone" is one drawn cell extracted in its own bench. "Model against the extracted core" is the SystemVerilog model, fitted at that corner from block runs, compared with the extracted core at its trimmed code. The source also names the bench whose run gave the line.
+Each row names its source. "Extracted core" is the whole reference with ctat_weak, ctat_strong, mirror_sub and res_array extracted from their layouts (capacitance only) and trim_ladder, startup and cmp_trim as schematics. "trim_ladder schematic alone" is the ladder on its own, in bench ladder, or with the extracted res_array in the model bench's ladder deck. "Schematic" is the whole reference on schematic netlists. "Drawn cell alone" is one drawn cell extracted in its own bench. "Model against the extracted core" is the SystemVerilog model, fitted at that corner from block runs, compared with the extracted core at its trimmed code. The source also names the bench whose run gave the line.
 
 Supply rejection, integrated noise, R3, the output resistance and pole, the EN-low current and the lowest supply are characterisation lines. Of these, the supply rejection at 100 Hz (at least 26 dB, the specification's line limit of 50 mV/V as a ratio) and the lowest supply (at most 1.4 V, the bottom of the specified supply) are rows of our own with a limit, and the others are printed without one.
 
@@ -124,7 +151,21 @@ The model's box TC differs from the transistors' by up to 5.5 ppm/C (28.0 agains
 
 ### Trim
 
-Trim at 40 C with the supply that the SoC will run at. Power up with EN high and any code, wait at least 200 us, and measure VREF with a meter whose input draws no DC current. Step the code and keep the one nearest 500 mV. Each code adds one unit to the 247 units of R3, so a step is 0.32 % to 0.42 % of VREF (0.415 % at most over 200 mismatch samples at tt, bench trim, extracted core) and the best code lies within 0.19 % of 500 mV. The code is static. Hold it in fuses or a register that is set before EN rises; a code that changes while the reference runs was not simulated.
+The code is found once, at production test, by the on-chip search. The test procedure:
+
+1. Hold the die at 40 C and the supply at the level that the SoC will run at. Drive VTRIM with 500 mV from a source of up to about 1 kohm; it carries no DC current.
+2. Hold RST_N low for at least one CLK edge, raise EN, and start CLK at 1 MHz.
+3. Raise SEARCH at least 200 us after EN, or with EN: the first decision waits 256 cycles after the search starts, which covers the start-up.
+4. Wait for DONE, 1.65 ms after SEARCH at 1 MHz (1.92 ms where the result is code 0), and read CODE5..0. Read FAIL and RANGE too: FAIL means that EN fell during the search, and RANGE that the part needs a code beyond the ladder's reach.
+5. Store CODE where TRIM_IN reads it (fuses or a register) and drop SEARCH. TRIM follows TRIM_IN at once, HALF falls, and VREF settles to the stored code within about 300 us.
+
+FIG_TRIM_RESULTS
+
+During the search the ladder's half segment is bypassed, so VREF sits half a step below its normal value, and the search's floor code is the code nearest 500 mV in normal use. Each code adds one unit to the 246 units of R3 and its half unit. The code is static in normal use. Hold it in fuses or a register that is set before EN rises; a code that changes while the reference runs was not simulated outside the search.
+
+![Trim search on transistors at tt, 40 C, mismatch sample 1: VREF against VTRIM, the trial code, the search pins, and the first decision; bench search, extracted core with trim_ladder, startup and cmp_trim as schematics and gayvar_trim's RTL in Icarus](plots/search.png)
+
+![Error from 500 mV after the search at every corner and sample, with and without 3 sigma of VREF's noise; bench search, extracted core](plots/search_errors.png)
 
 ### EN and power-up
 
@@ -134,7 +175,7 @@ VREF is within 1 % of its final value 200 us after EN is high and VDD has reache
 
 VREF comes from a current into R3, which is 640 kohm at fast, 721 kohm at tt and 793 kohm at slow at the middle code (VREF over the output current, 0.78, 0.69 and 0.64 uA). The output devices' own resistance lies across it, so the output resistance that a load sees is about 1 % lower: 636, 713 and 779 kohm at 1 Hz. VREF is designed for a MOSFET gate load, such as the nfet_01v8 input pair of the bias generator or ADC with up to about 100 fF of wire, as in every bench. Any DC load current shifts VREF by the current times the output resistance: 1 nA is 0.64 to 0.78 mV, or up to 0.16 %. A resistive or leaky load needs a buffer.
 
-The 29 pF filter capacitor, as the kit models it at each corner, the bench load and the wiring put 26.8 pF on VREF at fast, 30.1 pF at tt and 33.6 pF at slow. With the output resistance they set the output pole at 9.36 kHz, 7.42 kHz and 6.09 kHz, and a load capacitance adds to them and lowers the pole. These figures come from bench output at each corner on the extracted core (ctat_weak, ctat_strong, mirror_sub and res_array extracted, trim_ladder and startup as schematics).
+The 29 pF filter capacitor, as the kit models it at each corner, the bench load and the wiring put 26.8 pF on VREF at fast, 30.1 pF at tt and 33.6 pF at slow. With the output resistance they set the output pole at 9.36 kHz, 7.42 kHz and 6.09 kHz, and a load capacitance adds to them and lowers the pole. These figures come from bench output at each corner on the extracted core (ctat_weak, ctat_strong, mirror_sub and res_array extracted, trim_ladder, startup and cmp_trim as schematics).
 
 ### Supply
 
@@ -144,10 +185,11 @@ VREF stays within 1 % of its 1.8 V value down to 1.24 V at slow and -40 C, the w
 
 | Item | Reason |
 | --- | --- |
-| Production trim search | follows in later work; the trim here is a search over all 64 codes in simulation |
+| Comparator noise in the search | ngspice's transient is noiseless and cmp_trim's .noise in its compare state was not run; the search's error adds VREF's noise only |
 | Low-noise output filter | follows in later work; the noise rows are .noise estimates at the middle code, with the 29 pF filter only |
 | Load regulation | no bench draws a DC load current; the output resistance gives its effect |
 | Mismatch over temperature on every row | only the rows that take samples do so, at their own corners |
 | Long-term drift, ageing and package stress | not in the kit's models |
-| trim_ladder and startup drawn | not drawn yet; they are simulated as schematics, and their layout parasitics are estimated wire loads only |
+| trim_ladder, startup and cmp_trim drawn | not drawn yet; they are simulated as schematics, and their layout parasitics are estimated wire loads only |
+| gayvar_trim after routing | its routed netlist was timed by OpenROAD at slow and fast but not simulated; the search on transistors runs its RTL |
 | Extraction with resistance | the drawn cells are extracted with capacitance only |
