@@ -61,7 +61,7 @@ design:
 records: netlists layout
 	python3 scripts/model_records.py
 
-# datasheet plots: tc and startup from the last sign-off run, line and noise from plot-runs
+# datasheet plots: tc, startup and the search from the last sign-off run, line and noise from plot-runs
 RUN := build/signoff/gayvar/spec
 PLOT_RUNS := build/plots
 LINE := $(PLOT_RUNS)/line/spec/line
@@ -79,7 +79,9 @@ plots:
 	  --line "tt -40 C=$(LINE)/tt_temp_-40.0/line.dat" "tt 85 C=$(LINE)/tt_temp_85.0/line.dat" \
 	    "slow -40 C=$(LINE)/slow_temp_-40.0/line.dat" "slow 85 C=$(LINE)/slow_temp_85.0/line.dat" \
 	    "fast -40 C=$(LINE)/fast_temp_-40.0/line.dat" "fast 85 C=$(LINE)/fast_temp_85.0/line.dat" \
-	  --noise tt=$(PLOT_RUNS)/noise/spec/noise/tt/noise.dat
+	  --noise tt=$(PLOT_RUNS)/noise/spec/noise/tt/noise.dat \
+	  --search "tt 40 C, sample 1=$(RUN)/search/tt_temp_40_sample_1/search/search.dat" \
+	  --search-errors "tt, slow and fast, 40 C=$(RUN)/values.csv"
 
 # electrical table of doc/datasheet.md from the last sign-off run of each configuration
 datasheet:

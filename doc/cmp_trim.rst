@@ -199,7 +199,8 @@ the current with EN_CMP low was at most 7.1 nA (fs, 1.8 V, 85 C).
 Not run
 -------
 
-The comparator's noise has not been estimated. ngspice's transient is
-noiseless, and the kT/C of the holds and the pair's noise are not in any
-figure here. Wire loads inside the cell are not modelled, and the cell is not
+The comparator's noise is in none of the rows here, since ngspice's transient
+is noiseless. Bench search estimates it from .noise in the compare state with
+the holds tied to their auto-zeroed levels (doc/trim_search.rst, "Error
+budget"); the kT/C of the holds is not in that estimate. Wire loads inside the cell are not modelled, and the cell is not
 drawn.

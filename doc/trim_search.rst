@@ -139,26 +139,31 @@ largest step, plus what moves the decision. The table lists each term at 40 C.
      - Figure, and its run
    * - half the largest step
      - 0.205 %
-     - FIG_HALFSTEP
+     - 0.204 %, from the largest step of 0.408 % (bench trim, 20 samples at each corner, fast sample 14)
    * - comparator residual offset, 3 sigma
      - 0.05 %
-     - FIG_OFFSET
+     - 0.0065 %, from -32.3 uV, the mean less 3 sigma of 40 samples at slow (bench cmp_offset); no sample of 200 outside CI went past -34.2 uV
    * - VREF's own noise, 3 sigma
      - 0.06 %
      - FIG_NOISE
    * - the half segment's error
      - 0.01 %
-     - FIG_HALFERR
+     - 0.00005 %, from 0.00013 LSB at slow (bench ladder)
    * - settling after 256 cycles
      - 0.01 %
-     - FIG_SETTLE
+     - under 0.001 %: the output pole of 6.10 kHz at slow (bench output) is a time constant of 26 us, so 256 us is 9.8 of them, and a change of 32 steps (12.8 %) leaves 0.0007 %
 
 ngspice's transient carries no device noise, so bench search adds three times
 VREF's rms noise from 0.1 Hz to 100 kHz, from .noise of the same sample at the
 middle code, to each sample's error in full, and the row search_error judges
-that sum. The comparator's own noise is not in it: cmp_trim's .noise in its
-compare state needs the holds at their auto-zeroed levels, which a DC
-operating point does not give. FIG_CMPNOISE
+that sum. The bench also estimates cmp_trim's own input noise: it auto-zeroes
+the cell alone in an operating point, ties the holds and the coupled node to
+those levels through 1 Gohm in a copy of the netlist (an operating point of
+the compare state leaves them floating), and takes the noise at the first
+gain stage from 20 kHz up, over that stage's gain. The estimate depends on
+where the tie leaves the gain stage, so it is printed, and added with VREF's
+noise by root-sum-square in a stretch row (search_error_both_noises), but it
+gates nothing. FIG_CMPNOISE
 
 Results
 -------
@@ -172,8 +177,8 @@ How the search is checked
   tt, slow and fast, 40 C, with mismatch samples, gayvar_trim's RTL in
   Icarus through d_cosim and the tester's clock on Icarus's side. A second
   deck on the same sample sweeps all 64 codes in normal mode and runs .noise,
-  since a d_cosim instance runs one analysis only. The bench prints the found
-  code, the code nearest 500 mV of the sweep and their difference, the error
+  since a d_cosim instance runs one analysis only, and two short decks
+  estimate cmp_trim's noise. The bench prints the found code, the code nearest 500 mV of the sweep and their difference, the error
   with and without the noise term, and the time from SEARCH to DONE.
 - signoff/gayvar_trim.toml holds the logic's checks. Its Icarus bench runs
   gayvar_trim against the reference's SystemVerilog model with a comparator

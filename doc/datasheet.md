@@ -185,7 +185,7 @@ VREF stays within 1 % of its 1.8 V value down to 1.24 V at slow and -40 C, the w
 
 | Item | Reason |
 | --- | --- |
-| Comparator noise in the search | ngspice's transient is noiseless and cmp_trim's .noise in its compare state was not run; the search's error adds VREF's noise only |
+| Comparator noise in the search | ngspice's transient is noiseless; cmp_trim's noise is an estimate from .noise with its holds tied to their auto-zeroed levels, without the holds' kT/C, and gates nothing |
 | Low-noise output filter | follows in later work; the noise rows are .noise estimates at the middle code, with the 29 pF filter only |
 | Load regulation | no bench draws a DC load current; the output resistance gives its effect |
 | Mismatch over temperature on every row | only the rows that take samples do so, at their own corners |
