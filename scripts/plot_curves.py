@@ -101,18 +101,13 @@ def plot_startup(runs, source, out):
 
 def read_named(path, names):
     """Columns of an ngspice wrdata file with a header line, by vector name."""
+    import model_fit
+
     try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise BadData(f"cannot read {path}: {error}") from None
-    if len(lines) < 3:
-        raise BadData(f"{path} holds too few lines")
-    header = [word.lower() for word in lines[0]]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise BadData(f"{path}: no column {', '.join(missing)}")
-    table = read_table(path, len(header))
-    return {"time": table[:, 0]} | {name: table[:, header.index(name)] for name in names}
+        table = model_fit.read_columns(path, names)
+    except model_fit.FitError as error:
+        raise BadData(str(error)) from None
+    return {"time": table["sweep"]} | {name: table[name] for name in names}
 
 
 SEARCH_LINES = ("search", "half", "en_cmp", "az", "strobe", "cmp", "done")
