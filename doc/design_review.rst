@@ -375,7 +375,10 @@ startup.
      - minor
      - Three sigma of VREF's noise from .noise is added to each sample's
        error in full.
-     - FIG_ROW29
+     - search_error, 0.073 to 0.222 % over 4 samples at each of tt, slow and
+       fast (bench search), with VREF's noise of 71 to 80 uV rms from its
+       .noise; cmp_trim's estimated noise is printed beside it in
+       search_error_both_noises (at most 0.276 %).
    * - 30
      - A 2 us EN pulse inside a settling wait restarts the reference for
        about 150 us, so a kept bit can be wrong by up to 32 steps while the

@@ -145,13 +145,20 @@ largest step, plus what moves the decision. The table lists each term at 40 C.
      - 0.0065 %, from -32.3 uV, the mean less 3 sigma of 40 samples at slow (bench cmp_offset); no sample of 200 outside CI went past -34.2 uV
    * - VREF's own noise, 3 sigma
      - 0.06 %
-     - FIG_NOISE
+     - 0.043 to 0.048 %, from 71.4 to 79.9 uV rms from 0.1 Hz to 100 kHz (bench search's .noise at the middle code, 12 samples)
    * - the half segment's error
      - 0.01 %
      - 0.00005 %, from 0.00013 LSB at slow (bench ladder)
    * - settling after 256 cycles
      - 0.01 %
      - under 0.001 %: the output pole of 6.10 kHz at slow (bench output) is a time constant of 26 us, so 256 us is 9.8 of them, and a change of 32 steps (12.8 %) leaves 0.0007 %
+
+The row search_error is judged on four samples a corner, so its margin comes
+from this sum rather than from the draw. Added in full, not by root-sum-square,
+the terms give at most 0.204 + 0.007 + 0.048 + 0.001 = 0.26 %, where the
+largest step is the worst of 60 samples of bench trim and the offset the worst
+of 200 samples of bench cmp_offset, so no sample of the same corners can miss
+0.3 % through these terms. The comparator's noise, below, is outside this sum.
 
 ngspice's transient carries no device noise, so bench search adds three times
 VREF's rms noise from 0.1 Hz to 100 kHz, from .noise of the same sample at the
@@ -163,12 +170,122 @@ the compare state leaves them floating), and takes the noise at the first
 gain stage from 20 kHz up, over that stage's gain. The estimate depends on
 where the tie leaves the gain stage, so it is printed, and added with VREF's
 noise by root-sum-square in a stretch row (search_error_both_noises), but it
-gates nothing. FIG_CMPNOISE
+gates nothing. Over the 12 samples below it reads 136 to 248 uV rms, and the
+holds' kT/C would add about 30 uV by hand (64 uV on each 1 pF hold, a third
+of it at the input, two holds). With both noises the worst error is
+0.276 % (tt, sample 1), against 0.222 % with VREF's noise alone and 0.177 %
+noiseless. The comparator's noise is then the largest random term, about
+twice VREF's, and a narrower bandwidth in its gain stages would cut it.
 
 Results
 -------
 
-FIG_RESULTS
+The figures come from bench search in the CI run of this landing: 40 C,
+mismatch samples 1 to 4 at tt, slow and fast, with ctat_weak, ctat_strong,
+mirror_sub and res_array extracted and trim_ladder, startup and cmp_trim as
+schematics. Every search ended with DONE 1646.5 to 1647.1 us after SEARCH
+rose, with FAIL and RANGE low, and the reference inside its window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - Found code
+     - Nearest code of the sweep
+     - Error, noiseless (%)
+     - With VREF's noise (%)
+     - With both noises (%)
+     - cmp_trim noise estimate (uV rms)
+   * - tt, 1
+     - 32
+     - 31
+     - 0.177
+     - 0.222
+     - 0.276
+     - 147
+   * - tt, 2
+     - 30
+     - 30
+     - 0.121
+     - 0.167
+     - 0.249
+     - 199
+   * - tt, 3
+     - 34
+     - 34
+     - 0.064
+     - 0.109
+     - 0.175
+     - 169
+   * - tt, 4
+     - 30
+     - 30
+     - 0.110
+     - 0.155
+     - 0.209
+     - 146
+   * - slow, 1
+     - 28
+     - 28
+     - 0.047
+     - 0.090
+     - 0.139
+     - 136
+   * - slow, 2
+     - 27
+     - 27
+     - 0.030
+     - 0.073
+     - 0.135
+     - 160
+   * - slow, 3
+     - 31
+     - 31
+     - 0.096
+     - 0.139
+     - 0.195
+     - 149
+   * - slow, 4
+     - 26
+     - 26
+     - 0.105
+     - 0.148
+     - 0.199
+     - 138
+   * - fast, 1
+     - 33
+     - 33
+     - 0.139
+     - 0.186
+     - 0.250
+     - 167
+   * - fast, 2
+     - 32
+     - 32
+     - 0.082
+     - 0.130
+     - 0.238
+     - 248
+   * - fast, 3
+     - 36
+     - 36
+     - 0.057
+     - 0.105
+     - 0.191
+     - 208
+   * - fast, 4
+     - 32
+     - 32
+     - 0.120
+     - 0.168
+     - 0.230
+     - 165
+
+In 11 of the 12 samples the search found the code that the sweep of all 64
+codes gives as nearest. In tt sample 1 codes 31 and 32 lay 0.169 % and
+0.177 % from 500 mV, 40 uV apart in VREF, and the search took 32; the
+comparator's offset at tt is -13 uV on average, and a tie that close is
+decided by its offset and noise either way. Either code is within budget.
 
 How the search is checked
 -------------------------

@@ -27,6 +27,7 @@ SOURCES = {
 LADDER = "trim_ladder schematic alone"
 MODEL = "model against the extracted core"
 COMPARATOR = "cmp_trim schematic alone"
+NO_CORNER = {"gayvar_trim"}
 ROUTED = "gayvar_trim routed by the stock flow, OpenROAD timing"
 
 # model=True marks the rows of the model bench, whose figures are model.*; source names a
@@ -66,13 +67,13 @@ ROWS = (
     Row("gayvar", "ladder_dnl", "Trim step error", "one code step of R3 against one unit", "model",
         source="trim_ladder schematic with the extracted res_array"),
     Row("gayvar", "search_error", "Error from 500 mV after the trim search",
-        "searched code, 40 C, 3 sigma of VREF's noise added", "search"),
+        "searched code, 3 sigma of VREF's noise added", "search"),
     Row("gayvar", "search_error_noiseless", "Error from 500 mV after the trim search, noiseless transient",
-        "searched code, 40 C", "search"),
+        "searched code", "search"),
     Row("gayvar", "search_error_both_noises", "Error from 500 mV after the trim search, with comparator noise",
-        "searched code, 40 C, 3 sigma of VREF's and cmp_trim's noise added", "search"),
-    Row("gayvar", "search_pick", "Searched code against the nearest code", "sweep of all 64 codes, 40 C", "search"),
-    Row("gayvar", "search_time", "Trim search time", "SEARCH high to DONE, 1 MHz clock, 40 C", "search"),
+        "searched code, 3 sigma of VREF's and cmp_trim's noise added", "search"),
+    Row("gayvar", "search_pick", "Searched code against the nearest code", "sweep of all 64 codes", "search"),
+    Row("gayvar", "search_time", "Trim search time", "SEARCH high to DONE, 1 MHz clock", "search"),
     Row("gayvar", "half_step", "Half segment error", "its step against half a unit", "ladder", source=LADDER),
     Row("gayvar", "cmp_offset", "Comparator residual offset", "after auto-zero, VTRIM trip point", "cmp_offset",
         source=COMPARATOR),
@@ -87,12 +88,14 @@ ROWS = (
     Row("gayvar", "cmp_kick", "Disturbance of VREF by the comparator", "at each strobe, VTRIM at VREF's own value",
         "cmp_kick"),
     Row("gayvar_trim", "logic_bench", "Search logic, failed checks", "against the model, comparator offset 0.25 mV",
-        "trim_logic"),
-    Row("gayvar_trim", "logic_checks", "Search logic, checks run", "every target code, aborts and resets", "trim_logic"),
+        "trim_logic", unit="checks"),
+    Row("gayvar_trim", "logic_checks", "Search logic, checks run", "every target code, aborts and resets", "trim_logic",
+        unit="checks"),
     Row("gayvar_trim", "reset_unknown", "Search logic, unknown output bits", "after RST_N, CLK held and running",
         "trim_reset"),
-    Row("gayvar_trim", "reset_values", "Search logic, outputs off their reset values", "RST_N low", "trim_reset"),
-    Row("gayvar_trim", "reset_changes", "Search logic, output changes read by the reset test", "", "trim_reset"),
+    Row("gayvar_trim", "reset_values", "Search logic, outputs off their reset values", "RST_N low", "trim_reset", unit="outputs"),
+    Row("gayvar_trim", "reset_changes", "Search logic, output changes read by the reset test", "", "trim_reset",
+        unit="changes"),
     Row("gayvar_trim", "setup_slow", "Search logic, setup slack", "ss, 1.4 V, -40 C, 1 MHz, 5 % derate", "trim_flow",
         source=ROUTED),
     Row("gayvar_trim", "hold_slow", "Search logic, hold slack", "ss, 1.4 V, -40 C, 5 % derate", "trim_flow",
@@ -101,13 +104,14 @@ ROWS = (
         source=ROUTED),
     Row("gayvar_trim", "hold_fast", "Search logic, hold slack", "ff, 1.95 V, -40 C, 5 % derate", "trim_flow",
         source=ROUTED),
-    Row("gayvar_trim", "drc_route", "Search logic, router violations", "", "trim_flow", source=ROUTED),
+    Row("gayvar_trim", "drc_route", "Search logic, router violations", "", "trim_flow", source=ROUTED,
+        unit="violations"),
     Row("gayvar_trim", "drc_gds", "Search logic, DRC violations", "the kit's KLayout deck on the final GDS", "trim_flow",
-        source=ROUTED),
-    Row("gayvar_trim", "antenna", "Search logic, antenna nets", "", "trim_flow", source=ROUTED),
-    Row("gayvar_trim", "antenna_pins", "Search logic, antenna pins", "", "trim_flow", source=ROUTED),
+        source=ROUTED, unit="violations"),
+    Row("gayvar_trim", "antenna", "Search logic, antenna nets", "", "trim_flow", source=ROUTED, unit="nets"),
+    Row("gayvar_trim", "antenna_pins", "Search logic, antenna pins", "", "trim_flow", source=ROUTED, unit="pins"),
     Row("gayvar_trim", "cell_count", "Search logic, standard cells", "taps and buffers included, fill excluded",
-        "trim_flow", source=ROUTED),
+        "trim_flow", source=ROUTED, unit="cells"),
     Row("gayvar_trim", "area", "Search logic, cell area", "", "trim_flow", source=ROUTED),
     Row("crossings", "startup_fs_hot", "Start-up time to within 1 %", "10 us supply ramp", "startup"),
     Row("crossings", "line_kick_floor", "Line regulation", "VDD 1.4 to 1.8 V, middle code", "line"),
@@ -193,7 +197,9 @@ def condition(row, points):
     parts = [row.condition] if row.condition else []
     parts += [setting(key, value) for key, value in points[0].at]
     corners = list(dict.fromkeys(point.corner for point in points))
-    parts.append(spoken(corners))
+    # the logic's configuration runs at no SPICE corner, so its one corner is not named
+    if row.configuration not in NO_CORNER:
+        parts.append(spoken(corners))
     samples = {point.sample for point in points if point.sample is not None}
     if samples:
         parts.append(f"{max(samples)} samples" + (" each" if len(corners) > 1 else ""))

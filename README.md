@@ -59,7 +59,7 @@ Figures from `signoff run signoff/gayvar.toml` in the CI run of this landing on 
 | noise (stretch), at 10 kHz (uV/rtHz) | at most 1 | 0.39 | | | met |
 | psrr_low, supply rejection at 100 Hz (dB, our own row) | at least 26 | 62.0 | 50.1 | 66.9 | met |
 | min_supply, lowest supply for VREF within 1 % of its 1.8 V value, worst of -40 and 85 C (V, our own row) | at most 1.4 | 1.19 | 1.24 | 1.15 | met |
-| search_error, VREF after the trim search against 500 mV with 3 sigma of VREF's noise, 4 samples, 40 C (%, our own row) | at most 0.3 | FIG_SE_TT | FIG_SE_SLOW | FIG_SE_FAST | met |
+| search_error, VREF after the trim search against 500 mV with 3 sigma of VREF's noise, 4 samples, 40 C (%, our own row) | at most 0.3 | 0.222 | 0.148 | 0.186 | met |
 | search_time, SEARCH to DONE at 1 MHz, 4 samples, 40 C (us, our own row) | at most 2500 | 1647.1 | 1647.0 | 1646.8 | met |
 | half_step, the half segment's step against half a unit, trim_ladder alone (LSB, our own row) | at most 0.05 | 0.00004 | 0.00013 | 0.00006 | met |
 | cmp_offset, cmp_trim's residual offset, mean and 3 sigma of 40 samples (uV, our own row) | -250 to 250 | -28.0 to 2.9 | -32.3 to -7.2 | | met |
@@ -114,11 +114,13 @@ The search logic signs off in signoff/gayvar_trim.toml, on its RTL and on the bl
 
 The layout fault (one R2 unit wired into R1's string) passes LVS, since series resistors merge, and is caught by resistor_ratio at 0.88 %.
 
-doc/extraction_review.rst reads the four extracted netlists against their schematics (every active unit is there at its size, and netgen matches each cell) and lists the capacitance that extraction adds: 2.39 pF on X of ctat_weak from the wiring of its 256 M4 units, 0.78 and 0.93 pF on the mirror's loop diodes DA1 and DA2, 231 and 458 fF on S of the two generators, and under 4 fF on each port of res_array. It reruns loop and startup at slow on the schematic netlists beside the CI run's extracted ones. No row moved by as much as a tenth of its margin: the worst start-up of 20 samples by +2.7 us (163.0 against 160.3 us), and the phase margins by -1.5 deg (weak) and -0.5 deg (strong) in a sweep of 400 points a decade, which bench loop's 20 points a decade read as +1.3 and +0.3 deg.
+doc/extraction_review.rst, on the previous landing's sizes (R3's fixed part at 247 units), reads the four extracted netlists against their schematics (every active unit is there at its size, and netgen matches each cell) and lists the capacitance that extraction adds: 2.39 pF on X of ctat_weak from the wiring of its 256 M4 units, 0.78 and 0.93 pF on the mirror's loop diodes DA1 and DA2, 231 and 458 fF on S of the two generators, and under 4 fF on each port of res_array. It reruns loop and startup at slow on the schematic netlists beside the CI run's extracted ones. No row moved by as much as a tenth of its margin: the worst start-up of 20 samples by +2.7 us (163.0 against 160.3 us), and the phase margins by -1.5 deg (weak) and -0.5 deg (strong) in a sweep of 400 points a decade, which bench loop's 20 points a decade read as +1.3 and +0.3 deg.
 
 ![VREF against temperature after trim, bench tc, extracted core](doc/plots/vref_temperature.png)
 
 ![Start-up at slow, 1.4 V, -40 C: supply ramp, EN restart and a 2 us EN pulse, bench startup, extracted core](doc/plots/startup.png)
+
+![Trim search at tt, 40 C, mismatch sample 1: VREF against VTRIM, the trial code, the search pins and the first decision, bench search, extracted core with trim_ladder, startup and cmp_trim as schematics and gayvar_trim's RTL in Icarus](doc/plots/search.png)
 
 ![ctat_weak as drawn](doc/plots/ctat_weak.png) ![ctat_strong as drawn](doc/plots/ctat_strong.png)
 

@@ -65,49 +65,76 @@ Supply rejection, integrated noise, R3, the output resistance and pole, the EN-l
 
 <!-- table: electrical -->
 
-Written by scripts/datasheet.py from the values.csv that `signoff run` left in build/signoff for gayvar, crossings, headroom, ctat_weak, ctat_strong, res_array and mirror_sub. Typ is the value at tt (the mean of its samples where it has samples), and min and max span every corner and sample of the line. The source names the netlist and the bench of each line.
+Written by scripts/datasheet.py from the values.csv that `signoff run` left in build/signoff for gayvar, gayvar_trim, crossings, headroom, ctat_weak, ctat_strong, res_array and mirror_sub. Typ is the value at tt (the mean of its samples where it has samples), and min and max span every corner and sample of the line. The source names the netlist and the bench of each line.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Output voltage, untrimmed | middle code, 40 C, tt | 500.3 | 500.3 | 500.3 | mV | extracted core, bench startup |
-| Output voltage, untrimmed | middle code, each corner's supply and temperature, tt, slow and fast | 498.9 | 500.4 | 507.6 | mV | extracted core, bench startup |
-| Output spread, untrimmed | middle code, 40 C, tt, sigma/mean of 40 samples | 0.6028 | 0.6028 | 0.6028 | % | extracted core, bench trim |
-| Error from 500 mV after trim | best code, 40 C, tt, slow and fast, 20 samples each | 0.007161 | 0.08562 | 0.1776 | % | extracted core, bench trim |
-| Trim step, largest | adjacent codes, relative to VREF, 40 C, tt, slow and fast, 20 samples each | 0.3995 | 0.4036 | 0.4091 | % | extracted core, bench trim |
-| Trim switch resistance over one step | worst switch, slow | 0.08547 |  | 0.08547 | LSB | trim_ladder schematic alone, bench ladder |
-| Temperature coefficient, box | -40 to 85 C, trimmed at 40 C, tt, slow and fast | 21.28 | 30.67 | 33.44 | ppm/C | extracted core, bench tc |
-| Temperature coefficient, box, stretch goal | -40 to 85 C, trimmed at 40 C, tt | 30.67 | 30.67 | 30.67 | ppm/C | extracted core, bench tc |
-| Line regulation | VDD 1.4 to 1.8 V, middle code, -40 C, tt, slow and fast | 1.226 | 1.507 | 1.659 | mV/V | extracted core, bench line |
-| Line regulation | VDD 1.4 to 1.8 V, middle code, 85 C, tt, slow and fast | 0.3632 | 0.5028 | 0.5549 | mV/V | extracted core, bench line |
-| Lowest supply for VREF within 1 % of its 1.8 V value | middle code, -40 C, tt, slow and fast | 1.149 | 1.188 | 1.243 | V | extracted core, bench line |
-| Lowest supply for VREF within 1 % of its 1.8 V value | middle code, 85 C, tt, slow and fast | 1 | 1.013 | 1.044 | V | extracted core, bench line |
-| Supply rejection | 100 Hz, middle code, tt, slow and fast | 49.69 | 61.49 | 65.95 | dB | extracted core, bench output |
-| Supply rejection | 1 kHz, middle code, tt, slow and fast | 47.96 | 54.48 | 56.2 | dB | extracted core, bench output |
-| Supply rejection | 10 kHz, middle code, tt, slow and fast | 38.04 | 39.66 | 39.66 | dB | extracted core, bench output |
-| Supply rejection | 100 kHz, middle code, tt, slow and fast | 34.75 | 35.84 | 36.12 | dB | extracted core, bench output |
+| Output voltage, untrimmed | middle code, 40 C, tt | 499.5 | 499.5 | 499.5 | mV | extracted core, bench startup |
+| Output voltage, untrimmed | middle code, each corner's supply and temperature, tt, slow and fast | 498.2 | 499.7 | 506.8 | mV | extracted core, bench startup |
+| Output spread, untrimmed | middle code, 40 C, tt, sigma/mean of 40 samples | 0.6244 | 0.6244 | 0.6244 | % | extracted core, bench trim |
+| Error from 500 mV after trim | best code, 40 C, tt, slow and fast, 20 samples each | 0.002867 | 0.07732 | 0.1766 | % | extracted core, bench trim |
+| Trim step, largest | adjacent codes, relative to VREF, 40 C, tt, slow and fast, 20 samples each | 0.4004 | 0.4041 | 0.4084 | % | extracted core, bench trim |
+| Trim switch resistance over one step | worst switch, slow | 0.0857 |  | 0.0857 | LSB | trim_ladder schematic alone, bench ladder |
+| Temperature coefficient, box | -40 to 85 C, trimmed at 40 C, tt, slow and fast | 20.72 | 30.31 | 33.99 | ppm/C | extracted core, bench tc |
+| Temperature coefficient, box, stretch goal | -40 to 85 C, trimmed at 40 C, tt | 30.31 | 30.31 | 30.31 | ppm/C | extracted core, bench tc |
+| Line regulation | VDD 1.4 to 1.8 V, middle code, -40 C, tt, slow and fast | 1.143 | 1.44 | 1.574 | mV/V | extracted core, bench line |
+| Line regulation | VDD 1.4 to 1.8 V, middle code, 85 C, tt, slow and fast | 0.2569 | 0.4078 | 0.4545 | mV/V | extracted core, bench line |
+| Lowest supply for VREF within 1 % of its 1.8 V value | middle code, -40 C, tt, slow and fast | 1.149 | 1.187 | 1.243 | V | extracted core, bench line |
+| Lowest supply for VREF within 1 % of its 1.8 V value | middle code, 85 C, tt, slow and fast | 1 | 1.011 | 1.043 | V | extracted core, bench line |
+| Supply rejection | 100 Hz, middle code, tt, slow and fast | 50.09 | 62.01 | 66.86 | dB | extracted core, bench output |
+| Supply rejection | 1 kHz, middle code, tt, slow and fast | 48.04 | 54.13 | 56.3 | dB | extracted core, bench output |
+| Supply rejection | 10 kHz, middle code, tt, slow and fast | 37.6 | 39.12 | 39.47 | dB | extracted core, bench output |
+| Supply rejection | 100 kHz, middle code, tt, slow and fast | 34.37 | 35.41 | 35.71 | dB | extracted core, bench output |
 | Supply current | enabled, 27 C, 1.8 V, tt | 3.885 | 3.885 | 3.885 | uA | extracted core, bench startup |
-| Supply current, EN low | EN held low, each corner's supply and temperature, tt, slow and fast | 0.1799 | 0.5882 | 84.32 | nA | extracted core, bench output |
-| Start-up time to within 1 % | 10 us supply ramp, -40 C, 1.4 V, slow, 10 samples | 161.1 |  | 163 | us | extracted core, bench startup |
-| Start-up time to within 1 % | 10 us supply ramp, 85 C, 1.4 V, slow, 10 samples | 153.3 |  | 154 | us | extracted core, bench startup |
+| Supply current, EN low | EN held low, each corner's supply and temperature, tt, slow and fast | 0.2206 | 0.6545 | 86.58 | nA | extracted core, bench output |
+| Start-up time to within 1 % | 10 us supply ramp, -40 C, 1.4 V, slow, 10 samples | 161.2 |  | 162.6 | us | extracted core, bench startup |
+| Start-up time to within 1 % | 10 us supply ramp, 85 C, 1.4 V, slow, 10 samples | 153.3 |  | 153.9 | us | extracted core, bench startup |
 | Phase margin, weak generator loop | middle code, tt, slow and fast | 63.45 | 63.45 | 65.4 | deg | extracted core, bench loop |
-| Phase margin, strong generator loop | middle code, tt, slow and fast | 75.6 | 75.6 | 77.56 | deg | extracted core, bench loop |
-| Output resistor R3 | middle code, VREF over the output current, tt, slow and fast | 640.2 | 721.2 | 792.7 | kohm | extracted core, bench output |
-| Output resistance | 1 Hz, middle code, tt, slow and fast | 635.7 | 713.1 | 778.9 | kohm | extracted core, bench output |
-| Output pole | middle code, 29 pF filter and the bench load, tt, slow and fast | 6.09 | 7.425 | 9.357 | kHz | extracted core, bench output |
-| Output noise density | 10 kHz, middle code, tt | 0.393 | 0.393 | 0.393 | uV/rtHz | extracted core, bench noise |
-| Output noise, rms | 0.1 to 10 Hz, middle code, tt, slow and fast | 15.87 | 15.92 | 16.55 | uV | extracted core, bench noise |
-| Output noise, rms | 10 Hz to 100 kHz, middle code, tt, slow and fast | 62.35 | 72.19 | 82.21 | uV | extracted core, bench noise |
-| Model error, trimmed VREF(T) | -40 to 85 C, tt, slow and fast | 0.2455 | 0.2763 | 0.3356 | mV | model against the extracted core, bench model |
-| Trim step error | one code step of R3 against one unit, tt, slow and fast | 0.003 | 0.0038 | 0.0119 | LSB | trim_ladder schematic with the extracted res_array, bench model |
-| Start-up time to within 1 % | 10 us supply ramp, fs_hot, 10 samples | 142.7 |  | 149 | us | extracted core, bench startup |
-| Line regulation | VDD 1.4 to 1.8 V, middle code, sf_hot_high and ff_hot_highres | 0.4699 |  | 0.5012 | mV/V | extracted core, bench line |
+| Phase margin, strong generator loop | middle code, tt, slow and fast | 75.6 | 75.6 | 77.57 | deg | extracted core, bench loop |
+| Output resistor R3 | middle code, VREF over the output current, tt, slow and fast | 639.3 | 720.1 | 791.5 | kohm | extracted core, bench output |
+| Output resistance | 1 Hz, middle code, tt, slow and fast | 634.8 | 712 | 777.7 | kohm | extracted core, bench output |
+| Output pole | middle code, 29 pF filter and the bench load, tt, slow and fast | 6.096 | 7.432 | 9.376 | kHz | extracted core, bench output |
+| Output noise density | 10 kHz, middle code, tt | 0.3926 | 0.3926 | 0.3926 | uV/rtHz | extracted core, bench noise |
+| Output noise, rms | 0.1 to 10 Hz, middle code, tt, slow and fast | 15.84 | 15.9 | 16.53 | uV | extracted core, bench noise |
+| Output noise, rms | 10 Hz to 100 kHz, middle code, tt, slow and fast | 62.28 | 72.11 | 82.15 | uV | extracted core, bench noise |
+| Model error, trimmed VREF(T) | -40 to 85 C, tt, slow and fast | 0.2426 | 0.2653 | 0.3221 | mV | model against the extracted core, bench model |
+| Trim step error | one code step of R3 against one unit, tt, slow and fast | 0.003 | 0.0038 | 0.012 | LSB | trim_ladder schematic with the extracted res_array, bench model |
+| Error from 500 mV after the trim search | searched code, 3 sigma of VREF's noise added, 40 C, tt, slow and fast, 4 samples each | 0.07289 | 0.1634 | 0.2224 | % | extracted core, bench search |
+| Error from 500 mV after the trim search, noiseless transient | searched code, 40 C, tt, slow and fast, 4 samples each | 0.02978 | 0.1182 | 0.1775 | % | extracted core, bench search |
+| Error from 500 mV after the trim search, with comparator noise | searched code, 3 sigma of VREF's and cmp_trim's noise added, 40 C, tt, slow and fast, 4 samples each | 0.1349 | 0.2272 | 0.2762 | % | extracted core, bench search |
+| Searched code against the nearest code | sweep of all 64 codes, 40 C, tt, slow and fast, 4 samples each | 0 | 0.25 | 1 | codes | extracted core, bench search |
+| Trim search time | SEARCH high to DONE, 1 MHz clock, 40 C, tt, slow and fast, 4 samples each | 1646 | 1647 | 1647 | us | extracted core, bench search |
+| Half segment error | its step against half a unit, tt, slow and fast | 4.345e-05 | 4.345e-05 | 0.0001311 | LSB | trim_ladder schematic alone, bench ladder |
+| Comparator residual offset | after auto-zero, VTRIM trip point, tt and slow, 3sigma of 40 samples | -32.34 | -12.55 | 2.947 | uV | cmp_trim schematic alone, bench cmp_offset |
+| Comparator wrong decisions | 0.1 mV of overdrive, both signs, in the search's timing, tt, slow and fast | 0 | 0 | 0 | decisions | cmp_trim schematic alone, bench cmp_decision |
+| Comparator output, departure from its rail | held between STROBEs, tt, slow and fast | 0.07691 | 0.2499 | 0.266 | mV | cmp_trim schematic alone, bench cmp_decision |
+| Comparator supply current, off | EN_CMP low, VTRIM floating, tt, slow and fast | 0.08515 | 0.1304 | 2.226 | nA | cmp_trim schematic alone, bench cmp_decision |
+| Comparator supply current, searching | over one 274 us decision, tt, slow and fast | 1.719 | 3.425 | 3.425 | uA | cmp_trim schematic alone, bench cmp_decision |
+| Disturbance of VREF by the comparator | at each strobe, VTRIM at VREF's own value, tt, slow and fast | 7.945 | 15.79 | 16.92 | uV | extracted core, bench cmp_kick |
+| Search logic, failed checks | against the model, comparator offset 0.25 mV | 0 | 0 | 0 | checks | gayvar_trim RTL in Icarus, bench trim_logic |
+| Search logic, checks run | every target code, aborts and resets | 6.794e+05 | 6.794e+05 | 6.794e+05 | checks | gayvar_trim RTL in Icarus, bench trim_logic |
+| Search logic, unknown output bits | after RST_N, CLK held and running | 0 | 0 | 0 | bits | gayvar_trim RTL in Icarus, bench trim_reset |
+| Search logic, outputs off their reset values | RST_N low | 0 | 0 | 0 | outputs | gayvar_trim RTL in Icarus, bench trim_reset |
+| Search logic, output changes read by the reset test |  | 91 | 91 | 91 | changes | gayvar_trim RTL in Icarus, bench trim_reset |
+| Search logic, setup slack | ss, 1.4 V, -40 C, 1 MHz, 5 % derate | 394 | 394 | 394 | ns | gayvar_trim routed by the stock flow, OpenROAD timing, bench trim_flow |
+| Search logic, hold slack | ss, 1.4 V, -40 C, 5 % derate | 1.114 | 1.114 | 1.114 | ns | gayvar_trim routed by the stock flow, OpenROAD timing, bench trim_flow |
+| Search logic, setup slack | ff, 1.95 V, -40 C, 1 MHz, 5 % derate | 398.2 | 398.2 | 398.2 | ns | gayvar_trim routed by the stock flow, OpenROAD timing, bench trim_flow |
+| Search logic, hold slack | ff, 1.95 V, -40 C, 5 % derate | 0.2126 | 0.2126 | 0.2126 | ns | gayvar_trim routed by the stock flow, OpenROAD timing, bench trim_flow |
+| Search logic, router violations |  | 0 | 0 | 0 | violations | gayvar_trim routed by the stock flow, OpenROAD timing, bench trim_flow |
+| Search logic, DRC violations | the kit's KLayout deck on the final GDS | 0 | 0 | 0 | violations | gayvar_trim routed by the stock flow, OpenROAD timing, bench trim_flow |
+| Search logic, antenna nets |  | 0 | 0 | 0 | nets | gayvar_trim routed by the stock flow, OpenROAD timing, bench trim_flow |
+| Search logic, antenna pins |  | 0 | 0 | 0 | pins | gayvar_trim routed by the stock flow, OpenROAD timing, bench trim_flow |
+| Search logic, standard cells | taps and buffers included, fill excluded | 335 | 335 | 335 | cells | gayvar_trim routed by the stock flow, OpenROAD timing, bench trim_flow |
+| Search logic, cell area |  | 2556 | 2556 | 2556 | um2 | gayvar_trim routed by the stock flow, OpenROAD timing, bench trim_flow |
+| Start-up time to within 1 % | 10 us supply ramp, fs_hot, 10 samples | 141.3 |  | 150 | us | extracted core, bench startup |
+| Line regulation | VDD 1.4 to 1.8 V, middle code, sf_hot_high and ff_hot_highres | 0.3938 |  | 0.4199 | mV/V | extracted core, bench line |
 | Least V_DS past V_DSsat in the core | devices not diode-connected, V_DSsat = U_T (sqrt(1 + i_f) + 3), slow | 95.17 |  | 95.17 | mV | schematic, bench headroom |
-| Fall of VREF from 1.8 to 1.3 V | middle code, slow | 0.2573 |  | 0.2573 | % | schematic, bench headroom |
+| Fall of VREF from 1.8 to 1.3 V | middle code, slow | 0.2474 |  | 0.2474 | % | schematic, bench headroom |
 | ctat_weak extractor error | V(SR) against a replica M4, tt, slow and fast | -0.02263 | -0.0007713 | -0.0003207 | mV | drawn cell alone, extracted, bench extractor |
 | ctat_strong extractor error | V(SR) against a replica M4, tt, slow and fast | -0.02452 | -0.01137 | -0.01061 | mV | drawn cell alone, extracted, bench extractor |
 | Weak M4 g_m/I_D, share of its weak-inversion plateau | in the reference, against one M4 unit at 1 pA, -40 C, tt, slow and fast | 85.19 | 85.69 | 86.03 | % | schematic, bench inversion |
 | Weak M4 g_m/I_D, share of its weak-inversion plateau | in the reference, against one M4 unit at 1 pA, 85 C, tt, slow and fast | 93.64 | 93.71 | 93.73 | % | schematic, bench inversion |
-| Resistor ratio, wiring check | R2/R1 and R3/R1 against their unit counts, tt, slow and fast | 2.742e-10 | 5.427e-10 | 5.427e-10 | % | drawn cell alone, extracted, bench res_array_ratio |
+| Resistor ratio, wiring check | R2/R1 and R3/R1 against their unit counts, tt, slow and fast | 2.465e-10 | 5.921e-10 | 5.921e-10 | % | drawn cell alone, extracted, bench res_array_ratio |
 | mirror_sub output current spread | a2 I2 - a1 I1 into 500 mV, the generators' tt currents, tt, sigma/mean of 40 samples | 0.4566 | 0.4566 | 0.4566 | % | drawn cell alone, extracted, bench mirror |
 
 <!-- end table -->
@@ -159,7 +186,7 @@ The code is found once, at production test, by the on-chip search. The test proc
 4. Wait for DONE, 1.65 ms after SEARCH at 1 MHz (1.92 ms where the result is code 0), and read CODE5..0. Read FAIL and RANGE too: FAIL means that EN fell during the search, and RANGE that the part needs a code beyond the ladder's reach.
 5. Store CODE where TRIM_IN reads it (fuses or a register) and drop SEARCH. TRIM follows TRIM_IN at once, HALF falls, and VREF settles to the stored code within about 300 us.
 
-FIG_TRIM_RESULTS
+On transistors (bench search, 40 C, mismatch samples 1 to 4 at tt, slow and fast, extracted core with trim_ladder, startup and cmp_trim as schematics and gayvar_trim's RTL in the loop) every search ended 1646.5 to 1647.1 us after SEARCH rose, and VREF at the found code in normal use lay 0.030 to 0.177 % from 500 mV in the noiseless transient. With three times VREF's rms noise (71 to 80 uV from 0.1 Hz to 100 kHz, .noise) added in full, the error is 0.073 to 0.222 %, against our own limit of 0.3 %; with cmp_trim's estimated noise as well it is at most 0.276 %. In 11 of the 12 samples the search found the code that a sweep of all 64 codes gives as nearest, and in the twelfth it took the neighbour of a near-tie, 0.008 % farther from 500 mV. doc/trim_search.rst gives each sample.
 
 During the search the ladder's half segment is bypassed, so VREF sits half a step below its normal value, and the search's floor code is the code nearest 500 mV in normal use. Each code adds one unit to the 246 units of R3 and its half unit. The code is static in normal use. Hold it in fuses or a register that is set before EN rises; a code that changes while the reference runs was not simulated outside the search.
 
@@ -169,17 +196,17 @@ During the search the ladder's half segment is bypassed, so VREF sits half a ste
 
 ### EN and power-up
 
-VREF is within 1 % of its final value 200 us after EN is high and VDD has reached 1.4 V, at every corner, temperature and mismatch sample that was simulated. The typical start takes about 100 us (the model bench's EN-edge run at tt, extracted core). A supply ramp with EN already high needs no EN edge. With EN low the generators, the mirror and the start-up kicks are off, VREF falls toward 0 through R3 (below 50 mV at every corner, which bench output checks), and the supply current is leakage only: 0.59 nA at tt, 0.18 nA at slow and 84.3 nA at fast (bench output, a settled transient with EN held low, extracted core), and about 0.27 uA at fs, 1.4 V and 85 C (bench startup of the crossings, 99 us after EN falls, extracted core). Every EN rising edge restarts the reference through its kicks, and a pulse of EN low as short as 2 us is followed by a full restart.
+VREF is within 1 % of its final value 200 us after EN is high and VDD has reached 1.4 V, at every corner, temperature and mismatch sample that was simulated. The typical start takes about 100 us (the model bench's EN-edge run at tt, extracted core). A supply ramp with EN already high needs no EN edge. With EN low the generators, the mirror and the start-up kicks are off, VREF falls toward 0 through R3 (below 50 mV at every corner, which bench output checks), and the supply current is leakage only: 0.65 nA at tt, 0.22 nA at slow and 86.6 nA at fast, cmp_trim included (bench output, a settled transient with EN held low, extracted core), and about 0.27 uA at fs, 1.4 V and 85 C (bench startup of the crossings, 99 us after EN falls, extracted core, in the previous landing's run). With EN high and no search, cmp_trim adds 0.13 nA at tt, 0.09 nA at slow and 2.2 nA at fast (bench cmp_decision, EN_CMP low and VTRIM floating). Every EN rising edge restarts the reference through its kicks, and a pulse of EN low as short as 2 us is followed by a full restart.
 
 ### Load
 
-VREF comes from a current into R3, which is 640 kohm at fast, 721 kohm at tt and 793 kohm at slow at the middle code (VREF over the output current, 0.78, 0.69 and 0.64 uA). The output devices' own resistance lies across it, so the output resistance that a load sees is about 1 % lower: 636, 713 and 779 kohm at 1 Hz. VREF is designed for a MOSFET gate load, such as the nfet_01v8 input pair of the bias generator or ADC with up to about 100 fF of wire, as in every bench. Any DC load current shifts VREF by the current times the output resistance: 1 nA is 0.64 to 0.78 mV, or up to 0.16 %. A resistive or leaky load needs a buffer.
+VREF comes from a current into R3, which is 639 kohm at fast, 720 kohm at tt and 792 kohm at slow at the middle code (VREF over the output current, 0.78, 0.69 and 0.64 uA). The output devices' own resistance lies across it, so the output resistance that a load sees is about 1 % lower: 635, 712 and 778 kohm at 1 Hz. VREF is designed for a MOSFET gate load, such as the nfet_01v8 input pair of the bias generator or ADC with up to about 100 fF of wire, as in every bench. Any DC load current shifts VREF by the current times the output resistance: 1 nA is 0.64 to 0.78 mV, or up to 0.16 %. A resistive or leaky load needs a buffer.
 
-The 29 pF filter capacitor, as the kit models it at each corner, the bench load and the wiring put 26.8 pF on VREF at fast, 30.1 pF at tt and 33.6 pF at slow. With the output resistance they set the output pole at 9.36 kHz, 7.42 kHz and 6.09 kHz, and a load capacitance adds to them and lowers the pole. These figures come from bench output at each corner on the extracted core (ctat_weak, ctat_strong, mirror_sub and res_array extracted, trim_ladder, startup and cmp_trim as schematics).
+The 29 pF filter capacitor, as the kit models it at each corner, the bench load and the wiring put 26.7 pF on VREF at fast, 30.1 pF at tt and 33.6 pF at slow. With the output resistance they set the output pole at 9.38 kHz, 7.43 kHz and 6.10 kHz, and a load capacitance adds to them and lowers the pole. These figures come from bench output at each corner on the extracted core (ctat_weak, ctat_strong, mirror_sub and res_array extracted, trim_ladder, startup and cmp_trim as schematics).
 
 ### Supply
 
-VREF stays within 1 % of its 1.8 V value down to 1.24 V at slow and -40 C, the worst case, and down to 1.00 to 1.19 V at the other corners and temperature ends (bench line, extracted core). Its supply rejection at the middle code is 49.7 to 66.0 dB at 100 Hz, 48.0 to 56.2 dB at 1 kHz, 38.0 to 39.7 dB at 10 kHz and 34.7 to 36.1 dB at 100 kHz over tt, slow and fast (bench output, extracted core). Up to 10 kHz it is lowest at slow, where the supply is 1.4 V.
+VREF stays within 1 % of its 1.8 V value down to 1.24 V at slow and -40 C, the worst case, and down to 1.00 to 1.19 V at the other corners and temperature ends (bench line, extracted core). Its supply rejection at the middle code is 50.1 to 66.9 dB at 100 Hz, 48.0 to 56.3 dB at 1 kHz, 37.6 to 39.5 dB at 10 kHz and 34.4 to 35.7 dB at 100 kHz over tt, slow and fast (bench output, extracted core). Up to 10 kHz it is lowest at slow, where the supply is 1.4 V.
 
 ## Not characterised
 
