@@ -1,6 +1,5 @@
 """Search bench at one corner and sample: gayvar_trim's search on transistors against every code."""
 
-import os
 import re
 import subprocess
 import sys
