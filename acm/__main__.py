@@ -1,4 +1,4 @@
-"""python3 -m acm: ACM fits, curvature null, Pelgrom shares and headroom, written to doc/design_table.rst."""
+"""python3 -m acm: ACM fits, K over the corners, Pelgrom shares and headroom, written to doc/design_table.rst."""
 
 import argparse
 import sys

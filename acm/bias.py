@@ -57,7 +57,10 @@ def bias(sweeps, device, current, celsius, fit=None, cache=None):
 
 
 def operating_point(design, weak, strong, sweeps, celsius, cache=None):
-    """Biases keyed by name: M4, M1 and M2 of each generator, and the mirror_sub devices with the cascodes."""
+    """Biases keyed by name: M4, M1 and M2 of each generator, and the mirror_sub devices with the cascodes.
+
+    The followers' own devices run on their bias from BN, which the tool does not model.
+    """
     mirror = design.mirror
     found = {}
     for prefix, cells, state, digit in (("weak", design.weak, weak, "1"), ("strong", design.strong, strong, "2")):
@@ -80,14 +83,9 @@ def operating_point(design, weak, strong, sweeps, celsius, cache=None):
     found["M5b"] = bias(sweeps, mirror["M5b"], flip * mirror["M5b"].ratio / mirror["M5a"].ratio, celsius,
                         cache=cache)
 
-    cascode = design.cascode
-    if cascode is not None:
-        for digit, device in cascode.outputs.items():
+    if design.cascode is not None:
+        for digit, device in design.cascode.outputs.items():
             found[device.name] = bias(sweeps, device, found[f"PO{digit}"].current, celsius, cache=cache)
-        copied = found["weak M2a" if cascode.copies == "1" else "strong M2a"]
-        current = copied.current * cascode.sink.ratio / copied.device.ratio
-        found[cascode.sink.name] = bias(sweeps, cascode.sink, current, celsius, cache=cache)
-        found[cascode.diode.name] = bias(sweeps, cascode.diode, current, celsius, cache=cache)
     for name, item in found.items():
         if not np.isfinite(item.level) or item.level <= 0.0:
             raise ToolError(f"{name} has no valid inversion level")

@@ -94,9 +94,9 @@ def quadratic(temperatures, values):
     return np.polyfit(temperatures, values, 2)
 
 
-def sweep_deck(kit, section, geometries, temperatures=TEMPERATURES):
+def sweep_deck(kit, corner, geometries, temperatures=TEMPERATURES):
     step = (temperatures[-1] - temperatures[0]) / (len(temperatures) - 1)
-    lines = [kit.header(section, f"ACM extraction sweeps, {section}").rstrip(),
+    lines = [corner.header(kit, f"ACM extraction sweeps, {corner.name}").rstrip(),
              ".options reltol=1e-6 abstol=1e-18 gmin=1e-18",
              "VG gn 0 0", "EP gp 0 gn 0 -1",
              f"VR r 0 {RESISTOR_BIAS}", "XR r 0 0 sky130_fd_pr__res_high_po_1p41 l=10"]
@@ -136,10 +136,10 @@ def parse_table(text, vectors, gate, temperatures):
     return table[:, 1::2]
 
 
-def run_sweeps(kit, section, geometries, temperatures=TEMPERATURES):
+def run_sweeps(kit, corner, geometries, temperatures=TEMPERATURES):
     geometries = list(dict.fromkeys(geometries))
     gate = gate_grid()
-    text = run(sweep_deck(kit, section, geometries, temperatures), ["sweep.txt"])["sweep.txt"]
+    text = run(sweep_deck(kit, corner, geometries, temperatures), ["sweep.txt"])["sweep.txt"]
     values = parse_table(text, len(geometries) + 1, gate, temperatures)
     shaped = np.abs(values).reshape(len(temperatures), len(gate), len(geometries) + 1)
     resistance = RESISTOR_BIAS / shaped[:, 0, 0]

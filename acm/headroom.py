@@ -1,12 +1,14 @@
 """Node voltages and saturation margins of both stacks at the slow corner, cold and at low supply."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 SUPPLY = 1.4
 TEMPERATURE = -40.0
 VREF = 0.5
 MARGIN = 0.05
 NODE_ROOM = 0.15
+# lowest output of a cascode's follower amplifier, where its NMOS pull-down still works
+FOLLOWER_FLOOR = 0.1
 
 
 @dataclass
@@ -25,9 +27,22 @@ class Row:
 
 
 @dataclass
+class Floor:
+    name: str
+    voltage: float
+    floor: float = FOLLOWER_FLOOR
+
+    @property
+    def ok(self):
+        return self.voltage >= self.floor
+
+
+@dataclass
 class Headroom:
     nodes: dict
     rows: list
+    floors: list = field(default_factory=list)
+    supply: float = SUPPLY
 
     @property
     def worst(self):
@@ -35,11 +50,20 @@ class Headroom:
 
     @property
     def node_room(self):
-        return min(SUPPLY - self.nodes[name] for name in self.nodes if name[0] in "SG")
+        return min(self.supply - self.nodes[name] for name in self.nodes if name[0] in "SG")
+
+    @property
+    def lowest_floor(self):
+        return min(self.floors, key=lambda item: item.voltage - item.floor) if self.floors else None
 
     @property
     def ok(self):
+        """Every margin and the node room; the followers' outputs are judged apart, since no map axis sets them."""
         return all(row.ok for row in self.rows) and self.node_room >= NODE_ROOM
+
+    @property
+    def floors_ok(self):
+        return all(item.ok for item in self.floors)
 
 
 def stacks(point, weak, strong, cascode=None, supply=SUPPLY, celsius=TEMPERATURE, vref=VREF):
@@ -62,19 +86,19 @@ def stacks(point, weak, strong, cascode=None, supply=SUPPLY, celsius=TEMPERATURE
     flip = point["M5a"].gate()
     nodes["F"] = flip
     loads = {"1": flip, "2": vref}
+    floors = []
     if cascode is None:
         outputs = {digit: supply - load for digit, load in loads.items()}
     else:
-        # the cascode's source sits where its V_SG, raised by body effect, meets the diode's gate
-        diode = point[cascode.diode.name]
-        nodes["VC"] = supply - diode.gate()
+        # the follower holds each finger's drain at DA, so V_SD(PO) = V_SG(PA) and PQ takes the rest
         outputs = {}
         for digit, device in cascode.outputs.items():
-            outputs[digit] = point[device.name].source(diode.gate())
-            nodes[f"P{digit}"] = supply - outputs[digit]
-            rows.append(Row(device.name, nodes[f"P{digit}"] - loads[digit], point[device.name].saturation))
-        rows.append(Row(cascode.diode.name, diode.gate(), diode.saturation))
-        rows.append(Row(cascode.sink.name, nodes["VC"], point[cascode.sink.name].saturation))
+            drain = nodes[f"DA{digit}"]
+            outputs[digit] = supply - drain
+            nodes[f"P{digit}"] = drain
+            nodes[f"VC{digit}"] = supply - point[device.name].gate(source=supply - drain)
+            rows.append(Row(device.name, drain - loads[digit], point[device.name].saturation))
+            floors.append(Floor(f"VC{digit}", nodes[f"VC{digit}"]))
     for name, voltage in (("PO1", outputs["1"]), ("PO2", outputs["2"]), ("M5a", flip), ("M5b", vref)):
         rows.append(Row(name, voltage, point[name].saturation))
-    return Headroom(nodes, rows)
+    return Headroom(nodes, rows, floors, supply)

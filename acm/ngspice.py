@@ -21,6 +21,8 @@ class SimulationError(ToolError):
 
 
 LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
+# sections that hold tt devices with the resistors and capacitors at one end
+RESISTOR_SECTIONS = {"high": "hh", "low": "ll"}
 ERRORS = re.compile(r"^\s*(error|fatal)\b|could not find|not found|aborted|singular matrix|no such vector",
                     re.IGNORECASE | re.MULTILINE)
 
@@ -48,10 +50,43 @@ class Kit:
             raise KitError(f"{self.library} holds no complete .lib section")
         return sections
 
-    def header(self, section, title):
+    def header(self, section, title, resistors=None):
+        """The models of one section, or of a process section with the resistor and capacitor corner of
+        another (resistors "high" or "low"), put together as the sign-off tool does for its corners."""
         if section.lower() not in self.sections:
             raise KitError(f"{self.library} has no section {section}")
-        return f"* {title}\n.lib \"{self.library}\" {section}\n"
+        if resistors is None:
+            return f"* {title}\n.lib \"{self.library}\" {section}\n"
+        if resistors not in RESISTOR_SECTIONS:
+            raise KitError(f"no resistor corner {resistors}")
+        shifted = RESISTOR_SECTIONS[resistors]
+        typical, corner, process = (self.section_lines(name) for name in ("tt", shifted, section))
+
+        # the lines that tt and the resistor section do not share are the resistor and capacitor corners
+        nominal = [line for line in typical if line not in corner]
+        moved = [line for line in corner if line not in typical]
+        if not nominal or len(nominal) != len(moved) or any(line not in process for line in nominal):
+            raise KitError(f"{self.library}: section {section} and section {shifted} differ in more than "
+                           "the resistor and capacitor corners")
+        swap = dict(zip(nominal, moved))
+        lines = [self.absolute(swap.get(line, line)) for line in process]
+        return "\n".join([f"* {title}"] + lines) + "\n"
+
+    def section_lines(self, name):
+        text = self.library.read_text(errors="replace")
+        match = re.search(rf"^\.lib\s+{re.escape(name)}\s*$(.*?)^\.endl\s+{re.escape(name)}\s*$", text,
+                          re.MULTILINE | re.IGNORECASE | re.DOTALL)
+        if match is None:
+            raise KitError(f"{self.library} has no section {name}")
+        return [line.strip() for line in match.group(1).splitlines()
+                if line.strip() and not line.lstrip().startswith("*")]
+
+    def absolute(self, line):
+        words = line.split()
+        if words[0].lower() != ".include" or len(words) != 2:
+            return line
+        path = self.library.parent / words[1].strip("\"'")
+        return f".include \"{path}\""
 
 
 def run(deck, outputs, timeout=600):

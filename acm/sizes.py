@@ -57,16 +57,15 @@ class Generator:
 
 @dataclass(frozen=True)
 class Cascode:
-    """Cascodes of the output fingers, with the PMOS diode on their gate and the NMOS copy feeding it."""
+    """Cascodes of the output fingers, each gate driven by a follower amplifier that holds its
+    finger's drain at the loop diode's gate."""
     outputs: dict
-    diode: Device
-    sink: Device
-    copies: str
+    followers: dict
 
     def devices(self):
         yield from ((device.name, device) for device in self.outputs.values())
-        yield self.diode.name, self.diode
-        yield self.sink.name, self.sink
+        for digit in sorted(self.followers):
+            yield from ((device.name, device) for device in self.followers[digit])
 
 
 @dataclass(frozen=True)
@@ -220,13 +219,15 @@ MIRROR = ("PA1", "PC1", "PB1", "PN1", "PA2", "PC2", "PB2", "PN2", "PO1", "PO2", 
 
 
 def read_cascode(cell, path):
-    """The PMOS on each output finger's drain, the diode on their gate and the NMOS that feeds it, or None."""
-    ports, devices = cell
+    """The PMOS on each output finger's drain with the follower amplifier on its gate, or None."""
+    _, devices = cell
     outputs = {}
     for digit in "12":
-        drain = devices[f"PO{digit}"]["fields"]["D"]
+        finger = devices[f"PO{digit}"]["fields"]
+        drain = finger["D"]
+        # a device gated by the loop diode itself (the follower's slew aid) is no cascode
         found = [device for device in devices.values()
-                 if device["kind"] == "pmos" and device["fields"]["S"] == drain]
+                 if device["kind"] == "pmos" and device["fields"]["S"] == drain and device["fields"]["G"] != finger["G"]]
         if len(found) > 1:
             raise SizeError(f"{path}: more than one device cascodes PO{digit}")
         if found:
@@ -235,21 +236,35 @@ def read_cascode(cell, path):
         return None
     if len(outputs) != 2:
         raise SizeError(f"{path}: only one output finger is cascoded")
-    gates = {device["fields"]["G"] for device in outputs.values()}
-    if len(gates) != 1:
-        raise SizeError(f"{path}: the two cascodes do not share one gate")
-    gate = gates.pop()
-    diodes = [device for device in devices.values() if device["kind"] == "pmos"
-              and device["fields"]["D"] == gate and device["fields"]["G"] == gate]
-    sinks = [device for device in devices.values() if device["kind"] == "nmos" and device["fields"]["D"] == gate]
-    if len(diodes) != 1 or len(sinks) != 1:
-        raise SizeError(f"{path}: the cascode gate {gate} needs one PMOS diode and one NMOS copy")
-    copies = re.fullmatch(r"NB([12])", sinks[0]["fields"]["G"])
-    if not copies:
-        raise SizeError(f"{path}: {sinks[0]['name']} copies neither NB1 nor NB2")
+    if outputs["1"]["fields"]["G"] == outputs["2"]["fields"]["G"]:
+        raise SizeError(f"{path}: both cascodes hang on one gate, so no finger's drain follows its loop diode")
+    skip = set(MIRROR) | {device["name"] for device in outputs.values()}
+    followers = {digit: follower(cell, device, digit, skip, path) for digit, device in outputs.items()}
     return Cascode({digit: transistor(cell, device["name"], path) for digit, device in outputs.items()},
-                   transistor(cell, diodes[0]["name"], path), transistor(cell, sinks[0]["name"], path),
-                   copies.group(1))
+                   followers)
+
+
+def follower(cell, cascode, digit, skip, path):
+    """The amplifier on the cascode's gate: every transistor reached from it through inner nets."""
+    ports, devices = cell
+    drain = cascode["fields"]["S"]
+    stops = set(ports) | {drain}
+    found, nets, queue = {}, set(), [cascode["fields"]["G"]]
+    while queue:
+        net = queue.pop()
+        nets.add(net)
+        for device in devices.values():
+            if device["kind"] not in ("nmos", "pmos") or device["name"] in skip or device["name"] in found:
+                continue
+            pins = {device["fields"][pin] for pin in ("D", "G", "S")}
+            if net in pins:
+                found[device["name"]] = device
+                queue += [other for other in pins - stops - nets if other not in queue]
+    gates = {device["fields"]["G"] for device in found.values()}
+    if not {f"DA{digit}", drain} <= gates:
+        raise SizeError(f"{path}: the gate of {cascode['name']} is not driven by an amplifier that senses "
+                        f"DA{digit} and {drain}")
+    return tuple(transistor(cell, name, path) for name in devices if name in found)
 
 
 def read_design(cells=CELLS):
@@ -296,7 +311,7 @@ def resized(device, width, length, units=None):
 def with_mirror_sizes(design, pmos=None, m1=None, m2=None, m5=None):
     """All PMOS units, both M1 pairs, both M2 pairs or the M5 pair at a new (W, L), counts kept.
 
-    The cascodes keep their sizes, and the cascode's NMOS copy follows the M2 pairs.
+    The cascodes and their followers keep their sizes.
     """
     mirror = dict(design.mirror)
     if pmos is not None:
@@ -311,10 +326,7 @@ def with_mirror_sizes(design, pmos=None, m1=None, m2=None, m5=None):
         if m2 is not None:
             generator = replace(generator, m2a=resized(generator.m2a, *m2), m2b=resized(generator.m2b, *m2))
         generators.append(generator)
-    cascode = design.cascode
-    if m2 is not None and cascode is not None:
-        cascode = replace(cascode, sink=resized(cascode.sink, *m2))
-    return replace(design, weak=generators[0], strong=generators[1], mirror=mirror, cascode=cascode)
+    return replace(design, weak=generators[0], strong=generators[1], mirror=mirror)
 
 
 def with_ratio(design, a1=None, a2=None, r2_units=None, r3_units=None):

@@ -27,10 +27,9 @@ let running = inside and quiet and alive
 
 * V_DSsat = U_T (sqrt(1 + i_f) + 3), with i_f from g_m/I_D = 2 / (n U_T (1 + sqrt(1 + i_f))).
 * n is the weak-inversion plateau fit of acm/extract.py for each geometry at ss and -40 C:
-* nfet_01v8_lvt W=40 L=4 1.180, nfet_01v8 W=8 L=16 1.424, nfet_01v8 W=40 L=20 1.421,
-* pfet_01v8_lvt W=80 L=10 1.430, pfet_01v8_lvt W=80 L=2 1.426.
-* Diode-connected devices are left out, and so is the lower half of the strong M4 stack,
-* which works in triode as part of one long diode.
+* nfet_01v8_lvt W=40 L=4 1.180, nfet_01v8 W=8 L=16 1.424, pfet_01v8_lvt W=80 L=10 1.430,
+* pfet_01v8_lvt W=80 L=2 1.426. The followers' MY, MCa and PQ take the value of the nearest geometry.
+* Diode-connected devices are left out.
 let ut = 1.380649e-23 * ($temp + 273.15) / 1.602176634e-19
 let least = 10
 let least_bsim = 10
@@ -49,12 +48,13 @@ foreach group 1 2 3 4 5
   if $group = 2
     set model = nfet_01v8
     let n = 1.424
-    set devices = ( xweak.xm2b xstrong.xm2b xmirror.xm2c )
+    set devices = ( xweak.xm2b xstrong.xm2b xmirror.xmy1 xmirror.xmy2 )
   end
+  * M5a and M5b share one V_DS under MCa and MCb, so their margin is not needed
   if $group = 3
-    set model = nfet_01v8
-    let n = 1.421
-    set devices = ( xmirror.xm5b )
+    set model = nfet_01v8_lvt
+    let n = 1.180
+    set devices = ( xmirror.xmca )
   end
   if $group = 4
     set model = pfet_01v8_lvt
@@ -108,8 +108,8 @@ if running = 0
   let margin_mv = -1000
   let margin_bsim_mv = -1000
 end
-if measured <> 16
-  echo "note: $&measured devices were read where the list holds 16"
+if measured <> 17
+  echo "note: $&measured devices were read where the list holds 17"
   let margin_mv = -1000
   let margin_bsim_mv = -1000
 end

@@ -118,6 +118,11 @@ if settled = 0
   echo "note: the EN-low supply current still moves by more than 1% at the end of the run"
   let failing = 1
 end
+* A failed meas keeps the preset -1, which must not read as a current.
+if (standby_early < 0) or (standby_late < 0)
+  echo "note: a standby current measure failed"
+  let failing = 1
+end
 if failing > 0
   let iq_off_na = 1e7
   let psrr_100_db = -1000

@@ -13,8 +13,8 @@ op
 
 * unit counts of cells/src/res_array.cell
 let units1 = 261
-let units2 = 221
-let units3 = 246
+let units2 = 225
+let units3 = 231
 
 let r1 = 0.5 / abs(i(vr1))
 let r2 = 0.5 / abs(i(vr2))

@@ -95,11 +95,32 @@ if failed > 0
   echo "note: $&failed temperatures out of the VREF window, kick or generator check, or a failed restart"
   let tc_ppm = 1e4 + tc_ppm
 end
+* The K that the extractors themselves ask for: VREF follows K V(SR2) - V(SR1) through matched ratios,
+* so the least box TC of that difference over k, and the slope ratio at 40 C (index 16 of the sweep).
+let sr1 = v(xdut.xcore.sr1)
+let sr2 = v(xdut.xcore.sr2)
+let k_slope = (sr1[17] - sr1[15]) / (sr2[17] - sr2[15])
+let k_least = 0
+let tc_least = 1e9
+let k = 1.5
+while k < 3.5
+  let difference = k*sr2 - sr1
+  let tc_k = (vecmax(difference) - vecmin(difference)) / difference[16] / 125 * 1e6
+  if tc_k < tc_least
+    let tc_least = tc_k
+    let k_least = k
+  end
+  let k = k + 0.0005
+end
+if (k_least le 1.5005) or (k_least ge 3.4995)
+  echo "note: the least-TC K lies at an end of the search"
+  let k_least = 0
+end
 let tc_code = $code
 let vref_cold_mv = vrefs[0]*1000
 let vref_hot_mv = vrefs[length(vrefs) - 1]*1000
-print tc_ppm tc_code vref_40_mv vref_cold_mv vref_hot_mv restart_mv
+print tc_ppm tc_code vref_40_mv vref_cold_mv vref_hot_mv restart_mv k_least k_slope tc_least
 set wr_vecnames
-wrdata tc.dat v(vref)
+wrdata tc.dat v(vref) sr1 sr2
 .endc
 .end

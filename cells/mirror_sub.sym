@@ -7,42 +7,45 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -120 60 -120 {}
-L 4 60 -120 60 120 {}
-L 4 60 120 -60 120 {}
-L 4 -60 120 -60 -120 {}
-B 5 -82.5 -102.5 -77.5 -97.5 {name=VDD dir=inout}
-L 4 -80 -100 -60 -100 {}
-T {VDD} -55 -106 0 0 0.2 0.2 {}
-B 5 -82.5 -82.5 -77.5 -77.5 {name=VSS dir=inout}
-L 4 -80 -80 -60 -80 {}
-T {VSS} -55 -86 0 0 0.2 0.2 {}
-B 5 -82.5 -62.5 -77.5 -57.5 {name=DA1 dir=inout}
-L 4 -80 -60 -60 -60 {}
-T {DA1} -55 -66 0 0 0.2 0.2 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=DB1 dir=inout}
-L 4 -80 -40 -60 -40 {}
-T {DB1} -55 -46 0 0 0.2 0.2 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=NB1 dir=inout}
-L 4 -80 -20 -60 -20 {}
-T {NB1} -55 -26 0 0 0.2 0.2 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=S1 dir=inout}
-L 4 -80 0 -60 0 {}
-T {S1} -55 -6 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=DA2 dir=inout}
-L 4 -80 20 -60 20 {}
-T {DA2} -55 14 0 0 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=DB2 dir=inout}
-L 4 -80 40 -60 40 {}
-T {DB2} -55 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=NB2 dir=inout}
-L 4 -80 60 -60 60 {}
-T {NB2} -55 54 0 0 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=S2 dir=inout}
-L 4 -80 80 -60 80 {}
-T {S2} -55 74 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=VREF dir=inout}
-L 4 -80 100 -60 100 {}
-T {VREF} -55 94 0 0 0.2 0.2 {}
-T {@symname} 0 -150 0 0 0.25 0.25 {}
-T {@name} 0 125 0 0 0.25 0.25 {}
+L 4 -60 -130 60 -130 {}
+L 4 60 -130 60 130 {}
+L 4 60 130 -60 130 {}
+L 4 -60 130 -60 -130 {}
+B 5 -82.5 -112.5 -77.5 -107.5 {name=VDD dir=inout}
+L 4 -80 -110 -60 -110 {}
+T {VDD} -55 -116 0 0 0.2 0.2 {}
+B 5 -82.5 -92.5 -77.5 -87.5 {name=VSS dir=inout}
+L 4 -80 -90 -60 -90 {}
+T {VSS} -55 -96 0 0 0.2 0.2 {}
+B 5 -82.5 -72.5 -77.5 -67.5 {name=DA1 dir=inout}
+L 4 -80 -70 -60 -70 {}
+T {DA1} -55 -76 0 0 0.2 0.2 {}
+B 5 -82.5 -52.5 -77.5 -47.5 {name=DB1 dir=inout}
+L 4 -80 -50 -60 -50 {}
+T {DB1} -55 -56 0 0 0.2 0.2 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=NB1 dir=inout}
+L 4 -80 -30 -60 -30 {}
+T {NB1} -55 -36 0 0 0.2 0.2 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=S1 dir=inout}
+L 4 -80 -10 -60 -10 {}
+T {S1} -55 -16 0 0 0.2 0.2 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=DA2 dir=inout}
+L 4 -80 10 -60 10 {}
+T {DA2} -55 4 0 0 0.2 0.2 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=DB2 dir=inout}
+L 4 -80 30 -60 30 {}
+T {DB2} -55 24 0 0 0.2 0.2 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=NB2 dir=inout}
+L 4 -80 50 -60 50 {}
+T {NB2} -55 44 0 0 0.2 0.2 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=S2 dir=inout}
+L 4 -80 70 -60 70 {}
+T {S2} -55 64 0 0 0.2 0.2 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=VREF dir=inout}
+L 4 -80 90 -60 90 {}
+T {VREF} -55 84 0 0 0.2 0.2 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=BN dir=inout}
+L 4 -80 110 -60 110 {}
+T {BN} -55 104 0 0 0.2 0.2 {}
+T {@symname} 0 -160 0 0 0.25 0.25 {}
+T {@name} 0 135 0 0 0.25 0.25 {}

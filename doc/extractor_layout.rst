@@ -3,26 +3,36 @@ Extractor layouts
 
 ctat_weak and ctat_strong are drawn by the Magic scripts
 ``layout/ctat_weak.tcl`` and ``layout/ctat_strong.tcl``, which share the procs
-in ``layout/ctat_common.tcl``. ``make layout`` writes the flat
-``build/layout/CELL.mag`` files. Every transistor unit and MIM unit comes from
-the kit's Magic device generators, and the scripts place them and draw every
-wire themselves.
+in ``layout/ctat_common.tcl`` and the body in ``layout/ctat_body.tcl``.
+``make layout`` writes the flat ``build/layout/CELL.mag`` files. Every
+transistor unit and MIM unit comes from the kit's Magic device generators, and
+the scripts place them and draw every wire themselves.
 
 Floorplan
 ---------
 
-Each cell is one p+ tap ring on VSS, with the MIM units at the bottom and the
-transistor rows above them. Every unit is a separate nf=1 device of the
-device list's W and L, all with the drain on the left. Each row has its poly
-contacts on top, joined by a metal1 gate bus, and a metal1 VSS bus with a tap
-line underneath. Dummies have their gate contact at the bottom instead, so the
+Each cell is one p+ tap ring on VSS around rows of transistor units and a
+grid of MIM units. Every unit is a separate nf=1 device of the device list's
+W and L, all with the drain on the left. Each row has its poly contacts on
+top, joined by a metal1 gate bus, and a metal1 VSS bus with a tap line
+underneath. Dummies have their gate contact at the bottom instead, so the
 gate bus runs over them and their gate, source and drain all sit on the VSS
 bus. Sources on VSS drop straight onto that bus. Every other source or drain
-goes up to a metal2 track over the row, one track a net. Tracks and gate buses
-end on metal3 columns in a channel at the left, one column a net, and the
-ports are labelled on those columns (VSS on the ring). The M1 row is 40 um
-tall, so it also has a tap column in every gap between units to keep every
-n-diffusion within 15 um of a p-tap (rule LU.2).
+goes up to a metal2 track over the row, one track a net. Tracks and gate
+buses end on metal3 columns, one column a net, and the ports are labelled on
+those columns (VSS on the ring). The M1 row is 40 um tall, so it also has a
+tap column in every gap between units to keep every n-diffusion within 15 um
+of a p-tap (rule LU.2).
+
+The two cells are arranged differently. ctat_strong is stacked, with the MIM
+units at the bottom, the M2, M1 and M4 rows above them and every column in a
+channel at the cell's left. ctat_weak is packed, because its 256 M4 units
+set a width that the M1, M2 and MIM block fills only a third of. Its M1 row
+and MIM unit sit side by side on the ring's bottom side with the M2 row over
+them. The X column stands right of that block, short M4 rows fill the
+height beside it, and full-width M4 rows run above everything, across the X
+column. The other columns stay in the channel at the left, where they are
+short stubs that carry the port labels.
 
 .. list-table::
    :header-rows: 1
@@ -31,13 +41,14 @@ n-diffusion within 15 um of a p-tap (rule LU.2).
      - ctat_weak
      - ctat_strong
    * - M4, nfet_01v8_lvt W=1.5 L=20
-     - 32 rows of ``D``, eight ``M`` and ``D``
+     - 16 rows of ``D``, four ``M`` and ``D`` beside the block, then 21 rows
+       of nine ``M`` and one of three, each between two dummies
      - M4a (A) over M4b (B) at node Y, interleaved as ``D A B B D`` and ``D A A B D``
    * - M1a (A) and M1b (B), nfet_01v8_lvt W=40 L=4
      - ``D A A B A A D``, common centroid
      - the same
-   * - M2a (A) and M2b (B), nfet_01v8 W=8 L=16
-     - ``D A B D``
+   * - M2a (A) and M2b (B), nfet_01v8 W=4 L=16, two units each
+     - ``D A B B A D``, common centroid
      - the same
    * - CS, cap_mim_m3_1 W=50 L=50
      - one unit, about 5 pF
@@ -47,11 +58,46 @@ The MIM bottom plates are one metal3 plate, tied to the ring's bottom side by
 a row of via stacks. Each top plate goes up on a metal4 strap to a metal4 bus
 and through a via3 to the S column.
 
-The cells measure 224.4 x 234.7 um (ctat_weak, 53127 um^2) and 120.2 x 117.7
-um (ctat_strong, 14389 um^2) inside the ring's centre lines, with the areas as
-signoff reports them. The weak cell's 256 M4 units in rows of eight set its
-width, so the band to the right of the M1 row, which is 40 um tall and only
-seven units wide, and the band beside its single MIM unit are empty.
+In ctat_weak the M1b source track runs on metal2 under the MIM's bottom plate
+to reach the X column, which adds a few fF to X against its 2.35 pF of
+wiring. That track ends among the short rows' X tracks, so a metal2 patch on
+the column joins it to the nearest one and leaves no gap narrower than the
+metal2 spacing.
+
+The outline below is the one each script prints into ``build/layout/CELL.log``
+when ``make build/layout/CELL.mag`` runs, between the ring's centre lines.
+The area is the ``CELL.area_um2`` figure of ``signoff run
+signoff/CELL.toml``, which takes the drawn box and so adds 1 um each way. The
+earlier rows are the same scripts before M2 was cut into two units and
+before ctat_weak was packed, when its lower part held M1, M2 and the MIM in
+its left third and the rest was empty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Layout
+     - Outline (um)
+     - Area (um^2)
+   * - ctat_weak
+     - earlier, stacked, M2 drawn ``D A B D``
+     - 224.40 x 234.70
+     - 53127
+   * - ctat_weak
+     - packed, M2 drawn ``D A B B A D``
+     - 243.66 x 149.60
+     - 36846
+   * - ctat_strong
+     - earlier, M2 drawn ``D A B D``
+     - 120.22 x 117.70
+     - 14389
+   * - ctat_strong
+     - M2 drawn ``D A B B A D``
+     - 120.22 x 113.70
+     - 13904
+
+Packing takes 31% off ctat_weak. ctat_strong loses 4 um of height, since the
+M2 row is now 4 um tall instead of 8.
 
 .. figure:: plots/ctat_weak.png
 
@@ -72,24 +118,35 @@ placement and wiring follow from them.
 
    * - Variable
      - Meaning
+   * - ``floorplan``
+     - ``stacked`` (ctat_strong) or ``packed`` (ctat_weak)
    * - ``m4_w``, ``m4_l``, ``m4_units``
      - M4 unit and its count (ctat_weak)
    * - ``m4_w``, ``m4_l``, ``m4a_units``, ``m4b_units``
      - M4 unit and the counts of the upper and lower halves of the stack
        (ctat_strong, equal counts)
    * - ``m4_per_row``
-     - M4 units a row, which sets the cell's width
+     - M4 units a row (ctat_strong), or a short row beside the block
+       (ctat_weak), which sets the cell's width. The full rows of ctat_weak
+       take as many units as that width holds.
    * - ``m1_w``, ``m1_l``, ``m1a_units``, ``m1b_units``
      - M1 unit and the counts of M1a (even) and M1b
    * - ``m2_w``, ``m2_l``, ``m2_units``
-     - M2 unit and the count of each of M2a and M2b (two give ``A B B A``)
+     - M2 unit and the count of each of M2a and M2b (even, two give ``D A B B A D``)
    * - ``cap_w``, ``cap_l``, ``cap_units``, ``cap_columns``
      - MIM unit, its count and the columns of the grid
 
 A row has one metal2 track for each net of its sources and drains, spread
 over the unit's W, so W must leave 0.54 um a track (M1 has four tracks and
-needs W of at least 2.2 um). The script stops with a message otherwise. A new
-internal net needs a column in ``channel_nets``, as Y has in ctat_strong.
+needs W of at least 2.2 um). The script stops with a message otherwise, and
+also when M1a or M2 has an odd count. A new internal net needs a column in
+``channel_nets``, as Y has in ctat_strong.
+
+We checked that the scripts stay parametric by drawing variants in a scratch
+folder and running Magic's DRC on them (``drc check``, not the sign-off's
+KLayout deck). ctat_strong with M4a and M4b at four units each and four a
+row, and at five units of L=10 each, and ctat_weak with 200 M4 units and five
+a short row, and with 24, all gave zero errors.
 
 The bench's fixture, ``spice/extractor_fixture.spice``, also holds the unit
 size of the M1 replica, the load's devices and N, and each deck holds its M4
@@ -140,18 +197,21 @@ the schematic netlist (``signoff sim ... --schematic``, outside CI):
      - -8.57, -7.51, -9.75
      - -8.99, -7.90, -10.21
 
-Swapping the drains of M2a and M2b changes nothing, because the two units are
-alike, so that case is not in the table.
+Swapping the drains of M2a and M2b changes nothing, because the two devices
+are alike, so that case is not in the table.
 
 Results
 -------
 
-In the CI run of this landing on a clean clone, ``signoff run
-signoff/ctat_weak.toml`` and ``signoff run signoff/ctat_strong.toml`` each
-end SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and Magic's
-full rules and an LVS match against ``build/lvs/CELL.spice``. The figures
-below are theirs, bench extractor on the extracted layout, with the weak M4
-at 256 units and CS at 5 pF.
+``signoff run signoff/ctat_weak.toml`` and ``signoff run
+signoff/ctat_strong.toml``, run in the working tree on the layouts that the
+present scripts draw (M2 in two units, ctat_weak packed), each end SIGNOFF
+PASS, with zero DRC errors in the kit's KLayout deck and Magic's full rules
+and an LVS match against ``build/lvs/CELL.spice`` (6 devices for ctat_weak and
+7 for ctat_strong, 7 ports each). The figures below are theirs, bench
+extractor on the extracted layout, with the weak M4 at 256 units and CS at
+5 pF. The CI run of the earlier layouts gave the same error_mv to the fourth
+decimal.
 
 .. list-table::
    :header-rows: 1
@@ -167,65 +227,70 @@ at 256 units and CS at 5 pF.
    * - ctat_weak
      - tt
      - -0.0008
-     - -0.46
-     - 1.6%
-     - 286.4
-     - 645.1
-     - 104.6
+     - -0.43
+     - 1.5%
+     - 286.5
+     - 645.2
+     - 104.8
    * - ctat_weak
      - slow
      - -0.0003
-     - -1.06
-     - 4.3%
-     - 380.1
-     - 847.4
-     - 123.3
+     - -1.00
+     - 4.0%
+     - 380.3
+     - 847.6
+     - 123.6
    * - ctat_weak
      - fast
      - -0.0226
-     - 0.02
+     - 0.04
      - -0.1%
-     - 196.9
-     - 453.5
-     - 82.4
+     - 197.0
+     - 453.6
+     - 82.5
    * - ctat_strong
      - tt
      - -0.0114
-     - -1.51
-     - 5.0%
-     - 557.1
-     - 993.8
-     - 232.6
+     - -1.45
+     - 4.8%
+     - 557.4
+     - 994.1
+     - 233.2
    * - ctat_strong
      - slow
      - -0.0106
-     - -2.09
-     - 8.0%
-     - 605.7
-     - 1130.4
-     - 224.1
+     - -2.00
+     - 7.6%
+     - 606.1
+     - 1130.8
+     - 225.0
    * - ctat_strong
      - fast
      - -0.0245
-     - -1.21
-     - 3.5%
-     - 517.1
-     - 880.8
-     - 246.6
+     - -1.17
+     - 3.4%
+     - 517.3
+     - 881.0
+     - 247.0
+
+The same runs extract 2699 fF of wiring capacitance in ctat_weak (2726 fF on
+the earlier layout), 2349 fF of it on X and 237 fF on S, and 681 fF in
+ctat_strong, 460 fF of it on S.
 
 The device counts of the extracted netlists and the capacitance that
 extraction adds on each net are in the Extraction review, sections Devices
 and Capacitance on the ports, with the loop and start-up figures at slow on
-extracted and schematic cells.
+extracted and schematic cells. That review was made on the earlier layouts.
 
 Every bench of ``signoff/gayvar.toml`` simulates both cells extracted, beside
-the extracted res_array and mirror_sub. In the same CI run bench ``loop``
-gives phase margins of 63.5, 64.2 and 65.4 deg for the weak loop and 75.6,
-77.6 and 76.1 deg for the strong loop at tt, slow and fast, and bench ``tc``
-gives 30.7, 21.3 and 33.4 ppm/C, against the specification's 175.
+the extracted res_array and mirror_sub. The CI run of the earlier layouts
+gave phase margins of 63.5, 64.2 and 65.4 deg for the weak loop and 75.6,
+77.6 and 76.1 deg for the strong loop at tt, slow and fast in bench ``loop``,
+and 30.7, 21.3 and 33.4 ppm/C in bench ``tc``, against the specification's
+175. Neither bench has been rerun on the present layouts.
 
-The fault table above was run on the earlier sizes (weak M4 of 24 units)
-and was not rerun at 256 units.
+The fault table above was run on the earlier sizes (weak M4 of 24 units, M2
+as one W=8 unit) and was not rerun since.
 
 Under ngspice's ``ngbehavior=hsa``, which the sign-off runs use, a kit FET
 whose W and L are given as expressions simulates differently at ss and ff from

@@ -8,71 +8,102 @@ extractor cells, every transistor comes from the kit's Magic device
 generator as a separate nf=1 device with its drain on the left, and the
 script places the devices and draws every wire.
 
-Each pfet_01v8_lvt unit of the device list is cut into four fingers of a
-quarter of its W (W=20 L=10 for the W=80 L=10 mirror units, W=20 L=2 for the
-W=80 L=2 cascodes), and M5a and M5b into four fingers of W=10 L=20. LVS merges
-the parallel fingers again. The finger W stays above 7 um, in the same model
-bin as the device list's W. Each finger draws its own mismatch on a quarter of
-the gate area, so four of them spread as one unit does. At 1 uA, a W=80 L=10
-diode and four W=20 L=10 fingers in parallel differ by 0.41 mV in V_SG (tt,
-one ngspice operating point of the two side by side). Four fingers a unit make
-every finger count even, which the common centroid below needs for odd unit
-counts such as PO1's three.
+Each pfet_01v8_lvt unit of the mirror array is cut into four fingers of a
+quarter of its W (W=20 L=10 for the W=80 L=10 units), and M5a and M5b into
+four fingers of W=10 L=20. MCa and MCb are two fingers of W=10 L=2 each. LVS
+merges the parallel fingers again. Every finger W stays above 7 um, in the
+same model bin as the device list's W. Each finger draws its own mismatch on
+its share of the gate area, so the fingers of a unit spread as the unit does.
+At 1 uA, a W=80 L=10 diode and four W=20 L=10 fingers in parallel differ by
+0.41 mV in V_SG (tt, one ngspice operating point of the two side by side).
+Four fingers a unit make every finger count even, which the common centroid
+below needs for odd unit counts such as PO1's three.
+
+The cascodes PQ1 and PQ2 (W=20 L=1) are one finger a unit, and every device
+of the two follower amplifiers and the clamps PZ1 and PZ2 is drawn whole. We
+did not cut the followers' W=4 devices in two, because W=2 falls into
+another model bin of nfet_01v8_lvt and pfet_01v8_lvt, and a W=2 row has no
+room for the five metal2 tracks that the input pair needs.
 
 Floorplan
 ---------
 
-The cell holds two rings stacked one over the other, with one channel of
-metal3 columns at the left that serves both. The lower ring is a p+ tap ring
-on VSS around the NMOS rows. The upper one is an n+ tap ring on VDD around
-the pfet_01v8_lvt rows, all in one n-well. There is one VSS, since two ground
-nets that both tap the substrate would be shorted.
+The array's n-well sits on top, unchanged. Under it a single p+ tap ring on
+VSS holds every other device. M5 runs along the ring's bottom, and above it
+stand, from left to right, MCa and MCb, the two cascode wells and the
+followers. The cascode wells and the followers' load well are n-wells inside
+the p+ ring, each with an n+ tap ring on its own net. There is one VSS, since
+two ground nets that both tap the substrate would be shorted.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row, bottom to top
+   * - Place
      - Devices
      - Pattern
-   * - NMOS 1
-     - M2c, nfet_01v8 W=8 L=16
-     - ``D M2c D``
-   * - NMOS 2
+   * - p+ ring, bottom row
      - M5a (A), M5b (B), nfet_01v8 fingers W=10 L=20
      - ``D A B B A A B B A D``
-   * - pfet 1
-     - PK, W=1 L=20
-     - ``D PK D``
-   * - pfet 2
-     - PQ1 (1), PQ2 (2), fingers W=20 L=2
-     - ``D`` and 20 fingers interleaved in proportion, mirrored into the
-       other 20, and ``D``
-   * - pfet 3 to 11
+   * - p+ ring, above M5 at the left
+     - MCa (A), MCb (B), nfet_01v8_lvt fingers W=10 L=2
+     - ``D A B B A D``
+   * - PQ1's well, n+ ring on P1
+     - PQ1, W=20 L=1, and PZ1, W=1 L=1, beside it
+     - ``D PQ1 PQ1 PQ1 D`` and ``PZ1``
+   * - PQ2's well, n+ ring on P2
+     - PQ2, W=20 L=1, and PZ2 beside it
+     - ``D`` and 7 PQ2 fingers and ``D``, and ``PZ2``
+   * - p+ ring, right of the wells
+     - each follower's tail, sink pair and input pair, three rows, amplifier
+       1 left of the followers' columns and amplifier 2 right of them
+     - ``MT``, ``D MX MY D``, ``D MD MF D``
+   * - load well above them, n+ ring on VDD
+     - each follower's loads, in the same order
+     - ``D PV PU PW PX D``
+   * - array's n-well, n+ ring on VDD
      - the mirror array, fingers W=20 L=10
      - 9 rows of 17 fingers in common centroid, ``D`` at each end
 
-Every row has a metal1 bus with a tap line under it on its body net (VSS or
-VDD), which joins the ring on both sides. Dummies have every terminal on that
-bus, and sources on it drop straight onto it. Every other source or drain
-goes up to a metal2 track over the row, one track a net, and the tracks end
-on the channel's columns, one column a net. Rows of W=20 also have a tap
-column in every gap between fingers. The ports are labelled on the columns
-in the schematic's order, VDD on the n-tap ring and VSS on the p-tap ring.
-The internal nets F, VC, P1 and P2 have labelled columns too, so the
-extracted netlist keeps their names.
-
-A row of the mirror array holds fingers with four different gates (DA1, DB1,
-DA2 and DB2). Where a row has more than one gate net, each gate net gets a
-track of its own, and a metal1 strap runs from each finger's poly contact
-down over its channel to that track. Rows with one gate net keep the gate bus
-over the poly contacts, as in the extractor cells.
+A cascode's body is its own source, so its well is tied to P1 or P2 through
+the n+ ring, and the dummies of that well sit on the same net. The clamp PZ
+has the same body and source and shares the well. The wells keep 1.8 um
+between their edges and 2.4 um from every p+ tap line.
 
 .. figure:: plots/mirror_sub.png
 
    mirror_sub as drawn by ``layout/mirror_sub.tcl`` (``build/layout/mirror_sub.mag``)
 
-Common centroid
----------------
+Wiring
+------
+
+Every row has a metal1 bus with a tap line under it on its body net, which
+joins its ring. Dummies have every terminal on that bus, and sources on it
+drop straight onto it. Every other source or drain goes up to a metal2 track
+over the row, one track a net, and the tracks and gate buses end on metal3
+columns, one column a net. A row with more than one gate net gives each gate
+a track of its own, with a metal1 strap from each finger's poly contact down
+to it.
+
+The channel at the cell's left holds the columns of the ports DA1 to S2 and
+VREF, and of P1 and P2, which the array's output fingers drive. F, ZA and ZB
+only join M5 to MCa and MCb, which start at the channel, so their columns
+stand over those rows' first fingers instead of widening the channel. Each
+cascode well has its own columns inside its ring, the cascode's drain and
+gate on the left and the clamp's gate and drain on the right. The followers
+share one set of columns between the two amplifiers, which runs from their
+NMOS rows up into the load well.
+
+Where a net has columns in two places, a metal4 strap joins them, each strap
+at a height of its own. These straps also reach the cascode wells' rings for
+P1 and P2. The load well's ring reaches VDD by a metal3 strap over the p+
+ring to the array's ring. The ports are labelled on their columns in the
+schematic's order (BN on the followers' column), VDD on the array's ring and
+VSS on the p+ ring. The inner nets F, ZA, ZB, P1, P2, VC1, VC2 and the
+followers' T, U, W and X are labelled too, so the extracted netlist keeps
+their names for the bench's probes.
+
+Matching
+--------
 
 The ratios that set VREF are PO2 and PC2 to PA2, PO1 and PC1 to PA1, and PN1
 to PB1 and PN2 to PB2. The script puts every device of the array on one
@@ -113,18 +144,24 @@ D`` and the top row is the same reversed. Magic's log prints every row.
      - 8, 8 (2, 2)
      - array centre
 
-The cascodes, PK, M2c and the M5 pair sit outside the array. PQ1 and PQ2
-share their row's centre by the mirrored sequence, and M5a and M5b alternate
-in mirrored pairs. A cascode passes its finger's current whatever its V_T, so
-the cascodes carry no share of the VREF variance and their row needs no
-two-dimensional centroid.
+M5a and M5b alternate in mirrored pairs of fingers, and so do MCa and MCb,
+whose V_GS difference is the difference of M5's drain voltages. MCa and MCb
+sit right over M5's left end, between dummies.
+
+The followers' offsets set V_SD(PO) - V_SG(PA), which is a few mV and not
+critical. With the devices whole, each pair stands side by side in the same
+orientation between dummies: MD beside MF, MX beside MY, and in the load row
+each mirror (PU to PV, PW to PX) side by side, with the two diodes PU and PW
+in the middle. A cascode passes its finger's current whatever its V_T, so
+the cascodes need no centroid.
 
 Sizes
 -----
 
 Every size and count is a variable at the top of the script, and the
-placement and wiring follow from them. A test compares them with the device
-list, and the counts of PA1, PO1, PA2 and PO2 also with bench mirror.
+placement and wiring follow from them. ``tests/test_mirror_sub_counts.py``
+compares them with the device list, and the counts of PA1, PO1, PA2 and PO2
+also with bench mirror.
 
 .. list-table::
    :header-rows: 1
@@ -135,29 +172,31 @@ list, and the counts of PA1, PO1, PA2 and PO2 also with bench mirror.
      - mirror unit (PA, PC, PB, PN, PO)
    * - ``units(NAME)``
      - units of each array device, and of PQ1 and PQ2 (one a PO unit)
-   * - ``cascode_w``, ``cascode_l``, ``pk_w``, ``pk_l``, ``m2c_w``,
-       ``m2c_l``, ``m5_w``, ``m5_l``
-     - the devices outside the array
-   * - ``fingers``
-     - fingers a pfet unit, even
-   * - ``m5_fingers``
-     - fingers of each of M5a and M5b
+   * - ``cascode_w``, ``cascode_l``, ``m5_w``, ``m5_l``, ``mc_w``, ``mc_l``
+     - PQ, M5 and MC
+   * - ``input_w``, ``load_w``, ``sink_w``, ``tail_w``, ``clamp_w`` and
+       their ``_l``
+     - MD and MF, PU to PX, MX and MY, MT, and PZ
+   * - ``fingers``, ``cascode_fingers``, ``m5_fingers``, ``mc_fingers``
+     - fingers of a mirror unit (even), of a cascode unit, and of each of
+       M5a, M5b, MCa and MCb
 
-The script was run with PO1/PO2 (and PQ1/PQ2) at 5/8 and at 3/7 units, with
-odd counts of every array device (PA1 7, PC1 1, PB1 3, PN1 1, PA2 9, PC2 3,
-PB2 1, PN2 3, PO1 3, PO2 7), and with two fingers a unit, each on a scratch
-copy whose device list was edited to match. Each drew with zero DRC errors
-and an LVS match (``signoff run signoff/mirror_sub.toml --only drc,lvs``).
-With one finger a unit, an odd unit count such as PO1's three gives an odd
-finger count, and the script stops with a message.
+The script was run on scratch copies whose device list was edited to match,
+with PO1/PO2 and PQ1/PQ2 at 5/8 and at 2/5 units, and with odd counts of
+every array device (PA1 7, PC1 1, PB1 3, PN1 1, PA2 9, PC2 3, PB2 1, PN2 3,
+PO1 3, PO2 7). Each drew with zero DRC errors and an LVS match
+(``signoff run signoff/mirror_sub.toml --only drc,lvs``), at 67429, 58472
+and 61458 um^2.
 
 Area
 ----
 
-The cell measures 249.6 x 258.1 um, 64427 um^2 by signoff's LVS figure. The
-fingers of the array cover 30400 um^2 of gate. The NMOS ring is narrower
-than the n-well above it, so a strip to its right is empty, as are the ends
-of the PK and cascode rows.
+``make build/layout/mirror_sub.mag`` prints 245.42 x 248.10 um between the
+outer rings' centre lines, and ``signoff run signoff/mirror_sub.toml`` gives
+the cell 246.6 x 249.2 um, 61458 um^2. The layout of the previous landing,
+with PK, M2c and the W=80 L=2 cascodes in one VDD well, printed 248.42 x
+257.00 um and measured 249.6 x 258.1 um, 64427 um^2 by the same check. The fingers of the array cover 30400 um^2 of gate.
+A strip right of the load well and the space above MCa and MCb stay empty.
 
 Bench
 -----
@@ -166,66 +205,119 @@ Bench ``mirror`` (``benches/mirror_sub.sp``) drives the cell as it sits in
 the reference at tt and 27 C. Current sinks draw the generators' drain
 currents from the loop diodes (I_A1 425 nA, I_B1 105 nA, I_A2 977 nA, I_B2
 233 nA, read from the reference's schematic operating point there), an
-nfet_01v8 W=8 L=16 replica of each generator's M2a loads NB, and S1 and S2
-are held at their loop voltages (645 and 994 mV) through 1 kohm. VREF is
-held at 500 mV through 1 kohm, beside the input pair of ``bench_load``.
+nfet_01v8 replica of each generator's M2a loads NB, and S1 and S2 are held
+at their loop voltages (645 and 994 mV) through 1 kohm. A copy of the
+start-up cell's bias stack feeds BN, and VREF is held at 500 mV through
+1 kohm, beside the input pair of ``bench_load``.
 
 The figure ``iout_na`` is the current into VREF, a2 I2 - a1 I1. It is forced
 to 0 unless it lies within 5% of the ratio the unit counts give
 (``nominal_na``), which one output unit more or less leaves, and every output
-device keeps 100 mV of V_SD or V_DS (``headroom_mv``). A sample forced to 0
-blows up the sigma, and a run where every sample is forced prints the same
-figure each time, which signoff reports as not measured.
+finger and cascode keeps 100 mV of V_SD or V_DS (``headroom_mv``). A sample
+forced to 0 blows up the sigma, and a run where every sample is forced prints
+the same figure each time, which signoff reports as not measured. The bench
+then holds the same currents and runs the cell at -40, 27 and 85 C, and
+``drift_pct`` is the largest less the smallest error against the unit ratio.
 
 The row ``output_matching`` takes the sigma/mean of ``iout_na`` over 40
 samples at tt, where every extracted finger draws its own mismatch. PA2, PO2,
 PA1, PO1, M5a and M5b are the devices whose mismatch it sees, and they carry
 62% of the VREF variance in the design tool's share table. Their part of the
 specification's 1.5% untrimmed sigma is 1.5 sqrt(0.62) = 1.18%, and the limit
-of 0.01 keeps a sixth of that as margin for the 40-sample estimate. The shares
-predict 0.53% (sensitivity sum 0.68 % in the design table). The loop copies
-PC, PB and PN set the generators' balance rather than the output, so this
-figure does not see them.
+of 0.01 keeps a sixth of that as margin for the 40-sample estimate. The loop
+copies PC, PB and PN set the generators' balance rather than the output, so
+this figure does not see them. The row ``mirror_drift`` takes ``drift_pct``
+without mismatch at tt, slow and fast, at most 0.25%.
 
 Results
 -------
 
 ``signoff run signoff/mirror_sub.toml`` ends SIGNOFF PASS, with zero DRC
 errors in the kit's KLayout deck and Magic's full rules, an LVS match against
-``build/lvs/mirror_sub.spice``, and the row met.
+``build/lvs/mirror_sub.spice``, and both rows met on the extracted cell.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run (bench mirror, tt)
+   * - Row (bench mirror, extracted)
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - output_matching, sigma/mean of 40 samples
+     - at most 0.01
+     - 0.0040
+     -
+     -
+   * - mirror_drift (%)
+     - at most 0.25
+     - 0.030
+     - 0.014
+     - 0.120
+
+Other runs of the same bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
      - Netlist
      - Figure
-   * - ``signoff run signoff/mirror_sub.toml``, row output_matching
-     - extracted
-     - sigma/mean 0.0046 (limit 0.01)
    * - ``signoff sim signoff/mirror_sub.toml mirror --corner tt --samples
-       200``, outside CI
+       200 -j 2``, outside CI
      - extracted
-     - sigma/mean 0.0042, iout_na 686.6 to 701.3 nA
+     - sigma/mean 0.0041, iout_na 688.1 to 704.0 nA
    * - ``signoff sim signoff/mirror_sub.toml mirror --corner tt --samples 40
-       --schematic -D netlist=sim``
+       -j 2 --schematic -D netlist=sim``
      - schematic, ``build/sim``
-     - sigma/mean 0.0047, iout_na 687.8 to 702.9 nA
-   * - ``signoff sim signoff/mirror_sub.toml mirror --corner tt --samples 0``
+     - sigma/mean 0.0046, iout_na 688.4 to 703.5 nA
+   * - ``signoff sim signoff/mirror_sub.toml mirror --corner tt,slow,fast
+       --samples 0 -j 2``
      - extracted
-     - iout_na 694.26, error_pct -0.18, headroom_mv 378
-   * - the same with ``--corner slow`` and ``--corner fast``
-     - extracted
-     - error_pct -2.09 and 1.34, headroom_mv 311 and 424
+     - iout_na 695.68, 695.55 and 696.51, error_pct 0.026, 0.006 and 0.145,
+       headroom_mv 346, 271 and 156
+   * - the same with ``--schematic -D netlist=sim``
+     - schematic, ``build/sim``
+     - drift_pct 0.030, 0.015 and 0.120
+
+The same extracted run prints each output finger's V_SD beside its loop
+diode's V_SG. The difference grows with temperature, from about 2 mV at -40 C
+to 9 mV at 85 C at tt, and reaches 15.5 mV (PO1) and 14.4 mV (PO2) at fast
+and 85 C, the corner with the largest drift. The schematic shows the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - V_SG(PA1), V_SD(PO1) (mV)
+     - V_SG(PA2), V_SD(PO2) (mV)
+     - error (%)
+   * - tt, -40 / 27 / 85 C
+     - 487.5, 490.3 / 341.0, 346.2 / 221.8, 230.6
+     - 525.7, 527.9 / 383.1, 387.8 / 267.5, 275.7
+     - 0.022 / 0.026 / 0.051
+   * - slow, -40 / 27 / 85 C
+     - 569.1, 567.9 / 423.1, 424.8 / 304.0, 308.7
+     - 607.2, 605.3 / 464.9, 465.9 / 349.5, 353.5
+     - 0.006 / 0.005 / 0.019
+   * - fast, -40 / 27 / 85 C
+     - 406.0, 410.1 / 259.0, 265.6 / 140.1, 155.5
+     - 444.4, 447.9 / 301.5, 307.5 / 185.9, 200.3
+     - 0.025 / 0.037 / 0.145
 
 The schematic run needs ``-D netlist=sim``. Under ``--schematic`` alone the
 configuration simulates its LVS netlist, whose devices carry ``m=`` without
-the kit's ``mult`` and so share one mismatch draw, and the row then reads
-0.0163. The row only runs at tt, and the slow and fast figures come from the
-tt currents and S voltages, which the generators do not hold there.
+the kit's ``mult``. The kit then scales each device's mismatch by 1/sqrt(W L)
+alone, which overstates its sigma by sqrt(m). Both rows use the tt, 27 C
+currents and S voltages at every corner, which the generators do not hold
+there. In the 200-sample run ``drift_pct`` itself spreads from 0.007 to
+0.27% (sigma 0.053), since a V_T mismatch moves the current of a weakly
+inverted unit by a share that changes with temperature. The row is judged
+without mismatch.
 
-The extracted netlist has 228 devices: 152 array fingers with 19 dummies, 40
-cascode fingers with 2 dummies, PK with 2, M2c with 2 and 8 M5 fingers with 2.
+The extracted netlist has 233 devices: 152 array fingers with 19 dummies, 10
+cascode fingers with 4 dummies, the two clamps, 8 M5 fingers with 2 dummies,
+4 MC fingers with 2 dummies, and the followers' 18 devices with 12 dummies.
 Extraction adds this capacitance (fF, ``scripts/extraction_summary.py`` on
 ``build/sim/mirror_sub.spice`` and ``build/extracted/mirror_sub.spice``):
 
@@ -236,37 +328,51 @@ Extraction adds this capacitance (fF, ``scripts/extraction_summary.py`` on
      - Added
      - Largest neighbour
    * - DA1, DA2
-     - 782, 925
+     - 809, 955
      - VDD, 411 and 491
    * - DB1, DB2
-     - 330, 367
-     - VDD, 135 and 170
+     - 329, 365
+     - VDD, 134 and 168
    * - NB1, NB2
-     - 194, 182
-     - DB1 50, VDD 71
+     - 172, 180
+     - DB1 49, VDD 70
    * - S1, S2
-     - 172, 165
-     - VDD, 44 and 45
+     - 170, 163
+     - VDD, 43 and 42
    * - VREF
-     - 181
-     - VDD, 55
+     - 58
+     - P2, 25
+   * - P1, P2
+     - 353, 526
+     - VDD, 84 and 111
+   * - VC1, VC2
+     - 37, 42
+     - P1 10, P2 15
+   * - F, ZA, ZB
+     - 126, 37, 35
+     - ZA 18, F 18, F 10
+   * - BN
+     - 11
+     - T2, 1
 
 Each is small beside what the node already carries: the gates of the loop
-diodes and their copies on DA, 10 pF on S and 29 pF on VREF.
+diodes and their copies on DA, 10 pF on S, 29 pF on VREF and the cascodes'
+gates on VC.
 
 In the reference
 ----------------
 
 ``signoff/gayvar.toml`` and ``signoff/crossings.toml`` give mirror_sub its
 layout, so every bench of the reference simulates it extracted, and the TC
-bench's post step now also refuses a schematic mirror_sub. Before the weak
-generator moved into weak inversion (weak M4 24 units, a1 = 2.5, a2 = 4),
-each bench was run once at tt with ``signoff sim signoff/gayvar.toml BENCH
---corner tt --samples 0 -j 2``, on this configuration and on a copy without
-mirror_sub's ``[[cell]]`` entry, so that the two differ only in mirror_sub's
-netlist. ctat_weak, ctat_strong and res_array are extracted in both, and
-trim_ladder and startup are schematic. The figures of today's sizes are in
-the README's results table.
+bench's post step also refuses a schematic mirror_sub. The comparison below
+was made on the layout before this one (cascodes biased by PK and M2c) and
+before the weak generator moved into weak inversion (weak M4 24 units, a1 =
+2.5, a2 = 4). Each bench was run once at tt with ``signoff sim
+signoff/gayvar.toml BENCH --corner tt --samples 0 -j 2``, on this
+configuration and on a copy without mirror_sub's ``[[cell]]`` entry, so that
+the two differ only in mirror_sub's netlist. ctat_weak, ctat_strong and
+res_array are extracted in both, and trim_ladder and startup are schematic.
+It has not been repeated on the present layout.
 
 .. list-table::
    :header-rows: 1
@@ -308,8 +414,8 @@ the README's results table.
      - 0.257
      - no figure, see below
 
-The extra capacitance on DA1 and DA2 costs 1.6 and 1.1 degrees of phase
-margin and 1.4 us of settling. Every other figure moves by less than a
+The extra capacitance on DA1 and DA2 cost 1.6 and 1.1 degrees of phase
+margin and 1.4 us of settling. Every other figure moved by less than a
 hundredth of its margin.
 
 The rows with mismatch samples were run on the same pair of configurations.

@@ -74,7 +74,7 @@ proc place_unit {cell x y active {shift 0.155}} {
     getcell $cell child 0 [snapped $offset]um parent [snapped $x]um [snapped $y]um
 }
 
-# Channel columns: metal3 verticals, one a net, left of the rows
+# Channel columns: metal3 verticals, one a net, each as long as its connections
 proc column_reach {net y} {
     global reach
     lappend reach($net) $y
@@ -178,12 +178,14 @@ proc draw_row {device w l pattern roles yc x0 columns bus_left bus_right} {
     }
 
     # stripes down to the bus or up to their track
+    set track_start [dict create]
     set track_end [dict create]
     foreach {x net} $stripes {
         if {$net eq $bus} {
             rect m1 [expr {$x - 0.115}] $bottom_y [expr {$x + 0.115}] [expr {$yc - $w / 2.0 + 0.1}]
         } else {
             via_stack $x [dict get $track_y $net] 1 2
+            if {![dict exists $track_start $net]} {dict set track_start $net $x}
             dict set track_end $net $x
         }
     }
@@ -196,14 +198,22 @@ proc draw_row {device w l pattern roles yc x0 columns bus_left bus_right} {
             set y [dict get $track_y $net]
             rect m1 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] $gate_y
             via_stack $x $y 1 2
+            if {![dict exists $track_start $net] || [dict get $track_start $net] > $x} {
+                dict set track_start $net $x
+            }
             if {![dict exists $track_end $net] || [dict get $track_end $net] < $x} {
                 dict set track_end $net $x
             }
         }
     }
+
+    # a track runs from its column, on either side of the row or inside it,
+    # over every stripe of its net
     dict for {net y} $track_y {
         set column [dict get $columns $net]
-        rect m2 [expr {$column - 0.3}] [expr {$y - 0.2}] [expr {[dict get $track_end $net] + 0.2}] [expr {$y + 0.2}]
+        set low [expr {min($column - 0.3, [dict get $track_start $net] - 0.2)}]
+        set high [expr {max($column + 0.3, [dict get $track_end $net] + 0.2)}]
+        rect m2 $low [expr {$y - 0.2}] $high [expr {$y + 0.2}]
         via_stack $column $y 2 3
         column_reach $net $y
     }
@@ -212,7 +222,9 @@ proc draw_row {device w l pattern roles yc x0 columns bus_left bus_right} {
     if {[llength $gate_nets] == 1} {
         set gate [lindex $gate_nets 0]
         set column [dict get $columns $gate]
-        rect m1 [expr {$column - 0.3}] [expr {$gate_y - 0.115}] [expr {$right - 0.29}] [expr {$gate_y + 0.35}]
+        set low [expr {min($column - 0.3, $x0 + 0.29)}]
+        set high [expr {max($column + 0.3, $right - 0.29)}]
+        rect m1 $low [expr {$gate_y - 0.115}] $high [expr {$gate_y + 0.35}]
         via_stack $column [expr {$gate_y + 0.1}] 1 3
         column_reach $gate [expr {$gate_y + 0.1}]
     }

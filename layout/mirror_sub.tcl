@@ -1,4 +1,4 @@
-# mirror_sub layout: pfet_01v8_lvt mirror array in common centroid, output cascodes, M5 flip and M2c
+# mirror_sub layout: mirror array, output cascodes with their followers, M5 flip under MCa and MCb
 
 # sizes from cells/src/mirror_sub.cell
 set unit_w 80
@@ -13,26 +13,38 @@ set units(PB2) 2
 set units(PN2) 2
 set units(PO1) 3
 set units(PO2) 7
-set cascode_w 80
-set cascode_l 2
+set cascode_w 20
+set cascode_l 1
 set units(PQ1) 3
 set units(PQ2) 7
-set pk_w 1
-set pk_l 20
-set m2c_w 8
-set m2c_l 16
 set m5_w 40
 set m5_l 20
+set mc_w 20
+set mc_l 2
+set input_w 4
+set input_l 4
+set load_w 4
+set load_l 4
+set sink_w 2
+set sink_l 4
+set tail_w 0.5
+set tail_l 4
+set clamp_w 1
+set clamp_l 1
 
-# Every unit is cut into fingers of equal W, which LVS merges again. An even
-# finger count lets odd unit counts share the array's centre.
+# Every mirror unit is cut into fingers of equal W, which LVS merges again. An
+# even finger count lets odd unit counts share the array's centre. A cascode
+# unit stays one finger. The follower devices stay whole, since halves of W=4
+# would fall into another model bin and a W=2 row has no room for the tracks.
 set fingers 4
+set cascode_fingers 1
 set m5_fingers 4
+set mc_fingers 2
 
 set cell mirror_sub
 set row_gap 0.6
-set ports {VDD VSS DA1 DB1 NB1 S1 DA2 DB2 NB2 S2 VREF}
-set channel_nets {DA1 DB1 NB1 S1 DA2 DB2 NB2 S2 VREF F VC P1 P2}
+set ports {VDD VSS DA1 DB1 NB1 S1 DA2 DB2 NB2 S2 VREF BN}
+set channel_nets {DA1 DB1 NB1 S1 DA2 DB2 NB2 S2 VREF P1 P2}
 
 source [file join [file dirname [info script]] ctat_common.tcl]
 
@@ -43,10 +55,24 @@ set array_roles {
     PA2 {DA2 DA2 VDD} PC2 {S2 DA2 VDD} PO2 {P2 DA2 VDD}
     PB2 {DB2 DB2 VDD} PN2 {NB2 DB2 VDD}
 }
-set cascode_roles {PQ1 {F VC P1} PQ2 {VREF VC P2}}
-set pk_roles {PK {VC VC VDD}}
-set m5_roles {M5a {F F VSS} M5b {VREF F VSS}}
-set m2c_roles {M2c {VC NB1 VSS}}
+set m5_roles {M5a {ZA F VSS} M5b {ZB F VSS}}
+set mc_roles {MCa {F VREF ZA} MCb {VREF VREF ZB}}
+
+# Role nets are column keys. A block's own column of a net that also has one
+# elsewhere is keyed BLOCK:NET. draw_row calls a pfet row's bus VDD, and in a
+# cascode's well that bus is the well's own net, P1 or P2.
+proc cascode_roles {k drain} {
+    return [list PQ$k [list pq$k:$drain pq$k:VC$k VDD] PZ$k [list pq$k:X$k pq$k:DA$k VDD]]
+}
+
+proc follower_roles {k} {
+    return [list \
+        MT [list T$k f:BN VSS] \
+        MD [list U$k f:DA$k T$k] MF [list W$k f:P$k T$k] \
+        MX [list X$k X$k VSS] MY [list VC$k X$k VSS] \
+        PU [list U$k U$k VDD] PW [list W$k W$k VDD] \
+        PV [list VC$k U$k VDD] PX [list X$k W$k VDD]]
+}
 
 # names in proportion to their counts, each spread evenly along the sequence
 proc interleave {counts} {
@@ -145,82 +171,214 @@ for {set r 0} {$r < $array_rows} {incr r} {
 }
 set array_width [row_width [lindex $array_patterns 0] $finger_w $unit_l]
 
-# cascodes interleaved and mirrored, in rows no wider than the array
-set cascode_fw [expr {double($cascode_w) / $fingers}]
-set cascode_half [interleave [dict create \
-    PQ1 [expr {$units(PQ1) * $fingers / 2}] PQ2 [expr {$units(PQ2) * $fingers / 2}]]]
-set cascode_units [concat $cascode_half [lreverse $cascode_half]]
-set cascode_pitch [expr {$cascode_l + 0.58 + [unit_gap $cascode_fw]}]
-set per_row [expr {max(1, int(($array_width + [unit_gap $cascode_fw]) / $cascode_pitch) - 2)}]
-set cascode_patterns {}
-for {set first 0} {$first < [llength $cascode_units]} {incr first $per_row} {
-    lappend cascode_patterns [concat D [lrange $cascode_units $first [expr {$first + $per_row - 1}]] D]
+# other rows: device, finger W and L, pattern
+set cascode_fw [expr {double($cascode_w) / $cascode_fingers}]
+foreach k {1 2} {
+    set pq_row($k) [list pfet_01v8_lvt $cascode_fw $cascode_l \
+        [concat D [lrepeat [expr {$units(PQ$k) * $cascode_fingers}] PQ$k] D]]
+    set pz_row($k) [list pfet_01v8_lvt $clamp_w $clamp_l PZ$k]
+}
+set m5_fw [expr {double($m5_w) / $m5_fingers}]
+set m5_row [list nfet_01v8 $m5_fw $m5_l [pair_pattern M5a M5b $m5_fingers]]
+set mc_fw [expr {double($mc_w) / $mc_fingers}]
+set mc_row [list nfet_01v8_lvt $mc_fw $mc_l [pair_pattern MCa MCb $mc_fingers]]
+
+# Each follower's input pair, its loads and its sink pair sit side by side
+# between dummies. The tail has no partner and no dummies.
+set follower_nmos [list \
+    [list nfet_01v8 $tail_w $tail_l {MT}] \
+    [list nfet_01v8 $sink_w $sink_l {D MX MY D}] \
+    [list nfet_01v8_lvt $input_w $input_l {D MD MF D}]]
+set follower_pmos [list pfet_01v8_lvt $load_w $load_l {D PV PU PW PX D}]
+
+proc rows_width {rows} {
+    set width 0
+    foreach row $rows {
+        lassign $row device w l pattern
+        set width [expr {max($width, [row_width $pattern $w $l])}]
+    }
+    return $width
 }
 
-# M5a and M5b alternate in mirrored pairs of fingers
-set m5_fw [expr {double($m5_w) / $m5_fingers}]
-set m5_pattern [pair_pattern M5a M5b $m5_fingers]
+proc rows_height {rows} {
+    global row_gap
+    set height [expr {-$row_gap}]
+    foreach row $rows {
+        lassign $row device w l pattern
+        set height [expr {$height + [row_below $w] + [row_above $w] + $row_gap}]
+    }
+    return $height
+}
+
+# rows stacked from y up with one set of roles, returning the last row's top
+proc stack_rows {rows roles y x0 columns bus_left bus_right} {
+    global row_gap
+    foreach row $rows {
+        lassign $row device w l pattern
+        set yc [expr {$y + [row_below $w]}]
+        draw_row $device $w $l $pattern $roles $yc $x0 $columns $bus_left $bus_right
+        set y [expr {$yc + [row_above $w] + $row_gap}]
+    }
+    return [expr {$y - $row_gap}]
+}
+
+# One p-tap ring holds M5 and, above it, MCa and MCb, the two cascode wells,
+# the followers' NMOS rows and their load well. The array's n-well stands
+# over that ring. Rows stand 1.5 um inside a ring's centre line at the
+# bottom and left, 1.0 and 1.2 um at the top and right. An n-well's ring keeps
+# 3.0 um from a p-tap line and from another well's ring, which leaves 2.4 and
+# 1.8 um between the wells' edges and the taps or the other well.
+lassign [channel_columns $channel_nets] columns row_x
+
+# F, ZA and ZB join M5 to MCa and MCb, which start at the channel, so their
+# columns stand over those rows' first fingers and leave the channel narrow.
+set x [expr {$row_x + 1.5}]
+foreach net {F ZA ZB} {
+    dict set columns $net $x
+    set x [expr {$x + 1.5}]
+}
+
+set m5_top [expr {1.5 + [rows_height [list $m5_row]]}]
+set row2_y [expr {$m5_top + $row_gap}]
+set mc_right [expr {$row_x + [rows_width [list $mc_row]]}]
+
+# Cascode wells, each with its drain and gate columns left of the cascode and
+# the clamp PZ right of it with two columns of its own
+set pq_bottom [expr {$m5_top + 1.0}]
+set pq_height [expr {max([rows_height [list $pq_row(1)]], [rows_height [list $pz_row(1)]])}]
+set pq_top [expr {$pq_bottom + 1.5 + $pq_height + 1.0}]
+set left [expr {$mc_right + 0.6 + 3.0}]
+foreach k {1 2} drain {F VREF} {
+    set pq_left($k) $left
+    dict set columns pq$k:$drain [expr {$left + 1.5}]
+    dict set columns pq$k:VC$k [expr {$left + 3.0}]
+    set pq_x($k) [expr {$left + 4.5}]
+    set pz_x($k) [expr {$pq_x($k) + [rows_width [list $pq_row($k)]] + 1.5}]
+    set x [expr {$pz_x($k) + [rows_width [list $pz_row($k)]] + 1.5}]
+    dict set columns pq$k:DA$k $x
+    dict set columns pq$k:X$k [expr {$x + 1.5}]
+    set pq_right($k) [expr {$x + 3.0}]
+    set left [expr {$pq_right($k) + 3.0}]
+}
+
+# The followers share one channel, with the NMOS rows of amplifier 1 left of
+# it and of 2 right of it, and their loads in the same order in a well above.
+# The columns that only the NMOS rows use come first, so the loads of
+# amplifier 1 can stand over them.
+set nmos_width [rows_width $follower_nmos]
+set load_width [rows_width [list $follower_pmos]]
+set nmos_only {T1 T2 f:BN f:DA1 f:DA2 f:P1 f:P2}
+set shared {VC1 U1 W1 X1 VC2 U2 W2 X2}
+set x [expr {$left + max(1.5 + $nmos_width + 1.5 + [llength $nmos_only] * 1.5, 3.0 + $load_width)}]
+set amp1_x [expr {$x - [llength $nmos_only] * 1.5 - 1.5 - $nmos_width}]
+set load1_x [expr {$x - 1.5 - $load_width}]
+set follower_left [expr {min($amp1_x, $load1_x) - 1.5}]
+set x [expr {$x - [llength $nmos_only] * 1.5}]
+foreach net [concat $nmos_only $shared] {
+    dict set columns $net $x
+    set x [expr {$x + 1.5}]
+}
+set amp2_x $x
+set load2_x $x
+
+set follower_top [expr {$row2_y + [rows_height $follower_nmos]}]
+set load_bottom [expr {$follower_top + 1.2}]
+set load_top [expr {$load_bottom + 1.5 + [rows_height [list $follower_pmos]] + 1.0}]
+set load_right [expr {$load2_x + $load_width + 1.2}]
+
+set mc_top [expr {$row2_y + [rows_height [list $mc_row]]}]
+set nmos_top [expr {max($pq_top + 3.0, $load_top + 3.0, $mc_top + 1.0)}]
+set nmos_right [expr {max($row_x + [rows_width [list $m5_row]] + 1.2, $amp2_x + $nmos_width + 1.2,
+    $load_right + 3.0)}]
+set pmos_bottom [expr {$nmos_top + 3.0}]
+set pmos_right [expr {$row_x + $array_width + 1.2}]
 
 cellname rename (UNNAMED) ${cell}_draft
 load ${cell}_draft
 
-# channel columns and the left end of every row
-lassign [channel_columns $channel_nets] columns row_x
-
-# NMOS rows in a p-tap ring on VSS, bottom to top
-set nmos_rows [list \
-    nfet_01v8 $m2c_w $m2c_l {D M2c D} $m2c_roles \
-    nfet_01v8 $m5_fw $m5_l $m5_pattern $m5_roles]
-
-# pfet rows in one n-well with an n-tap ring on VDD, bottom to top
-set pmos_rows [list pfet_01v8_lvt $pk_w $pk_l {D PK D} $pk_roles]
-foreach pattern $cascode_patterns {
-    lappend pmos_rows pfet_01v8_lvt $cascode_fw $cascode_l $pattern $cascode_roles
+# NMOS ring
+stack_rows [list $m5_row] $m5_roles 1.5 $row_x $columns 0 $nmos_right
+stack_rows [list $mc_row] $mc_roles $row2_y $row_x $columns 0 [expr {$mc_right + 0.6}]
+foreach k {1 2} x0 [list $amp1_x $amp2_x] {
+    stack_rows $follower_nmos [follower_roles $k] $row2_y $x0 $columns $follower_left $nmos_right
 }
-foreach pattern $array_patterns {
-    lappend pmos_rows pfet_01v8_lvt $finger_w $unit_l $pattern $array_roles
-}
-
-# each ring's right side follows its widest row
-proc ring_width {rows} {
-    global row_x
-    set right 0
-    foreach {device w l pattern roles} $rows {
-        set right [expr {max($right, $row_x + [row_width $pattern $w $l] + 1.2)}]
-    }
-    return $right
-}
-
-proc draw_rows {rows bottom right} {
-    global row_x columns row_gap
-    set y [expr {$bottom + 1.5}]
-    foreach {device w l pattern roles} $rows {
-        set yc [expr {$y + [row_below $w]}]
-        draw_row $device $w $l $pattern $roles $yc $row_x $columns 0 $right
-        set y [expr {$yc + [row_above $w] + $row_gap}]
-    }
-    return [expr {$y - $row_gap + 1.0}]
-}
-
-set nmos_right [ring_width $nmos_rows]
-set nmos_top [draw_rows $nmos_rows 0 $nmos_right]
 guard_ring 0 0 $nmos_right $nmos_top
 
-# The n-well keeps 2.4 um from the p-tap ring and encloses its own ring's
-# taps by 0.4 um.
-set pmos_bottom [expr {$nmos_top + 3.0}]
-set pmos_right [ring_width $pmos_rows]
-set pmos_top [draw_rows $pmos_rows $pmos_bottom $pmos_right]
+# cascode wells and the load well, each with an n-tap ring on its own net
+set y [expr {$pq_bottom + 1.5}]
+foreach k {1 2} drain {F VREF} {
+    set roles [cascode_roles $k $drain]
+    stack_rows [list $pq_row($k)] $roles $y $pq_x($k) $columns $pq_left($k) $pq_right($k)
+    stack_rows [list $pz_row($k)] $roles $y $pz_x($k) $columns $pq_left($k) $pq_right($k)
+}
+foreach k {1 2} x0 [list $load1_x $load2_x] {
+    stack_rows [list $follower_pmos] [follower_roles $k] [expr {$load_bottom + 1.5}] $x0 $columns \
+        $follower_left $load_right
+}
+set wells [list $pq_left(1) $pq_bottom $pq_right(1) $pq_top $pq_left(2) $pq_bottom $pq_right(2) $pq_top \
+    $follower_left $load_bottom $load_right $load_top]
+foreach {x1 y1 x2 y2} $wells {
+    guard_ring $x1 $y1 $x2 $y2 n
+    rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+}
+
+# array in one n-well with an n-tap ring on VDD
+set y [expr {$pmos_bottom + 1.5}]
+foreach pattern $array_patterns {
+    set y [stack_rows [list [list pfet_01v8_lvt $finger_w $unit_l $pattern]] $array_roles $y \
+        $row_x $columns 0 $pmos_right]
+    set y [expr {$y + $row_gap}]
+}
+set pmos_top [expr {$y - $row_gap + 1.0}]
 guard_ring 0 $pmos_bottom $pmos_right $pmos_top n
 rect nwell -0.6 [expr {$pmos_bottom - 0.6}] [expr {$pmos_right + 0.6}] [expr {$pmos_top + 0.6}]
 
+# the load well's ring up to the array's on metal3, over the p-tap ring
+via_stack $follower_left $load_top 1 3
+via_stack $follower_left $pmos_bottom 1 3
+rect m3 [expr {$follower_left - 0.3}] [expr {$load_top - 0.3}] [expr {$follower_left + 0.3}] [expr {$pmos_bottom + 0.3}]
+
+# Joins between columns, and from a column to a ring's side at x, run on
+# metal4, each at a height of its own.
+proc link {from to y} {
+    global columns
+    set x1 [dict get $columns $from]
+    set x2 [expr {[dict exists $columns $to] ? [dict get $columns $to] : $to}]
+    rect m4 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+    via_stack $x1 $y 3 4
+    column_reach $from $y
+    if {[dict exists $columns $to]} {
+        via_stack $x2 $y 3 4
+        column_reach $to $y
+    } else {
+        # a bare via stack leaves too little metal3 between its cuts
+        via_stack $x2 $y 1 4
+        rect m3 [expr {$x2 - 0.3}] [expr {$y - 0.3}] [expr {$x2 + 0.3}] [expr {$y + 0.3}]
+    }
+}
+
+# The followers' NMOS-only columns end at the NMOS rows, so their joins take
+# the lowest heights.
+set y [expr {$pq_bottom + 1.0}]
+foreach {from to} [list \
+    f:DA1 pq1:DA1 f:DA2 pq2:DA2 f:P1 $pq_right(1) f:P2 $pq_right(2) \
+    pq1:VC1 VC1 pq1:X1 X1 pq2:VC2 VC2 pq2:X2 X2 \
+    F pq1:F DA1 pq1:DA1 P1 $pq_left(1) VREF pq2:VREF DA2 pq2:DA2 P2 $pq_left(2)] {
+    link $from $to $y
+    set y [expr {$y + 1.5}]
+}
+if {$y - 1.5 > $pq_top - 1.0} {error "the joins run above the cascode wells"}
+
 draw_columns $columns
 
-# ports on metal, in the schematic's order
-foreach net $channel_nets {
-    set top [tcl::mathfunc::max {*}$reach($net)]
-    label_net $net m3 [dict get $columns $net] [expr {$top + 0.1}] \
-        [expr {[lsearch $ports $net] + 1}]
+# ports on metal in the schematic's order, and every inner net by name
+set named {}
+dict for {key x} $columns {
+    set net [lindex [split $key :] end]
+    if {[lsearch $named $net] >= 0} continue
+    lappend named $net
+    set top [tcl::mathfunc::max {*}$reach($key)]
+    label_net $net m3 $x [expr {$top + 0.1}] [expr {[lsearch $ports $net] + 1}]
 }
 label_net VDD m1 0 [expr {($pmos_bottom + $pmos_top) / 2.0}] 1
 label_net VSS m1 0 [expr {$nmos_top / 2.0}] 2

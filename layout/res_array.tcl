@@ -3,8 +3,8 @@
 # unit counts, as in cells/src/res_array.cell
 set strings {R1 R2 R3}
 set count(R1) 261
-set count(R2) 221
-set count(R3) 246
+set count(R2) 225
+set count(R3) 231
 set rows 4
 
 # chain ends, first unit then last unit

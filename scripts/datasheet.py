@@ -55,9 +55,11 @@ ROWS = (
     Row("gayvar", "iq", "Supply current", "enabled", "startup"),
     Row("gayvar", "iq_off", "Supply current, EN low", "EN held low, each corner's supply and temperature", "output"),
     Row("gayvar", "startup", "Start-up time to within 1 %", "10 us supply ramp", "startup"),
+    Row("gayvar", "zero_state", "Start-up time to within 1 % from the zero-current state",
+        "supply up, output cascode gates at VDD, then at VSS", "zero_state"),
     Row("gayvar", "stability_weak", "Phase margin, weak generator loop", "middle code", "loop"),
     Row("gayvar", "stability_strong", "Phase margin, strong generator loop", "middle code", "loop"),
-    Row("gayvar", "r3", "Output resistor R3", "middle code, VREF over the output current", "output"),
+    Row("gayvar", "r3", "Output resistor R3", "middle code, a replica held at 500 mV", "output"),
     Row("gayvar", "output_resistance", "Output resistance", "1 Hz, middle code", "output"),
     Row("gayvar", "filter_pole", "Output pole", "middle code, 29 pF filter and the bench load", "output"),
     Row("gayvar", "noise", "Output noise density", "10 kHz, middle code", "noise"),
@@ -126,6 +128,8 @@ ROWS = (
         "res_array_ratio"),
     Row("mirror_sub", "output_matching", "mirror_sub output current spread",
         "a2 I2 - a1 I1 into 500 mV, the generators' tt currents", "mirror", unit="%", scale=100),
+    Row("mirror_sub", "mirror_drift", "mirror_sub output error, change over temperature",
+        "-40, 27 and 85 C, the generators' tt currents held", "mirror"),
 )
 
 

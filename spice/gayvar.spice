@@ -5,10 +5,10 @@
 + S1 G1 S2 G2
 Xweak VSS G1 S1 SR1 DA1 DB1 NB1 ctat_weak
 Xstrong VSS G2 S2 SR2 DA2 DB2 NB2 ctat_strong
-Xmirror VDD VSS DA1 DB1 NB1 S1 DA2 DB2 NB2 S2 VREF mirror_sub
+Xmirror VDD VSS DA1 DB1 NB1 S1 DA2 DB2 NB2 S2 VREF BN mirror_sub
 Xres SR1 SR2 VREF RT VSS res_array
 Xtrim RT VREF VSS VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF trim_ladder
-Xstart VDD VSS EN S1 S2 G1 G2 DA1 DA2 DB1 DB2 startup
+Xstart VDD VSS EN S1 S2 G1 G2 DA1 DA2 DB1 DB2 BN startup
 Xcmp VDD VSS VREF VTRIM EN_CMP AZ STROBE CMP cmp_trim
 
 * wire loads, estimated from the floorplan at about 0.1 fF/um

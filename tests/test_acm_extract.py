@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from acm import extract, model
+from acm import corners, extract, model
 
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
 GEOMETRY = extract.Geometry("nfet_01v8_lvt", 3.0, 10.0)
@@ -78,15 +78,20 @@ def test_falling_current_fails():
 
 
 class Kit:
-    def header(self, section, title):
-        return f"* {title}\n.lib \"models\" {section}\n"
+    def header(self, section, title, resistors=None):
+        return f"* {title}\n.lib \"models\" {section} {resistors}\n"
 
 
 def test_stack_is_swept_as_a_chain():
     stack = extract.Geometry("nfet_01v8_lvt", 1.5, 20.0, 2)
     assert stack.ratio == pytest.approx(1.5 / 40.0)
     assert stack.unit == extract.Geometry("nfet_01v8_lvt", 1.5, 20.0)
-    deck = extract.sweep_deck(Kit(), "tt", [GEOMETRY, stack]).splitlines()
+    deck = extract.sweep_deck(Kit(), corners.TT, [GEOMETRY, stack]).splitlines()
     devices = [line.split()[:5] for line in deck if line.startswith("XM")]
     assert devices == [["XM0_0", "d0", "gn", "0", "0"], ["XM1_0", "d1", "gn", "c1_1", "0"],
                        ["XM1_1", "c1_1", "gn", "0", "0"]]
+
+
+def test_slow_sweep_asks_for_the_high_resistors():
+    deck = extract.sweep_deck(Kit(), corners.SLOW, [GEOMETRY]).splitlines()
+    assert deck[1] == '.lib "models" ss high'

@@ -15,13 +15,12 @@ class Extractor:
         return self.gate, 1.0, 0.0
 
 
-def typed_point(pmos_threshold=0.6):
-    """n = 1, U_T = 20 mV, i_f = 3: |V_GS| = V_T0 + n V_S, V_DSsat = 100 mV. The cascode's diode PK
-    sits 0.3 V above the other PMOS, as a long narrow device in strong inversion does."""
+def typed_point(pmos_threshold=0.6, cascode_threshold=0.4):
+    """n = 1, U_T = 20 mV, i_f = 3: |V_GB| = V_T0 + n V_SB, V_DSsat = 100 mV."""
     point = {}
     for name, device in read_design().devices():
         vt0 = pmos_threshold if device.model.startswith("pfet") else 0.45
-        point[name] = Bias(device, 1e-7, 1.0, vt0 + (0.3 if name == "PK" else 0.0), 0.020, 3.0)
+        point[name] = Bias(device, 1e-7, 1.0, cascode_threshold if name.startswith("PQ") else vt0, 0.020, 3.0)
     return point
 
 
@@ -54,22 +53,39 @@ def test_cascoded_outputs():
     design = read_design()
     cold = headroom.stacks(typed_point(), Extractor(0.40), Extractor(0.55), design.cascode)
     rows = {row.name: row for row in cold.rows}
-    # VC = 1.4 - 0.9; the cascode's source sits V_T0 + n V_SB = 0.9 from the bulk, so V_SB = 0.3
-    assert cold.nodes["VC"] == pytest.approx(0.5)
-    assert cold.nodes["P2"] == pytest.approx(1.1)
-    assert rows["PO2"].drain_source == pytest.approx(0.3)
-    assert rows["PO1"].margin == pytest.approx(0.2)
-    # PQ2 from P2 to VREF, PQ1 from P1 to F = 0.45
-    assert rows["PQ2"].drain_source == pytest.approx(0.6)
-    assert rows["PQ1"].drain_source == pytest.approx(0.65)
-    assert rows["M2c"].drain_source == pytest.approx(0.5)
+    # each finger's drain sits at its loop diode's gate, DA = 1.4 - 0.6
+    assert cold.nodes["P2"] == pytest.approx(0.8)
+    assert rows["PO2"].drain_source == pytest.approx(0.6)
+    assert rows["PO1"].margin == pytest.approx(0.5)
+    # PQ2 from DA2 to VREF, PQ1 from DA1 to F = 0.45
+    assert rows["PQ2"].drain_source == pytest.approx(0.3)
+    assert rows["PQ1"].drain_source == pytest.approx(0.35)
+    # VC = VDD - (V_T0 + n V_SB) with V_SB = 0.6: 1.4 - 0.4 - 0.6
+    assert cold.nodes["VC1"] == pytest.approx(0.4)
+    assert [item.name for item in cold.floors] == ["VC1", "VC2"]
+    assert cold.ok and cold.floors_ok
+
+
+def test_follower_without_room_fails():
+    cold = headroom.stacks(typed_point(cascode_threshold=0.75), Extractor(0.40), Extractor(0.55),
+                           read_design().cascode)
+    assert cold.lowest_floor.voltage == pytest.approx(0.05)
+    assert not cold.floors_ok
+    # the saturation rows still pass, so only the follower's own check fails
     assert cold.ok
 
 
-def test_cascode_that_starves_the_output_fails():
+def test_lowest_follower_in_both_orders():
+    low, high = headroom.Floor("VC2", 0.03), headroom.Floor("VC1", 0.2)
+    assert headroom.Headroom({}, [], [low, high]).lowest_floor.name == "VC2"
+    assert headroom.Headroom({}, [], [high, low]).lowest_floor.name == "VC2"
+
+
+def test_cascode_in_strong_inversion_fails():
     point = typed_point()
-    point["PK"] = Bias(point["PK"].device, 1e-7, 1.0, 0.65, 0.020, 3.0)
+    point["PQ2"] = Bias(point["PQ2"].device, 1e-7, 1.0, 0.4, 0.020, 120.0)
     cold = headroom.stacks(point, Extractor(0.40), Extractor(0.55), read_design().cascode)
-    assert cold.worst.name in ("PO1", "PO2")
-    assert cold.worst.margin == pytest.approx(-0.05)
+    # V_DSsat = 20 mV (11 + 3) = 280 mV against the 300 mV from DA2 down to VREF
+    assert cold.worst.name == "PQ2"
+    assert cold.worst.margin == pytest.approx(0.02)
     assert not cold.ok

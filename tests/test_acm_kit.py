@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from acm import extract, mismatch
+from acm import corners, extract, mismatch
 from acm.ngspice import Kit, KitError, SimulationError, run
 
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
@@ -41,7 +41,41 @@ def test_missing_section_fails(tmp_path):
 def test_garbled_model_file_fails(tmp_path):
     kit = fake_kit(tmp_path, "acm_garbled.lib.spice")
     with pytest.raises(SimulationError, match="ngspice failed"):
-        extract.run_sweeps(kit, "tt", [extract.Geometry("nfet_01v8_lvt", 3.0, 10.0)])
+        extract.run_sweeps(kit, corners.TT, [extract.Geometry("nfet_01v8_lvt", 3.0, 10.0)])
+
+
+def test_slow_corner_swaps_the_resistors_only(tmp_path):
+    kit = fake_kit(tmp_path, "acm_corners.lib.spice")
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined"
+    lines = corners.SLOW.header(kit, "slow").splitlines()
+    assert lines == ["* slow", ".param corner_factor=1",
+                     f'.include "{folder}/continuous/parameters_fet_ss.spice"',
+                     f'.include "{folder}/continuous/parameters_res_high.spice"',
+                     f'.include "{folder}/continuous/models_fet.spice"',
+                     f'.include "{folder}/rescap/res_high.spice"']
+
+
+def test_typical_corner_keeps_the_section(tmp_path):
+    kit = fake_kit(tmp_path, "acm_corners.lib.spice")
+    assert corners.TT.header(kit, "tt").splitlines()[1] == f'.lib "{kit.library}" tt'
+
+
+def test_section_with_its_own_resistors_fails(tmp_path):
+    kit = fake_kit(tmp_path, "acm_corners.lib.spice")
+    with pytest.raises(KitError, match="differ in more than the resistor"):
+        corners.FAST.header(kit, "fast")
+
+
+def test_unknown_resistor_corner_fails(tmp_path):
+    kit = fake_kit(tmp_path, "acm_corners.lib.spice")
+    with pytest.raises(KitError, match="no resistor corner nominal"):
+        kit.header("ss", "slow", "nominal")
+
+
+def test_missing_resistor_section_fails(tmp_path):
+    kit = fake_kit(tmp_path, "acm_garbled.lib.spice")
+    with pytest.raises(KitError, match="no section hh"):
+        kit.header("tt", "tt with high resistors", "high")
 
 
 def test_deck_on_more_threads_is_refused():

@@ -25,8 +25,8 @@ def test_pelgrom_sigma_of_a_device():
     design = read_design()
     # 10.9 mV um over sqrt(80 * 10 * 8)
     assert mismatch.transistor_sigma(design.mirror["PA1"]) == pytest.approx(10.9e-3 / 80.0)
-    # the strong M4 stack: 5.46 mV um over sqrt(6 units of 1.5 * 20)
-    assert mismatch.transistor_sigma(design.strong.m4) == pytest.approx(5.46e-3 / 180.0 ** 0.5)
+    # the strong M4: 5.46 mV um over sqrt(1.5 * 20)
+    assert mismatch.transistor_sigma(design.strong.m4) == pytest.approx(5.46e-3 / 30.0 ** 0.5)
     assert mismatch.resistor_sigma(210, 10.0) == pytest.approx(0.0206 / (210 * 14.1) ** 0.5)
 
 
@@ -60,4 +60,4 @@ def test_propagation_known_answer():
     assert terms["weak M1a"] == pytest.approx(0.5 / 0.25)
     assert terms["R2"] == pytest.approx(-1.5 * 0.5 / 0.45)
     assert terms["R3"] == pytest.approx(1.0)
-    assert not {"PQ1", "PQ2", "PK", "M2c"} & set(terms)
+    assert not {name for name, _ in design.cascode.devices()} & set(terms)

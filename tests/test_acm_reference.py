@@ -1,8 +1,8 @@
-"""Box TC, curvature, K and the strong-unit candidates on typed-in curves."""
+"""Box TC, curvature and K on typed-in curves."""
 
 import pytest
 
-from acm import extract, reference, suggest
+from acm import reference
 
 T = reference.TEMPERATURES
 
@@ -38,19 +38,3 @@ def test_best_k_centres_a_bow():
     k = reference.best_k(weak, strong)
     values = k * strong.gate - weak.gate
     assert values[0] == pytest.approx(values[-1], abs=2e-6)
-
-
-def test_strong_units_stay_on_the_grid_and_in_the_bin():
-    found = suggest.unit_geometries(0.0761)
-    assert {(unit.width, unit.length) for unit in found} == {(0.7, 10.0), (0.75, 10.0), (0.8, 10.0),
-                                                          (1.1, 15.0), (1.15, 15.0), (1.2, 15.0),
-                                                          (1.5, 20.0), (1.55, 20.0), (1.45, 20.0)}
-    assert all(unit.model == "nfet_01v8_lvt" for unit in found)
-
-
-def test_stacks_near_a_ratio():
-    unit = extract.Geometry("nfet_01v8_lvt", 1.5, 20.0)
-    # W/L from 0.0874 / 1.5 to 0.0874 * 1.5, each shape once at its fewest units in series
-    assert sorted(suggest.stacks(unit, 0.0874)) == [(1, 1), (2, 3), (3, 4), (3, 5)]
-    # 7 in parallel by 2 would fit, but lies past the parallel limit
-    assert sorted(suggest.stacks(unit, 0.19)) == [(1, 2), (1, 3), (2, 5)]

@@ -12,19 +12,18 @@ CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
 
 def test_present_design():
     design = sizes.read_design()
-    assert (design.weak.m4.ratio, design.strong.m4.ratio) == pytest.approx((19.2, 0.1125))
+    assert (design.weak.m4.ratio, design.strong.m4.ratio) == pytest.approx((19.2, 0.075))
     assert design.weak.n == 4
     assert (design.a1, design.a2) == pytest.approx((1.5, 3.5))
-    assert (design.r1_units, design.r2_units, design.output_units) == (261, 221, 278.5)
-    assert design.k == pytest.approx(3.5 * 261 / (1.5 * 221))
+    assert (design.r1_units, design.r2_units, design.output_units) == (261, 225, 263.5)
+    assert design.k == pytest.approx(3.5 * 261 / (1.5 * 225))
 
 
-def test_strong_m4_is_read_as_its_stack():
+def test_strong_m4_is_one_unit():
     m4 = sizes.read_design().strong.m4
-    assert (m4.series, m4.units) == (2, 3)
-    # 3 x 1.5 / (2 x 20), and six units of 30 um2
-    assert m4.ratio == pytest.approx(0.1125)
-    assert m4.area == pytest.approx(180.0)
+    assert (m4.series, m4.units) == (1, 1)
+    assert m4.ratio == pytest.approx(1.5 / 20)
+    assert m4.area == pytest.approx(30.0)
 
 
 def test_stack_of_three_in_series():
@@ -55,10 +54,20 @@ def test_gains_from_unit_counts():
     assert replace(design, mirror={**design.mirror, "PO2": narrow}).a2 == pytest.approx(1.5)
 
 
-def test_cascode_is_found():
+def test_cascodes_and_followers_are_found():
     cascode = sizes.read_design().cascode
     assert [device.name for device in cascode.outputs.values()] == ["PQ1", "PQ2"]
-    assert (cascode.diode.name, cascode.sink.name, cascode.copies) == ("PK", "M2c", "1")
+    names = {digit: {device.name for device in devices} for digit, devices in cascode.followers.items()}
+    assert {"MD1", "MF1"} <= names["1"] and {"MD2", "MF2"} <= names["2"]
+    assert not names["1"] & names["2"]
+
+
+def test_followers_of_a_small_amplifier():
+    path = CASES / "mirror_followers.cell"
+    cascode = sizes.read_cascode(sizes.read_cell(path), path)
+    assert [device.name for device in cascode.followers["1"]] == ["MT1", "MD1", "MF1", "PU1", "PV1"]
+    assert [device.name for device in cascode.followers["2"]] == ["MT2", "MD2", "MF2", "PU2", "PV2"]
+    assert cascode.outputs["2"].label() == "W=20 L=2 x5"
 
 
 def test_plain_mirror_has_no_cascode():
@@ -66,12 +75,17 @@ def test_plain_mirror_has_no_cascode():
     assert sizes.read_cascode(sizes.read_cell(path), path) is None
 
 
-def test_one_cascoded_output_fails(tmp_path):
-    text = (sizes.CELLS / "mirror_sub.cell").read_text().replace("PQ2 pfet_01v8_lvt D=VREF G=VC S=P2",
-                                                                 "PQ2 pfet_01v8_lvt D=VREF G=VC S=VREF")
+@pytest.mark.parametrize("old, new, message", [
+    ("PQ2 pfet_01v8_lvt D=VREF G=VC2 S=P2", "PQ2 pfet_01v8_lvt D=VREF G=VC2 S=VREF", "only one output"),
+    ("PQ2 pfet_01v8_lvt D=VREF G=VC2", "PQ2 pfet_01v8_lvt D=VREF G=VC1", "one gate"),
+    ("MD2 nfet_01v8_lvt D=U2 G=DA2", "MD2 nfet_01v8_lvt D=U2 G=DB2", "senses DA2 and P2"),
+    ("MF1 nfet_01v8_lvt D=VC1 G=P1", "MF1 nfet_01v8_lvt D=VC1 G=VC1", "senses DA1 and P1")])
+def test_broken_follower_fails(tmp_path, old, new, message):
+    text = (CASES / "mirror_followers.cell").read_text()
+    assert old in text
     path = tmp_path / "mirror_sub.cell"
-    path.write_text(text)
-    with pytest.raises(sizes.SizeError, match="only one output"):
+    path.write_text(text.replace(old, new))
+    with pytest.raises(sizes.SizeError, match=message):
         sizes.read_cascode(sizes.read_cell(path), path)
 
 
@@ -89,10 +103,11 @@ def test_output_fingers_must_be_whole():
 
 
 def test_mirror_sizes_keep_the_cascodes():
-    design = sizes.with_mirror_sizes(sizes.read_design(), pmos=(40.0, 10.0), m2=(4.0, 8.0))
-    assert design.mirror["PA2"].label() == "W=40 L=10 x8"
-    assert design.cascode.outputs["2"].label() == "W=80 L=2 x7"
-    assert design.cascode.sink.label() == "W=4 L=8"
+    design = sizes.read_design()
+    changed = sizes.with_mirror_sizes(design, pmos=(40.0, 10.0), m2=(4.0, 8.0))
+    assert changed.mirror["PA2"].label() == "W=40 L=10 x8"
+    assert changed.cascode == design.cascode
+    assert (changed.weak.m2a.width, changed.weak.m2a.length) == (4.0, 8.0)
 
 
 def test_garbled_cell_fails(tmp_path):

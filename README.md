@@ -173,7 +173,7 @@ gayvar_trim (logic/gayvar_trim.sv) has CLK, RST_N, EN, SEARCH, CMP and TRIM_IN[5
 | loop | pm_weak_deg, pm_strong_deg | each loop broken from S to G by voltage and current injection with the DC loop closed |
 | ladder | ron_over_step, half_step_lsb, half_error_lsb | trim_ladder alone, every pass and bypass switch against one LSB, and the half segment's step against half a unit |
 | noise | vn_10k_uv, vn_low_uv, vn_wide_uv | .noise at the middle code: the density at 10 kHz and the rms noise from 0.1 to 10 Hz and from 10 Hz to 100 kHz, with the output density in noise.dat |
-| output | psrr_100_db, psrr_1k_db, psrr_10k_db, psrr_100k_db, r3_kohm, rout_kohm, pole_khz, c_vref_pf, iq_off_na | at the middle code: supply rejection by .ac from the supply source behind its 10 ohm, R3 as VREF over the output current, the output impedance from an AC current into VREF (its value at 1 Hz and its 3 dB pole), then the supply current from a settled transient with EN held low |
+| output | psrr_100_db, psrr_1k_db, psrr_10k_db, psrr_100k_db, r3_kohm, rout_kohm, pole_khz, c_vref_pf, iq_off_na | at the middle code: supply rejection by .ac from the supply source behind its 10 ohm, R3 from a replica res_array and trim_ladder at the same code held at 500 mV, the output impedance from an AC current into VREF (its value at 1 Hz and its 3 dB pole), then the supply current from a settled transient with EN held low |
 | headroom | margin_mv, margin_bsim_mv, gate_room_mv, droop_pct | least V_DS past V_DSsat of the core devices that are not diode-connected, room of G under VDD, and the fall of VREF from 1.8 to 1.3 V. margin_mv takes V_DSsat = U_T (sqrt(1 + i_f) + 3) with i_f from each device's g_m/I_D and the design tool's n, margin_bsim_mv takes BSIM4's vdsat, and the log names the worst device |
 | inversion | gmid_ratio, gmid_weak, gmid_plateau, if_weak, m4_na | the g_m/I_D of weak M4 in the running reference at the middle code, over that of one M4 unit at 1 pA (the weak-inversion plateau), with the i_f that the ratio implies and M4's current; the ratio reads 0 outside the window |
 | ctat_weak, ctat_strong | error_mv | one extracted generator with S joined to G, a kit PMOS load and R: V(SR) against a replica of M4 at the loop's I_B, corrected for the load's own error |
