@@ -12,9 +12,9 @@ set num_threads=1
 op
 
 * unit counts of cells/src/res_array.cell
-let units1 = 261
-let units2 = 225
-let units3 = 231
+let units1 = 274
+let units2 = 243
+let units3 = 259
 
 let r1 = 0.5 / abs(i(vr1))
 let r2 = 0.5 / abs(i(vr2))

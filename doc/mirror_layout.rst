@@ -20,10 +20,16 @@ Four fingers a unit make every finger count even, which the common centroid
 below needs for odd unit counts such as PO1's three.
 
 The cascodes PQ1 and PQ2 (W=20 L=1) are one finger a unit, and every device
-of the two follower amplifiers and the clamps PZ1 and PZ2 is drawn whole. We
-did not cut the followers' W=4 devices in two, because W=2 falls into
-another model bin of nfet_01v8_lvt and pfet_01v8_lvt, and a W=2 row has no
-room for the five metal2 tracks that the input pair needs.
+of the two follower amplifiers and the clamps PZ1 and PZ2 is drawn whole, so
+each stays in the model bin of its W in the device list. A follower's pairs
+share one row where its W has room for the row's metal2 tracks (0.54 um a
+track). Otherwise each pair gets a row of its own, and where even a pair does
+not fit, each device does. With the present sizes the input pair (W=4) keeps
+one row, the loads (W=2 L=8) take a row for each mirror, and the sinks (W=1
+L=8) have no room for two tracks, so MX and MY take a row each.
+
+The follower loop capacitors CC1 and CC2 (cap_mim_m3_1, W=16 L=16) come from
+the kit's MIM generator, as in the extractor cells, and sit over the array.
 
 Floorplan
 ---------
@@ -33,7 +39,10 @@ VSS holds every other device. M5 runs along the ring's bottom, and above it
 stand, from left to right, MCa and MCb, the two cascode wells and the
 followers. The cascode wells and the followers' load well are n-wells inside
 the p+ ring, each with an n+ tap ring on its own net. There is one VSS, since
-two ground nets that both tap the substrate would be shorted.
+two ground nets that both tap the substrate would be shorted. CC1 and CC2
+stand over the array's bottom rows, right above the followers. Right of the
+channel the array is wired on metal1 and metal2 alone, so the MIMs' metal3
+bottom plates and metal4 top plates meet nothing there, and they cost no area.
 
 .. list-table::
    :header-rows: 1
@@ -48,18 +57,22 @@ two ground nets that both tap the substrate would be shorted.
      - MCa (A), MCb (B), nfet_01v8_lvt fingers W=10 L=2
      - ``D A B B A D``
    * - PQ1's well, n+ ring on P1
-     - PQ1, W=20 L=1, and PZ1, W=1 L=1, beside it
+     - PQ1, W=20 L=1, and PZ1, W=4 L=4, beside it
      - ``D PQ1 PQ1 PQ1 D`` and ``PZ1``
    * - PQ2's well, n+ ring on P2
      - PQ2, W=20 L=1, and PZ2 beside it
      - ``D`` and 7 PQ2 fingers and ``D``, and ``PZ2``
    * - p+ ring, right of the wells
-     - each follower's tail, sink pair and input pair, three rows, amplifier
-       1 left of the followers' columns and amplifier 2 right of them
-     - ``MT``, ``D MX MY D``, ``D MD MF D``
+     - each follower's tail, sinks and input pair, four rows from the
+       bottom, amplifier 1 left of the followers' columns and amplifier 2
+       right of them
+     - ``MT``, ``D MX D``, ``D MY D``, ``D MD MF D``
    * - load well above them, n+ ring on VDD
-     - each follower's loads, in the same order
-     - ``D PV PU PW PX D``
+     - each follower's loads, two rows in the same order
+     - ``D PV PU D``, ``D PW PX D``
+   * - over the array's bottom rows, above the load well
+     - CC1 left of VC1's column, CC2 right of VC2's
+     - one MIM each, CC1 mirrored
    * - array's n-well, n+ ring on VDD
      - the mirror array, fingers W=20 L=10
      - 9 rows of 17 fingers in common centroid, ``D`` at each end
@@ -92,6 +105,15 @@ cascode well has its own columns inside its ring, the cascode's drain and
 gate on the left and the clamp's gate and drain on the right. The followers
 share one set of columns between the two amplifiers, which runs from their
 NMOS rows up into the load well.
+
+VC1 and VC2 carry on up their columns, over the rings and into the array's
+first row, and a metal4 strap joins each to its MIM's top plate. That adds
+about 18 um of column and 10 um of strap to each net. The kit's MIM cell
+carries its bottom plate up to metal4 through a via3 strip along one side, so
+CC1 is mirrored and both strips face away from the columns, out of the
+straps' way. Each MIM keeps 2 um from its column, because a bottom plate
+needs 1.2 um to other metal3 (capm.2b). The bottom plates go on down in
+metal3 to the p+ ring's top side, with a via stack every 2 um.
 
 Where a net has columns in two places, a metal4 strap joins them, each strap
 at a height of its own. These straps also reach the cascode wells' rings for
@@ -148,20 +170,20 @@ M5a and M5b alternate in mirrored pairs of fingers, and so do MCa and MCb,
 whose V_GS difference is the difference of M5's drain voltages. MCa and MCb
 sit right over M5's left end, between dummies.
 
-The followers' offsets set V_SD(PO) - V_SG(PA), which is a few mV and not
-critical. With the devices whole, each pair stands side by side in the same
-orientation between dummies: MD beside MF, MX beside MY, and in the load row
-each mirror (PU to PV, PW to PX) side by side, with the two diodes PU and PW
-in the middle. A cascode passes its finger's current whatever its V_T, so
-the cascodes need no centroid.
+The followers' offsets set V_SD(PO) - V_SG(PA), which is a few mV (see
+Results). Each pair stands in the same orientation between dummies. MD
+stands beside MF, and each load mirror has a row of its own with its diode
+beside its copy (PV PU, PW PX). MX and MY stand one above the other, at the
+same x, each between dummies of its own. A cascode passes its finger's
+current whatever its V_T, so the cascodes need no centroid.
 
 Sizes
 -----
 
 Every size and count is a variable at the top of the script, and the
 placement and wiring follow from them. ``tests/test_mirror_sub_counts.py``
-compares them with the device list, and the counts of PA1, PO1, PA2 and PO2
-also with bench mirror.
+compares them with the device list, the MIMs included, and the counts of PA1,
+PO1, PA2 and PO2 also with bench mirror.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +199,8 @@ also with bench mirror.
    * - ``input_w``, ``load_w``, ``sink_w``, ``tail_w``, ``clamp_w`` and
        their ``_l``
      - MD and MF, PU to PX, MX and MY, MT, and PZ
+   * - ``cap_w``, ``cap_l``
+     - CC1 and CC2
    * - ``fingers``, ``cascode_fingers``, ``m5_fingers``, ``mc_fingers``
      - fingers of a mirror unit (even), of a cascode unit, and of each of
        M5a, M5b, MCa and MCb
@@ -185,18 +209,25 @@ The script was run on scratch copies whose device list was edited to match,
 with PO1/PO2 and PQ1/PQ2 at 5/8 and at 2/5 units, and with odd counts of
 every array device (PA1 7, PC1 1, PB1 3, PN1 1, PA2 9, PC2 3, PB2 1, PN2 3,
 PO1 3, PO2 7). Each drew with zero DRC errors and an LVS match
-(``signoff run signoff/mirror_sub.toml --only drc,lvs``), at 67429, 58472
-and 61458 um^2.
+(``signoff run --only drc,lvs`` on a copy of ``signoff/mirror_sub.toml``
+pointed at the scratch layout and LVS netlist), at 68294, 59223 and 62247
+um^2. A copy with wider follower devices (loads W=4 L=8, sinks W=2 L=8, MT
+W=0.5), PZ at W=0.42 L=4 and 23 by 23 um MIMs drew the loads and the sinks
+in one row each, again with zero DRC errors and an LVS match, at 61458 um^2.
 
 Area
 ----
 
-``make build/layout/mirror_sub.mag`` prints 245.42 x 248.10 um between the
-outer rings' centre lines, and ``signoff run signoff/mirror_sub.toml`` gives
-the cell 246.6 x 249.2 um, 61458 um^2. The layout of the previous landing,
-with PK, M2c and the W=80 L=2 cascodes in one VDD well, printed 248.42 x
-257.00 um and measured 249.6 x 258.1 um, 64427 um^2 by the same check. The fingers of the array cover 30400 um^2 of gate.
-A strip right of the load well and the space above MCa and MCb stay empty.
+``make build/layout/mirror_sub.mag`` prints 245.42 x 251.30 um between the
+outer rings' centre lines, and ``signoff run signoff/mirror_sub.toml``
+measures 62247 um^2 (246.6 x 252.4 um in the plot). The layout before CC1,
+CC2 and the long follower devices, drawn from the committed script and
+device list on a scratch copy, printed 245.42 x 248.10 um and measured 61458
+um^2 by the same check (``--only drc,lvs``). The MIMs take no area of their
+own. The 789 um^2 (1.3%) come from the follower rows that the narrow loads
+and sinks add, which raise the load well, and the array with it, by 3.2 um.
+The fingers of the array cover 30400 um^2 of gate. A strip right of the load
+well and the space above MCa and MCb stay empty.
 
 Bench
 -----
@@ -232,9 +263,10 @@ without mismatch at tt, slow and fast, at most 0.25%.
 Results
 -------
 
-``signoff run signoff/mirror_sub.toml`` ends SIGNOFF PASS, with zero DRC
+``signoff run signoff/mirror_sub.toml -j 2`` ends SIGNOFF PASS, with zero DRC
 errors in the kit's KLayout deck and Magic's full rules, an LVS match against
-``build/lvs/mirror_sub.spice``, and both rows met on the extracted cell.
+``build/lvs/mirror_sub.spice`` (38 devices and 12 ports after merging), and
+both rows met on the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -246,14 +278,14 @@ errors in the kit's KLayout deck and Magic's full rules, an LVS match against
      - fast
    * - output_matching, sigma/mean of 40 samples
      - at most 0.01
-     - 0.0040
+     - 0.0051
      -
      -
    * - mirror_drift (%)
      - at most 0.25
-     - 0.030
-     - 0.014
-     - 0.120
+     - 0.0088
+     - 0.0072
+     - 0.032
 
 Other runs of the same bench:
 
@@ -266,24 +298,26 @@ Other runs of the same bench:
    * - ``signoff sim signoff/mirror_sub.toml mirror --corner tt --samples
        200 -j 2``, outside CI
      - extracted
-     - sigma/mean 0.0041, iout_na 688.1 to 704.0 nA
+     - sigma/mean 0.0046, iout_na 688.5 to 704.6 nA
    * - ``signoff sim signoff/mirror_sub.toml mirror --corner tt --samples 40
        -j 2 --schematic -D netlist=sim``
      - schematic, ``build/sim``
-     - sigma/mean 0.0046, iout_na 688.4 to 703.5 nA
+     - sigma/mean 0.0046, iout_na 689.1 to 703.9 nA
    * - ``signoff sim signoff/mirror_sub.toml mirror --corner tt,slow,fast
        --samples 0 -j 2``
      - extracted
-     - iout_na 695.68, 695.55 and 696.51, error_pct 0.026, 0.006 and 0.145,
-       headroom_mv 346, 271 and 156
+     - iout_na 695.58, 695.56 and 695.81, error_pct 0.012, 0.008 and 0.045,
+       headroom_mv 344, 271 and 146
    * - the same with ``--schematic -D netlist=sim``
      - schematic, ``build/sim``
-     - drift_pct 0.030, 0.015 and 0.120
+     - drift_pct 0.0089, 0.0065 and 0.032
 
 The same extracted run prints each output finger's V_SD beside its loop
-diode's V_SG. The difference grows with temperature, from about 2 mV at -40 C
-to 9 mV at 85 C at tt, and reaches 15.5 mV (PO1) and 14.4 mV (PO2) at fast
-and 85 C, the corner with the largest drift. The schematic shows the same.
+diode's V_SG. At tt the difference grows with temperature from about 1 mV at
+-40 C to 4 mV at 85 C, and it reaches 5.9 mV (PO1) and 4.9 mV (PO2) at fast
+and 85 C, the corner with the largest drift. The previous layout, with the
+followers' loads and sinks at L=4, read 15.5 and 14.4 mV there. The
+schematic run reads the same differences within 0.01 mV.
 
 .. list-table::
    :header-rows: 1
@@ -293,33 +327,34 @@ and 85 C, the corner with the largest drift. The schematic shows the same.
      - V_SG(PA2), V_SD(PO2) (mV)
      - error (%)
    * - tt, -40 / 27 / 85 C
-     - 487.5, 490.3 / 341.0, 346.2 / 221.8, 230.6
-     - 525.7, 527.9 / 383.1, 387.8 / 267.5, 275.7
-     - 0.022 / 0.026 / 0.051
+     - 487.5, 488.8 / 341.0, 343.6 / 221.8, 225.7
+     - 525.7, 526.7 / 383.1, 385.4 / 267.5, 271.1
+     - 0.014 / 0.012 / 0.021
    * - slow, -40 / 27 / 85 C
-     - 569.1, 567.9 / 423.1, 424.8 / 304.0, 308.7
-     - 607.2, 605.3 / 464.9, 465.9 / 349.5, 353.5
-     - 0.006 / 0.005 / 0.019
+     - 569.1, 567.9 / 423.1, 423.9 / 304.0, 306.3
+     - 607.2, 605.5 / 464.9, 465.2 / 349.5, 351.3
+     - 0.008 / 0.001 / 0.007
    * - fast, -40 / 27 / 85 C
-     - 406.0, 410.1 / 259.0, 265.6 / 140.1, 155.5
-     - 444.4, 447.9 / 301.5, 307.5 / 185.9, 200.3
-     - 0.025 / 0.037 / 0.145
+     - 406.0, 408.0 / 259.0, 262.1 / 140.1, 145.9
+     - 444.4, 446.0 / 301.5, 304.3 / 185.9, 190.8
+     - 0.013 / 0.017 / 0.045
 
 The schematic run needs ``-D netlist=sim``. Under ``--schematic`` alone the
 configuration simulates its LVS netlist, whose devices carry ``m=`` without
 the kit's ``mult``. The kit then scales each device's mismatch by 1/sqrt(W L)
 alone, which overstates its sigma by sqrt(m). Both rows use the tt, 27 C
 currents and S voltages at every corner, which the generators do not hold
-there. In the 200-sample run ``drift_pct`` itself spreads from 0.007 to
-0.27% (sigma 0.053), since a V_T mismatch moves the current of a weakly
+there. In the 200-sample run ``drift_pct`` itself spreads from 0.002 to
+0.22% (sigma 0.052), since a V_T mismatch moves the current of a weakly
 inverted unit by a share that changes with temperature. The row is judged
 without mismatch.
 
-The extracted netlist has 233 devices: 152 array fingers with 19 dummies, 10
+The extracted netlist has 243 devices: 152 array fingers with 19 dummies, 10
 cascode fingers with 4 dummies, the two clamps, 8 M5 fingers with 2 dummies,
-4 MC fingers with 2 dummies, and the followers' 18 devices with 12 dummies.
-Extraction adds this capacitance (fF, ``scripts/extraction_summary.py`` on
-``build/sim/mirror_sub.spice`` and ``build/extracted/mirror_sub.spice``):
+4 MC fingers with 2 dummies, the followers' 18 devices with 20 dummies, and
+the two MIMs. Extraction adds this capacitance (fF,
+``scripts/extraction_summary.py`` on ``build/sim/mirror_sub.spice`` and the
+extracted netlist of the sign-off run above):
 
 .. list-table::
    :header-rows: 1
@@ -328,36 +363,37 @@ Extraction adds this capacitance (fF, ``scripts/extraction_summary.py`` on
      - Added
      - Largest neighbour
    * - DA1, DA2
-     - 809, 955
+     - 817, 963
      - VDD, 411 and 491
    * - DB1, DB2
-     - 329, 365
+     - 332, 372
      - VDD, 134 and 168
    * - NB1, NB2
-     - 172, 180
+     - 173, 184
      - DB1 49, VDD 70
    * - S1, S2
-     - 170, 163
+     - 170, 166
      - VDD, 43 and 42
    * - VREF
      - 58
      - P2, 25
    * - P1, P2
-     - 353, 526
-     - VDD, 84 and 111
+     - 368, 540
+     - VDD 84, DA2 111
    * - VC1, VC2
-     - 37, 42
-     - P1 10, P2 15
+     - 67, 72
+     - P1 10, P2 16
    * - F, ZA, ZB
      - 126, 37, 35
      - ZA 18, F 18, F 10
    * - BN
      - 11
-     - T2, 1
+     - T1, 1
 
 Each is small beside what the node already carries: the gates of the loop
-diodes and their copies on DA, 10 pF on S, 29 pF on VREF and the cascodes'
-gates on VC.
+diodes and their copies on DA, 10 pF on S, 29 pF on VREF and the MIMs on VC.
+Against the previous layout, DA1 and DA2 gained 8 fF each and P1 and P2 15
+and 14 fF.
 
 In the reference
 ----------------

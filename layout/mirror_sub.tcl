@@ -1,4 +1,4 @@
-# mirror_sub layout: mirror array, output cascodes with their followers, M5 flip under MCa and MCb
+# mirror_sub layout: mirror array, output cascodes with their followers and loop caps, M5 flip under MCa and MCb
 
 # sizes from cells/src/mirror_sub.cell
 set unit_w 80
@@ -23,19 +23,21 @@ set mc_w 20
 set mc_l 2
 set input_w 4
 set input_l 4
-set load_w 4
-set load_l 4
-set sink_w 2
-set sink_l 4
-set tail_w 0.5
+set load_w 2
+set load_l 8
+set sink_w 1
+set sink_l 8
+set tail_w 1
 set tail_l 4
-set clamp_w 1
-set clamp_l 1
+set clamp_w 4
+set clamp_l 4
+set cap_w 16
+set cap_l 16
 
 # Every mirror unit is cut into fingers of equal W, which LVS merges again. An
 # even finger count lets odd unit counts share the array's centre. A cascode
-# unit stays one finger. The follower devices stay whole, since halves of W=4
-# would fall into another model bin and a W=2 row has no room for the tracks.
+# unit stays one finger, and every follower device stays whole, in the model
+# bin of its W in the device list.
 set fingers 4
 set cascode_fingers 1
 set m5_fingers 4
@@ -183,13 +185,61 @@ set m5_row [list nfet_01v8 $m5_fw $m5_l [pair_pattern M5a M5b $m5_fingers]]
 set mc_fw [expr {double($mc_w) / $mc_fingers}]
 set mc_row [list nfet_01v8_lvt $mc_fw $mc_l [pair_pattern MCa MCb $mc_fingers]]
 
-# Each follower's input pair, its loads and its sink pair sit side by side
-# between dummies. The tail has no partner and no dummies.
-set follower_nmos [list \
-    [list nfet_01v8 $tail_w $tail_l {MT}] \
-    [list nfet_01v8 $sink_w $sink_l {D MX MY D}] \
-    [list nfet_01v8_lvt $input_w $input_l {D MD MF D}]]
-set follower_pmos [list pfet_01v8_lvt $load_w $load_l {D PV PU PW PX D}]
+# metal2 tracks that draw_row gives a row, and whether its W has room for them
+proc row_tracks {pattern roles bus} {
+    set tracks {}
+    set gates {}
+    foreach letter $pattern {
+        if {$letter eq "D"} continue
+        lassign [dict get $roles $letter] drain gate source
+        foreach net [list $drain $source] {
+            if {$net ne $bus && $net ni $tracks} {lappend tracks $net}
+        }
+        if {$gate ni $gates} {lappend gates $gate}
+    }
+    if {[llength $gates] > 1} {
+        foreach net $gates {
+            if {$net ni $tracks} {lappend tracks $net}
+        }
+    }
+    return [llength $tracks]
+}
+
+proc tracks_fit {w count} {
+    return [expr {$count < 2 || ($w - 0.6) / ($count - 1) >= 0.54}]
+}
+
+# A follower group's pairs share one row between dummies where W leaves room
+# for its tracks, else each pair takes a row, else each device.
+proc group_rows {device w l pairs} {
+    set bus [expr {[string match pfet* $device] ? "VDD" : "VSS"}]
+    set roles [follower_roles 1]
+    set whole [concat D {*}$pairs D]
+    if {[tracks_fit $w [row_tracks $whole $roles $bus]]} {
+        return [list [list $device $w $l $whole]]
+    }
+    set rows {}
+    foreach pair $pairs {
+        set pattern [concat D $pair D]
+        if {[tracks_fit $w [row_tracks $pattern $roles $bus]]} {
+            lappend rows [list $device $w $l $pattern]
+        } else {
+            foreach name $pair {
+                lappend rows [list $device $w $l [list D $name D]]
+            }
+        }
+    }
+    return $rows
+}
+
+# follower rows from the bottom up, the tail alone and without dummies
+set follower_nmos [list [list nfet_01v8 $tail_w $tail_l {MT}] \
+    {*}[group_rows nfet_01v8 $sink_w $sink_l {{MX MY}}] \
+    {*}[group_rows nfet_01v8_lvt $input_w $input_l {{MD MF}}]]
+set follower_pmos [group_rows pfet_01v8_lvt $load_w $load_l {{PV PU} {PW PX}}]
+foreach row [concat $follower_nmos $follower_pmos] {
+    puts "follower row: [lindex $row 3], W=[lindex $row 1] L=[lindex $row 2]"
+}
 
 proc rows_width {rows} {
     set width 0
@@ -266,7 +316,7 @@ foreach k {1 2} drain {F VREF} {
 # The columns that only the NMOS rows use come first, so the loads of
 # amplifier 1 can stand over them.
 set nmos_width [rows_width $follower_nmos]
-set load_width [rows_width [list $follower_pmos]]
+set load_width [rows_width $follower_pmos]
 set nmos_only {T1 T2 f:BN f:DA1 f:DA2 f:P1 f:P2}
 set shared {VC1 U1 W1 X1 VC2 U2 W2 X2}
 set x [expr {$left + max(1.5 + $nmos_width + 1.5 + [llength $nmos_only] * 1.5, 3.0 + $load_width)}]
@@ -283,7 +333,7 @@ set load2_x $x
 
 set follower_top [expr {$row2_y + [rows_height $follower_nmos]}]
 set load_bottom [expr {$follower_top + 1.2}]
-set load_top [expr {$load_bottom + 1.5 + [rows_height [list $follower_pmos]] + 1.0}]
+set load_top [expr {$load_bottom + 1.5 + [rows_height $follower_pmos] + 1.0}]
 set load_right [expr {$load2_x + $load_width + 1.2}]
 
 set mc_top [expr {$row2_y + [rows_height [list $mc_row]]}]
@@ -312,7 +362,7 @@ foreach k {1 2} drain {F VREF} {
     stack_rows [list $pz_row($k)] $roles $y $pz_x($k) $columns $pq_left($k) $pq_right($k)
 }
 foreach k {1 2} x0 [list $load1_x $load2_x] {
-    stack_rows [list $follower_pmos] [follower_roles $k] [expr {$load_bottom + 1.5}] $x0 $columns \
+    stack_rows $follower_pmos [follower_roles $k] [expr {$load_bottom + 1.5}] $x0 $columns \
         $follower_left $load_right
 }
 set wells [list $pq_left(1) $pq_bottom $pq_right(1) $pq_top $pq_left(2) $pq_bottom $pq_right(2) $pq_top \
@@ -368,6 +418,44 @@ foreach {from to} [list \
     set y [expr {$y + 1.5}]
 }
 if {$y - 1.5 > $pq_top - 1.0} {error "the joins run above the cascode wells"}
+
+# CC1 and CC2 stand over the array's bottom rows, which have no metal3 or
+# metal4 right of the channel, each beside its own VC column. CC1 is
+# mirrored, so both bottom-plate via3 strips face away from the columns and
+# the top-plate straps cannot reach them. The MIM keeps 2 um from its
+# column, since a bottom plate needs 1.2 um to other metal3 (capm.2b).
+set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l nx 1 ny 1]
+set cap_y [expr {$nmos_top + 1.0 + $cap_l / 2.0}]
+foreach k {1 2} side {-1 1} {
+    set column [dict get $columns VC$k]
+    set cap_x [expr {$column + $side * (2.0 + $cap_w / 2.0)}]
+
+    # The generator centres its cell on the outline, which holds the bottom
+    # plate's via3 strip, so the MIM sits 0.73 um off the cell's origin.
+    box values 0 0 0 0
+    set flip [expr {$side < 0 ? "h" : ""}]
+    getcell $cap {*}$flip child -0.73um 0 parent [snapped $cap_x]um [snapped $cap_y]um
+
+    # bottom plate, 0.2 um past the MIM and 1.66 um on the strip's side, down
+    # to the p-tap ring's top side
+    set near [expr {$cap_x - $side * ($cap_w / 2.0 + 0.2)}]
+    set far [expr {$cap_x + $side * ($cap_w / 2.0 + 1.66)}]
+    set plate_left [expr {min($near, $far)}]
+    set plate_right [expr {max($near, $far)}]
+    if {$plate_left < $follower_left + 1.5 || $plate_right > $pmos_right - 1.5} {
+        error "CC$k does not fit over the array beside its column"
+    }
+    rect m3 $plate_left [expr {$nmos_top - 0.3}] $plate_right [expr {$cap_y + $cap_l / 2.0 + 0.2}]
+    for {set x [expr {$plate_left + 1.0}]} {$x < $plate_right - 1.0} {set x [expr {$x + 2.0}]} {
+        via_stack $x $nmos_top 1 3
+    }
+
+    # top plate across to the column
+    rect m4 [expr {min($cap_x, $column) - 0.3}] [expr {$cap_y - 1.0}] \
+        [expr {max($cap_x, $column) + 0.3}] [expr {$cap_y + 1.0}]
+    via_stack $column $cap_y 3 4
+    column_reach VC$k $cap_y
+}
 
 draw_columns $columns
 

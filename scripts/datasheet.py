@@ -45,6 +45,8 @@ ROWS = (
     Row("gayvar", "trim_switch", "Trim switch resistance over one step", "worst switch", "ladder",
         source=LADDER, unit="LSB"),
     Row("gayvar", "tc", "Temperature coefficient, box", "-40 to 85 C, trimmed at 40 C", "tc"),
+    Row("gayvar", "k_agreement", "Least-TC K of the extractors", "from V(SR1) and V(SR2) over -40 to 85 C", "tc",
+        unit="-"),
     Row("gayvar", "tc_typical", "Temperature coefficient, box, stretch goal", "-40 to 85 C, trimmed at 40 C", "tc"),
     Row("gayvar", "line", "Line regulation", "VDD 1.4 to 1.8 V, middle code", "line"),
     Row("gayvar", "min_supply", "Lowest supply for VREF within 1 % of its 1.8 V value", "middle code", "line"),

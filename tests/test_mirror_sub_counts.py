@@ -18,6 +18,7 @@ SIZE_GROUPS = {
     "clamp": ["PZ1", "PZ2"],
 }
 COUNTED = SIZE_GROUPS["unit"] + SIZE_GROUPS["cascode"]
+CAPS = ["CC1", "CC2"]
 BENCH_DEVICES = {"PA1", "PO1", "PA2", "PO2"}
 
 
@@ -26,6 +27,12 @@ def cell_devices(text):
     pattern = r"^(\w+)\s+[np]fet_\w+\s[^#\n]*?\bW=([\d.]+)\s+L=([\d.]+)(?:\s+mult=(\d+))?\s*(?:#.*)?$"
     found = re.findall(pattern, text, re.M)
     return {name: (float(w), float(l), int(mult or 1)) for name, w, l, mult in found}
+
+
+def cell_caps(text):
+    pattern = r"^(\w+)\s+cap_mim_m3_1\s[^#\n]*?\bW=([\d.]+)\s+L=([\d.]+)\s+MF=(\d+)\s*(?:#.*)?$"
+    found = re.findall(pattern, text, re.M)
+    return {name: (float(w), float(l), int(mf)) for name, w, l, mf in found}
 
 
 def layout_counts(text):
@@ -45,7 +52,8 @@ def bench_counts(text):
 
 
 def test_counts_and_sizes_agree():
-    devices = cell_devices((ROOT / "cells/src/mirror_sub.cell").read_text())
+    cell = (ROOT / "cells/src/mirror_sub.cell").read_text()
+    devices = cell_devices(cell)
     script = (ROOT / "layout/mirror_sub.tcl").read_text()
     assert set(devices) == {name for names in SIZE_GROUPS.values() for name in names}
 
@@ -59,6 +67,12 @@ def test_counts_and_sizes_agree():
     for group, names in SIZE_GROUPS.items():
         for name in names:
             assert sizes[group] == devices[name][:2], name
+
+    # the script draws one MIM of the cap size for each
+    caps = cell_caps(cell)
+    assert set(caps) == set(CAPS)
+    for name in CAPS:
+        assert caps[name] == sizes["cap"] + (1,), name
 
     bench = bench_counts((ROOT / "benches/mirror_sub.sp").read_text())
     assert bench == {name: devices[name][2] for name in BENCH_DEVICES}
@@ -74,6 +88,7 @@ def test_known_counts():
     )
     assert cell_devices(text) == {
         "PA1": (80, 10, 8), "PO2": (80, 10, 7), "M5a": (40, 20, 1), "MT1": (0.5, 8, 1), "PU1": (4, 4, 1)}
+    assert cell_caps("CC1 cap_mim_m3_1 c0=VC1 c1=VSS W=16 L=23 MF=2   # pole\n") == {"CC1": (16, 23, 2)}
     assert layout_counts("set units(PO1) 3\nset units(PO2) 7\n") == {"PO1": 3, "PO2": 7}
     assert layout_sizes("set unit_w 80\nset unit_l 10\nset m5_w 40\nset m5_l 20\n") == {
         "unit": (80, 10), "m5": (40, 20)}
@@ -83,6 +98,7 @@ def test_known_counts():
 def test_garbled_or_missing_lines_are_not_counted():
     assert cell_devices("PA1 pfet_01v8_lvt D=DA1 W=80 L=10 mult=x\nPO2 res_high_po W=1 L=10 mult=2\n") == {}
     assert cell_devices("MD1 nfet_01v8_lvt D=U1 W=4 L=4 mult=\n") == {}
+    assert cell_caps("CC1 cap_mim_m3_1 c0=VC1 c1=VSS W=16 L=16\nCC2 cap_mim_m3_1 c0=VC2 W=1x L=16 MF=1\n") == {}
     assert layout_counts("set units(PO1) 3O\n# set units(PO2) 7\n") == {}
     assert layout_sizes("set unit_w 80\nset cascode_l 2\n") == {}
     assert set(bench_counts("let units_pa1 = 8\n")) != BENCH_DEVICES
