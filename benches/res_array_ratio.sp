@@ -13,8 +13,8 @@ op
 
 * unit counts of cells/src/res_array.cell
 let units1 = 274
-let units2 = 243
-let units3 = 259
+let units2 = 247
+let units3 = 266
 
 let r1 = 0.5 / abs(i(vr1))
 let r2 = 0.5 / abs(i(vr2))

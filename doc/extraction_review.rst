@@ -7,6 +7,11 @@ capacitance only. trim_ladder and startup stay schematic netlists. This note
 records what extraction changes in the four drawn cells and how far it moves
 the loop and start-up figures at slow.
 
+The review was made on an earlier landing: the strong M4 a 2 by 3 stack, the
+output cascodes biased by PK and M2c, R1 261, R2 221 and R3 247 units. It has
+not been repeated on the present cells, whose extracted capacitance is listed
+in the layout notes of each cell.
+
 Devices
 -------
 

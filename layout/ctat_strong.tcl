@@ -8,7 +8,7 @@ set m1_w 40
 set m1_l 4
 set m1a_units 4
 set m1b_units 1
-set m2_w 4
+set m2_w 8
 set m2_l 16
 set m2_units 4
 set cap_w 50

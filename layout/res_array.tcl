@@ -3,8 +3,8 @@
 # unit counts, as in cells/src/res_array.cell
 set strings {R1 R2 R3}
 set count(R1) 274
-set count(R2) 243
-set count(R3) 259
+set count(R2) 247
+set count(R3) 266
 set rows 4
 
 # chain ends, first unit then last unit

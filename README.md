@@ -1,6 +1,6 @@
 # Gayvar
 
-Gayvar is a 500 mV voltage reference for a low-power radio SoC on SKY130, built from MOSFETs and poly resistors only. Two NMOS V_T-extractor generators make CTAT currents at different inversion levels, one in weak inversion (ctat_weak) and one in moderate-to-strong inversion (ctat_strong). A pfet_01v8_lvt mirror array subtracts a1 I1 from a2 I2 and drives the difference into R3, so that VREF = R3 (a2 I2 - a1 I1). The weak generator's M4 is 256 units, so that it stays in weak inversion (i_f below 1) at every corner and temperature. The strong generator's M4 is a 2 by 3 stack of the same unit. A longer stack would null the curvature that the weak generator brings, but it would cost 32 mV of headroom at slow and cold, so VREF(T) keeps a bow of about 1 ppm/C2. The weight K between the two slopes is set by a2/a1 in half-current output fingers and by R1/R2 in single resistor units. The output fingers are cascoded. R3 ends in a 6-bit trim ladder at its ground end, and a 29 pF MIM capacitor filters VREF. An EN-gated start-up cell kicks each generator until it carries about a third of its current, and holds both off while EN is low.
+Gayvar is a 500 mV voltage reference for a low-power radio SoC on SKY130, built from MOSFETs and poly resistors only. Two NMOS V_T-extractor generators make CTAT currents at different inversion levels, one in weak inversion (ctat_weak) and one in moderate-to-strong inversion (ctat_strong). A pfet_01v8_lvt mirror array subtracts a1 I1 from a2 I2 and drives the difference into R3, so that VREF = R3 (a2 I2 - a1 I1). The weak generator's M4 is 256 units, so that it stays in weak inversion (i_f below 1) at every corner and temperature. The strong generator's M4 is one unit of the same W=1.5 L=20 transistor, the point of the design tool's corner map with the least worst-corner TC that keeps 50 mV of headroom. The weight K between the two slopes is a ratio of matched elements: a2/a1 in half-current output fingers and R1/R2 in single resistor units. Each output finger's drain is held at its loop diode's gate by a small follower amplifier driving its cascode, so the mirror keeps its unit ratio at every temperature, and a cascoded NMOS flip subtracts a1 I1 at equal drain voltages. R3 ends in a 6-bit trim ladder at its ground end, and a 29 pF MIM capacitor filters VREF. An EN-gated start-up cell kicks each generator until its current passes a copy of the other's (near I1 = I2/8 and I2 = I1/4), biases the followers, and holds everything off while EN is low.
 
 At production test the chip trims itself. The tester holds the die at 40 C, drives VTRIM with 500 mV, raises SEARCH and clocks 1 MHz into gayvar_trim, a small synthesised block beside the macro. It runs a successive approximation of the code with cmp_trim, an auto-zeroed comparator in the macro, while HALF bypasses a half-unit segment at the bottom of the ladder, so that the floor code that the search finds is the code nearest 500 mV in normal use. doc/trim_search.rst describes the search, its timing and its error budget.
 
@@ -10,17 +10,17 @@ At production test the chip trims itself. The tester holds the die at 40 C, driv
       +-------------+-----------------------------------------+
       | mirror_sub: pfet_01v8_lvt units W=80 L=10             |
       |  loop diodes 8 units, copies 2   a1 = 1.5   a2 = 3.5  |
-      |  outputs cascoded (PQ, biased by PK)                  |
+      |  PQ cascodes on P1, P2 held at DA1, DA2 by followers  |
       +--+--------+--------+--------+---+----------+----------+
          |DA1 DB1 |S1 NB1  |DA2 DB2 |S2 |a1 I1     |a2 I2
          |        |        |        |   v          |
    +-----+--------+--+  +--+--------+--+ M5 flip --+----------+----> VREF
-   | ctat_weak       |  | ctat_strong  |  (sinks a1 I1)        |
-   | M4 = 256 units  |  | M4 = 2 x 3   |                   R3 fixed, 246 u
-   | weak inversion  |  | stack, null  |                       |  RT
+   | ctat_weak       |  | ctat_strong  |  (sinks a1 I1 under MC)|
+   | M4 = 256 units  |  | M4 = 1 unit  |                   R3 fixed, 259 u
+   | weak inversion  |  | strong inv.  |                       |  RT
    +-----+-----------+  +------+-------+                   trim_ladder
          | SR1                 | SR2                      6 bits, 1..32 u,
-       R1, 261 u             R2, 221 u                   half segment 1/2 u
+       R1, 274 u             R2, 243 u                   half segment 1/2 u
          |                     |                         29 pF on VREF
    -----+---------------------+-----------------------------+----- VSS
 
@@ -29,7 +29,8 @@ At production test the chip trims itself. The tester holds the die at 40 C, driv
             DONE, FAIL, RANGE, CODE5..0
 
    startup: EN buffer, power-down of G1 G2 DA DB, a kick into S1 and S2
-            until a copy of each generator's I_A beats a copy of the other's
+            until a copy of each generator's I_A beats a copy of the other's,
+            and the bias BN of the followers
    (u = one res_high_po_1p41 L=10 unit, about 2.6 kohm; M4 unit nfet_01v8_lvt W=1.5 L=20)
 ```
 
@@ -168,7 +169,7 @@ gayvar_trim (logic/gayvar_trim.sv) has CLK, RST_N, EN, SEARCH, CMP and TRIM_IN[5
 | --- | --- | --- |
 | startup | settle_us, vref_mv, iq_ua, iq_off_ua | ramps VDD in 10 us with EN high, holds EN low for 100 us at 350 us and raises it, pulses EN low for 2 us at 800 us; every enabled interval lasts at least 300 us. At the end of each interval VREF must lie in 430 to 570 mV, both kick gates must sit within 0.15 V of VDD and both generators must pass the window below (V(SR1) above 0.16 V, V(SR2) above 0.31 V). settle_us is the worst time from an edge to the last exit from 1% of the run's final VREF, and the whole run length if any check fails. Currents come from the transient. iq_off_ua is taken 99 us after EN falls, which at tt and slow is before the current has settled, so the output bench gives the EN-low current |
 | trim | vref_untrimmed_mv, trimmed_error_pct, step_pct | all 64 codes in one DC sweep, each started from nodesets of one operating point of the sample; kicks and generators are checked at every code and the VREF window at the middle code |
-| tc | tc_ppm | best code at 40 C, searched from nodesets as in trim, then VREF from -40 to 85 C. The row is judged only on extracted ctat_weak, ctat_strong, mirror_sub and res_array: its post step fails on schematic netlists and reports the schematic figure |
+| tc | tc_ppm, k_least, k_slope, tc_least | best code at 40 C, searched from nodesets as in trim, then VREF from -40 to 85 C, and from V(SR1) and V(SR2) of the same sweep the K that gives K V(SR2) - V(SR1) its least box TC, the slope ratio at 40 C and that least TC. The row is judged only on extracted ctat_weak, ctat_strong, mirror_sub and res_array: its post step fails on schematic netlists and reports the schematic figure |
 | line | lr_mv_per_v, min_supply_v | VDD from 1.4 to 1.8 V at the middle code, with VREF against the supply in line.dat, then down from 1.4 to 1.0 V for the lowest supply with VREF within 1% of its 1.8 V value |
 | loop | pm_weak_deg, pm_strong_deg | each loop broken from S to G by voltage and current injection with the DC loop closed |
 | ladder | ron_over_step, half_step_lsb, half_error_lsb | trim_ladder alone, every pass and bypass switch against one LSB, and the half segment's step against half a unit |
@@ -178,7 +179,8 @@ gayvar_trim (logic/gayvar_trim.sv) has CLK, RST_N, EN, SEARCH, CMP and TRIM_IN[5
 | inversion | gmid_ratio, gmid_weak, gmid_plateau, if_weak, m4_na | the g_m/I_D of weak M4 in the running reference at the middle code, over that of one M4 unit at 1 pA (the weak-inversion plateau), with the i_f that the ratio implies and M4's current; the ratio reads 0 outside the window |
 | ctat_weak, ctat_strong | error_mv | one extracted generator with S joined to G, a kit PMOS load and R: V(SR) against a replica of M4 at the loop's I_B, corrected for the load's own error |
 | res_array_ratio | ratio_error_pct, r1_kohm | the extracted array with every string at 500 mV: R2/R1 and R3/R1 against their unit counts |
-| mirror | iout_na, error_pct, headroom_mv | mirror_sub alone with the generators' tt currents on its loop diodes, S held at its loop voltage, M2a replicas on NB and VREF held at 500 mV: the output current, its error from the unit counts' ratio, and the least V_SD of the output devices. iout_na is 0 unless the error is within 5% and every output device keeps 100 mV |
+| mirror | iout_na, error_pct, headroom_mv, error_m40_pct, error_27_pct, error_85_pct, drift_pct | mirror_sub alone with the generators' tt, 27 C currents on its loop diodes, S held at its loop voltage, M2a replicas on NB, a copy of the start-up cell's bias stack on BN and VREF held at 500 mV: the output current, its error from the unit counts' ratio, and the least V_SD of the output fingers and cascodes at the corner's temperature (iout_na is 0 unless the error is within 5% and every one keeps 100 mV); then the same currents at -40, 27 and 85 C, printing each output finger's V_SD beside its loop diode's V_SG, and the spread of the three errors |
+| zero_state | settle_us, settle_high_us, settle_low_us, vref_high_mv, vref_low_mv | the supply already up, both generators in their zero-current state (G and S at ground, the loop diodes' gates at VDD) and the output cascode gates VC1 and VC2 at VDD, then at VSS: the time for VREF to come within 1 % of its final value, failing unless both generators run, both kicks have let go and VREF is in its window |
 | model | max_error_mv, supply_error_mv, ramp_error_us, ladder_dnl_lsb and the fit's figures | a command bench, scripts/model_bench.py: block runs of benches/model at the corner, the fit, the model in Icarus (trim at 40 C, both supply ends, EN edge, supply ramp), then the whole reference at the model's trimmed code over temperature at 1.4 and 1.8 V |
 | search | error_pct, error_noiseless_pct, search_us, search_code, best_code, code_miss, range_flag, vn_rms_uv | a command bench, scripts/search_bench.py, at 40 C: one deck sweeps all 64 codes in normal mode and runs .noise, the other runs the search on transistors with gayvar_trim in Icarus through d_cosim, on the same sample. error_pct is the final VREF's error from 500 mV with three times VREF's rms noise (0.1 Hz to 100 kHz) added, and reads over 100 unless DONE rose, FAIL stayed low, the code bits sit at logic levels and the window holds at the end |
 | cmp_offset, cmp_decision, cmp_kick | offset_uv; wrong_decisions, level_mv, iq_off_na, iq_search_ua; kick_uv | cmp_trim alone: its trip point against the 500 mV behind R3 by successive decisions, and six decisions at 0.1 and 50 mV of overdrive in the search's timing with its supply currents; then the whole reference with cmp_trim cycling and VTRIM at VREF's own value, VREF at each strobe against idle |
