@@ -28,6 +28,9 @@ Xload vref 0 vref_load
 
 .control
 set num_threads=1
+* KLU halves each solve on the extracted core; the circuit is loaded again to take it
+option klu
+reset
 
 * starting point at 40 C, code 0; a one-point temperature sweep leaves the corner's .temp alone
 dc vcode 0 0 1 temp 40 40 1

@@ -30,6 +30,9 @@ Xload vref 0 vref_load
 
 .control
 set num_threads=1
+* KLU halves each solve on the extracted core; the circuit is loaded again to take it
+option klu
+reset
 
 * starting point at code 0; reset keeps the sample's mismatch
 op

@@ -24,6 +24,9 @@ Xload vref 0 vref_load
 
 .control
 set num_threads=1
+* KLU halves each solve on the extracted core; the circuit is loaded again to take it
+option klu
+reset
 let times = vector(2)
 let finals = vector(2)
 let case = 0

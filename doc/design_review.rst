@@ -38,7 +38,7 @@ Findings of the plan's review
      - serious
      - a2/a1 in fingers, then R2 against R1 in single units, from a
        transistor TC sweep at tt.
-     - The K sweep note. Output fingers are half a generator current, so
+     - The K sweep note of that landing, since removed. Output fingers are half a generator current, so
        a2/a1 = 4/2.5 moves in steps of an eighth of a finger pair, and R2 in
        single units sets the rest. The pick, R1 = 252 and R2 = 205, gives the
        tc figures of finding 1.
@@ -195,7 +195,7 @@ larger mismatch draws, the crossings of the ranges and other supply ramps.
      - VREF(T) was U-shaped and K alone stopped near 70 ppm/C at tt.
      - serious
      - Strong M4 at the curvature null, then K and R3 again.
-     - The K sweep note: the strong M4 became a 2 by 3 stack of the unit, at
+     - The K sweep note of that landing (since removed): the strong M4 became a 2 by 3 stack of the unit, at
        +0.09 ppm/C2 against +4.4 before, and bench tc on the extracted core
        gave 5.9, 7.9 and 34.9 ppm/C. With the weak M4 in weak inversion
        (finding 19) the curvature is back at +1.1 ppm/C2, since the stack
@@ -277,7 +277,7 @@ res_array extracted, with trim_ladder and startup as schematics.
      - Bench inversion of signoff/headroom.toml and its row weak_inversion:
        g_m/I_D of weak M4 is 0.852 to 0.937 of the plateau at tt, slow and
        fast, -40 and 85 C (limit 0.83). The design table gives i_f = 0.35 at
-       40 C. The K sweep note, section on the weak generator.
+       40 C. The K sweep note of that landing, since removed.
    * - 20
      - The datasheet labelled the trim switch and trim step error rows
        "extracted core", though both come from trim_ladder alone.
@@ -322,7 +322,7 @@ res_array extracted, with trim_ladder and startup as schematics.
      - serious
      - a1, a2 and R2 re-set together, R3's fixed part kept at 247 units.
      - trim_step, 0.400 to 0.409 % over 20 samples at each corner; the
-       output current is 0.69 uA at tt (bench output). The K sweep note.
+       output current is 0.69 uA at tt (bench output). The K sweep note of that landing, since removed.
    * - 26
      - A check of 0.85 of the plateau would fail at slow, -40 C, though
        i_f stays below 1.
@@ -397,3 +397,99 @@ startup.
        range.
      - The logic bench's targets beyond both ends and at codes 0 and 63
        (0 failures).
+
+Findings of the third landing's review
+--------------------------------------
+
+The reference with four drawn cells was reviewed on its extracted core: the
+mirror bench at -40, 27 and 85 C with the generator currents held, a fit of
+bench tc's VREF(T), another draw of mismatch samples, and the plan's next
+steps (findings 40 to 48, of which 42 to 45 and 48 belong to the low-noise
+filter and are not built yet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - K = 2.76 was not a ratio of matched elements: the output fingers ran
+       at the cascode's V_SD and the loop diodes at their V_SG, and the
+       mirror's error moved from -1.41 to +0.63 % between -40 and 85 C at tt,
+       which the TC rested on.
+     - serious
+     - A follower per generator holds each output finger's drain at its loop
+       diode's gate, and MCa/MCb hold both flip devices at one V_DS. K was
+       re-set from bench tc's own least-TC K.
+     - mirror_drift on the extracted mirror_sub: @DRIFT@ at tt,
+       slow and fast, against 0.25 %. k_agreement and the tc rows.
+   * - 33
+     - The documents said K nulled the slope at tt and M4 sat at the
+       curvature null; neither held. The K sweep note tabulated old sizes.
+     - minor
+     - The README and the cells say where K and the curvature sit, the design
+       table's corner map picks the strong M4, and the old K sweep is gone.
+     - The design table's "Curvature and K over the corners"; the tc rows.
+   * - 34
+     - startup.cell said each kick holds until about a third of its current.
+     - minor
+     - The comment gives each release point: I1 near I2/8 and I2 near I1/4,
+       plus twice the floor.
+     - startup rows.
+   * - 35
+     - M2a/M2b drawn D A B D, not common centroid.
+     - minor
+     - Two W=4 L=16 units each in ctat_weak (D A B B A D) and four W=8 L=16
+       units each in ctat_strong (D A B B A A B B A D).
+     - sigma row; extractor LVS in signoff/ctat_weak.toml and
+       signoff/ctat_strong.toml.
+   * - 36
+     - output.sp passed its settled check when both standby measures failed.
+     - minor
+     - A failed measure fails the run and prints the failing figures.
+     - output bench.
+   * - 37
+     - mirror_sub.toml blamed a shared mismatch draw for the LVS netlist.
+     - minor
+     - The comment says that the LVS netlist's m= without mult= overstates
+       sigma by sqrt(m).
+     - signoff/mirror_sub.toml.
+   * - 38
+     - The r3 row said "VREF over the output current".
+     - minor
+     - The row, README and datasheet say that the bench holds a replica R3 at
+       500 mV.
+     - output bench.
+   * - 39
+     - ctat_weak was 225 by 236 um with its lower half mostly empty.
+     - minor
+     - M1, M2 and the MIM sit beside the M4 array.
+     - 53,127 um2 before and 36,846 um2 after (signoff/ctat_weak.toml's area).
+   * - 40
+     - A cascode on the diode side would sit in triode from 27 C up.
+     - serious
+     - The output fingers' drains follow the loop diodes' gates instead.
+     - Bench mirror prints V_SG(PA) beside V_SD(PO) at -40, 27 and 85 C:
+       within @VSD@ at every corner on the extracted cell.
+   * - 41
+     - A cascode bias taken from I1 had a zero-current state of its own.
+     - serious
+     - The followers' tail runs from BN, the start-up cell's bias stack,
+       which runs whenever EN is high and needs neither generator.
+     - zero_state: both generators off and VC1, VC2 at VDD, then at VSS,
+       @ZERO@ at tt, slow and fast.
+   * - 46
+     - PC into S has too little gate room for a cascode.
+     - minor
+     - PC keeps its drain, stated beside it in mirror_sub.cell.
+     - headroom_margin, @HEAD@ at slow.
+   * - 47
+     - The curvatures behind the TC aim included the mirror's drift.
+     - minor
+     - The design table maps the corners from exact-mirror figures and gives
+       each point's tt-to-fast slope spread (+13.5 uV/C at the chosen point).
+     - tc rows: @TC@ ppm/C at tt, slow and fast.

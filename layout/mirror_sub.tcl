@@ -19,8 +19,8 @@ set units(PQ1) 3
 set units(PQ2) 7
 set m5_w 40
 set m5_l 20
-set mc_w 20
-set mc_l 2
+set mc_w 80
+set mc_l 1
 set input_w 4
 set input_l 4
 set load_w 2
@@ -41,7 +41,7 @@ set cap_l 16
 set fingers 4
 set cascode_fingers 1
 set m5_fingers 4
-set mc_fingers 2
+set mc_fingers 4
 
 set cell mirror_sub
 set row_gap 0.6

@@ -17,10 +17,10 @@ Xidle half en_cmp az strobe search_idle
 
 Xweak 0 n1 n1 sr1 da1 db1 nb1 ctat_weak
 Xstrong 0 n2 n2 sr2 da2 db2 nb2 ctat_strong
-Xmirror vdd 0 da1 db1 nb1 n1 da2 db2 nb2 n2 mo mirror_sub
+Xmirror vdd 0 da1 db1 nb1 n1 da2 db2 nb2 n2 mo bn mirror_sub
 Xres sr1 sr2 vref rt 0 res_array
 Xtrim rt vref 0 vdd t0 t1 t2 t3 t4 t5 half trim_ladder
-Xstart vdd 0 en n1 n2 n1 n2 da1 da2 db1 db2 startup
+Xstart vdd 0 en n1 n2 n1 n2 da1 da2 db1 db2 bn startup
 VIO mo vref 0
 VHOLD vref 0 0.5
 
