@@ -6,8 +6,8 @@ VSUP vsup 0 {vdd}
 RSUP vsup vdd 10
 Xdut 0 g g sr da db nb ctat_strong
 
-* R equal to R2 (247 units of L=10) at tt
-Xfixture vdd 0 g sr da db nb replica extractor_fixture r_length=2766
+* R equal to R2 (245 units of L=10) at tt
+Xfixture vdd 0 g sr da db nb replica extractor_fixture r_length=2744
 
 * replica of M4, one unit
 XM4 replica replica 0 0 sky130_fd_pr__nfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0

@@ -18,9 +18,8 @@ Xload vref 0 vref_load
 
 .control
 set num_threads=1
-* KLU halves each solve on the extracted core; the circuit is loaded again to take it
+* KLU halves each solve on the extracted core; a reset drops it, so it is set again after each
 option klu
-reset
 dc vsup 1.4 1.8 0.02
 let vrefs = v(vref)
 let inside = (v(vref) gt 0.43) and (v(vref) lt 0.57)

@@ -22,9 +22,8 @@ Xload vref 0 vref_load
 
 .control
 set num_threads=1
-* KLU halves each solve on the extracted core; the circuit is loaded again to take it
+* KLU halves each solve on the extracted core; a reset drops it, so it is set again after each
 option klu
-reset
 op
 let inside = (v(vref) gt 0.43) and (v(vref) lt 0.57)
 let quiet = (v(vdd) - v(xdut.xstart.k1) lt 0.15) and (v(vdd) - v(xdut.xstart.k2) lt 0.15)

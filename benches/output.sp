@@ -25,9 +25,8 @@ XR3TRIM r3bottom r3top 0 vdd t0 t1 t2 t3 t4 t5 half trim_ladder
 
 .control
 set num_threads=1
-* KLU halves each solve on the extracted core; the circuit is loaded again to take it
+* KLU halves each solve on the extracted core; a reset drops it, so it is set again after each
 option klu
-reset
 op
 let inside = (v(vref) gt 0.43) and (v(vref) lt 0.57)
 let quiet = (v(vdd) - v(xdut.xcore.xstart.k1) lt 0.15) and (v(vdd) - v(xdut.xcore.xstart.k2) lt 0.15)

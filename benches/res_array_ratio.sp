@@ -13,7 +13,7 @@ op
 
 * unit counts of cells/src/res_array.cell
 let units1 = 274
-let units2 = 247
+let units2 = 245
 let units3 = 266
 
 let r1 = 0.5 / abs(i(vr1))

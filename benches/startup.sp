@@ -18,9 +18,8 @@ Xload vref 0 vref_load
 
 .control
 set num_threads=1
-* KLU halves each solve on the extracted core; the circuit is loaded again to take it
+* KLU halves each solve on the extracted core; a reset drops it, so it is set again after each
 option klu
-reset
 tran 0.2u 1150u 0 0.5u
 let kick1 = v(xdut.xcore.xstart.k1)
 let kick2 = v(xdut.xcore.xstart.k2)

@@ -28,9 +28,8 @@ Xload vref 0 vref_load
 
 .control
 set num_threads=1
-* KLU halves each solve on the extracted core; the circuit is loaded again to take it
+* KLU halves each solve on the extracted core; a reset drops it, so it is set again after each
 option klu
-reset
 
 * starting point at 40 C, code 0; a one-point temperature sweep leaves the corner's .temp alone
 dc vcode 0 0 1 temp 40 40 1
@@ -58,6 +57,7 @@ let start_sr2 = v(xdut.xcore.sr2)
 alterparam start_sr2 = $&start_sr2
 set start = "$&start_vref"
 reset
+option klu
 
 * best code at 40 C; code 0 must come out as at the starting point, or reset changed the sample
 dc vcode 0 63 1 temp 40 40 1

@@ -30,9 +30,8 @@ Xload vref 0 vref_load
 
 .control
 set num_threads=1
-* KLU halves each solve on the extracted core; the circuit is loaded again to take it
+* KLU halves each solve on the extracted core; a reset drops it, so it is set again after each
 option klu
-reset
 
 * starting point at code 0; reset keeps the sample's mismatch
 op
@@ -60,6 +59,7 @@ let start_sr2 = v(xdut.xcore.sr2)
 alterparam start_sr2 = $&start_sr2
 set start = "$&start_vref"
 reset
+option klu
 
 dc vcode 0 63 1
 let vrefs = v(vref)

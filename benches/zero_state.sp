@@ -24,9 +24,8 @@ Xload vref 0 vref_load
 
 .control
 set num_threads=1
-* KLU halves each solve on the extracted core; the circuit is loaded again to take it
+* KLU halves each solve on the extracted core; a reset drops it, so it is set again after each
 option klu
-reset
 let times = vector(2)
 let finals = vector(2)
 let case = 0
@@ -34,6 +33,7 @@ foreach level 1 0
   if $level = 0
     alterparam vc_start = 0
     reset
+    option klu
   end
   tran 0.2u 400u 0 0.5u uic
   let last = length(time) - 1

@@ -43,13 +43,13 @@ short stubs that carry the port labels.
    * - M4, nfet_01v8_lvt W=1.5 L=20
      - 16 rows of ``D``, four ``M`` and ``D`` beside the block, then 21 rows
        of nine ``M`` and one of three, each between two dummies
-     - M4a (A) over M4b (B) at node Y, interleaved as ``D A B B D`` and ``D A A B D``
+     - one unit between two dummies on each side, ``D D M D D``
    * - M1a (A) and M1b (B), nfet_01v8_lvt W=40 L=4
      - ``D A A B A A D``, common centroid
      - the same
-   * - M2a (A) and M2b (B), nfet_01v8 W=4 L=16, two units each
-     - ``D A B B A D``, common centroid
-     - the same
+   * - M2a (A) and M2b (B), nfet_01v8 L=16
+     - W=4, two units each, ``D A B B A D``, common centroid
+     - W=8, four units each, ``D A B B A A B B A D``, common centroid
    * - CS, cap_mim_m3_1 W=50 L=50
      - one unit, about 5 pF
      - two units side by side, about 10 pF
@@ -92,12 +92,16 @@ its left third and the rest was empty.
      - 120.22 x 117.70
      - 14389
    * - ctat_strong
-     - M2 drawn ``D A B B A D``
+     - M2 drawn ``D A B B A D``, M4 a 2 by 3 stack
      - 120.22 x 113.70
      - 13904
+   * - ctat_strong
+     - one M4 unit, M2 as four W=8 units each, ``D A B B A A B B A D``
+     - 184.40 x 113.80
+     - 21284
 
-Packing takes 31% off ctat_weak. ctat_strong loses 4 um of height, since the
-M2 row is now 4 um tall instead of 8.
+Packing takes 31% off ctat_weak. ctat_strong grew in width with its longer M2
+row, which the single-unit M4 needed to keep the sensitivity sum at 0.70 %.
 
 .. figure:: plots/ctat_weak.png
 
@@ -121,12 +125,9 @@ placement and wiring follow from them.
    * - ``floorplan``
      - ``stacked`` (ctat_strong) or ``packed`` (ctat_weak)
    * - ``m4_w``, ``m4_l``, ``m4_units``
-     - M4 unit and its count (ctat_weak)
-   * - ``m4_w``, ``m4_l``, ``m4a_units``, ``m4b_units``
-     - M4 unit and the counts of the upper and lower halves of the stack
-       (ctat_strong, equal counts)
+     - M4 unit and its count
    * - ``m4_per_row``
-     - M4 units a row (ctat_strong), or a short row beside the block
+     - A short row beside the block
        (ctat_weak), which sets the cell's width. The full rows of ctat_weak
        take as many units as that width holds.
    * - ``m1_w``, ``m1_l``, ``m1a_units``, ``m1b_units``
@@ -140,7 +141,7 @@ A row has one metal2 track for each net of its sources and drains, spread
 over the unit's W, so W must leave 0.54 um a track (M1 has four tracks and
 needs W of at least 2.2 um). The script stops with a message otherwise, and
 also when M1a or M2 has an odd count. A new internal net needs a column in
-``channel_nets``, as Y has in ctat_strong.
+``channel_nets``, as Y had in the stacked M4 of ctat_strong's earlier layout.
 
 We checked that the scripts stay parametric by drawing variants in a scratch
 folder and running Magic's DRC on them (``drc check``, not the sign-off's

@@ -1,8 +1,8 @@
 Resistor array layout
 =====================
 
-The res_array cell holds R1 (261 units, SR1 to VSS), R2 (221 units, SR2 to
-VSS) and the fixed part of R3 (246 units, VREF to RT). Every unit is one
+The res_array cell holds R1 (274 units, SR1 to VSS), R2 (245 units, SR2 to
+VSS) and the fixed part of R3 (266 units, VREF to RT). Every unit is one
 ``sky130_fd_pr__res_high_po_1p41`` with L = 10 um, drawn by the kit's Magic
 device generator, with its body on the substrate. ``layout/res_array.tcl``
 draws the cell and ``make layout`` writes ``build/layout/res_array.mag``.
@@ -14,12 +14,12 @@ when the three disagree, because neither LVS nor the bench would see it.
 Placement
 ---------
 
-The 728 active units sit in 4 rows of 182 at a pitch of 1.89 um, with the
+The 785 active units sit in 4 rows of 197 positions at a pitch of 1.89 um, with the
 rows 19 um apart so that each row has its own wiring channel above and below.
 Each row ends in a dummy at both sides, the schematic's 8. All dummies are
 tied to VSS at both ends. Where the counts leave positions over in the last
 row, the script fills them with more dummies next to the edge dummy, which LVS
-drops as shorted devices; the present counts leave none.
+drops as shorted devices; the present counts leave three.
 
 The three strings are interleaved along one sequence in proportion to their
 counts. At each position we place the string that lags furthest behind its
@@ -59,7 +59,7 @@ VSS. It is the cell's only substrate tap.
      - metal1
      - guard ring, label on its left side
 
-The cell covers 28192 um² as signoff reports it.
+The cell covers 30425 um² as ``signoff run signoff/res_array.toml`` reports it.
 
 Results
 -------
@@ -68,7 +68,7 @@ The figures come from ``signoff run signoff/res_array.toml``, whose benches
 simulate the netlist that Magic extracts from the layout (capacitance only).
 Its bench ``benches/res_array_ratio.sp`` holds SR1, SR2 and VREF at 500 mV
 with RT and VSS at 0 V and prints the worst relative error of R2/R1 and R3/R1
-against 221/261 and 246/261. The limit of 0.1 % is about a quarter of one R1
+against 245/274 and 266/274. The limit of 0.1 % is about a quarter of one R1
 unit (0.38 %).
 
 .. list-table::

@@ -17,9 +17,9 @@ Three blocks take part:
   use and bypassed while HALF is high, so during the search VREF sits half a
   step low. A successive approximation finds the floor code, the highest code
   whose VREF is not above VTRIM, and with the ladder half a step low that floor
-  is the code nearest 500 mV in normal use. R3's fixed part in res_array went
-  from 247 to 246 units, so the middle code holds 278.5 units, half a unit
-  below the old 279 rather than half above.
+  is the code nearest 500 mV in normal use. R3's fixed part in res_array is a
+  whole count (now 266 units), so the middle code holds a count and a half
+  (298.5 units), half a unit below a whole count rather than half above.
 - gayvar_trim, synthesisable SystemVerilog (logic/gayvar_trim.sv), a separate
   hard block from the stock OpenROAD flow on sky130_fd_sc_hd, placed beside the
   macro by the SoC.

@@ -3,7 +3,7 @@
 # unit counts, as in cells/src/res_array.cell
 set strings {R1 R2 R3}
 set count(R1) 274
-set count(R2) 247
+set count(R2) 245
 set count(R3) 266
 set rows 4
 

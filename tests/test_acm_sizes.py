@@ -15,8 +15,8 @@ def test_present_design():
     assert (design.weak.m4.ratio, design.strong.m4.ratio) == pytest.approx((19.2, 0.075))
     assert design.weak.n == 4
     assert (design.a1, design.a2) == pytest.approx((1.5, 3.5))
-    assert (design.r1_units, design.r2_units, design.output_units) == (274, 247, 298.5)
-    assert design.k == pytest.approx(3.5 * 274 / (1.5 * 247))
+    assert (design.r1_units, design.r2_units, design.output_units) == (274, 245, 298.5)
+    assert design.k == pytest.approx(3.5 * 274 / (1.5 * 245))
 
 
 def test_strong_m4_is_one_unit():

@@ -16,11 +16,11 @@ At production test the chip trims itself. The tester holds the die at 40 C, driv
          |        |        |        |   v          |
    +-----+--------+--+  +--+--------+--+ M5 flip --+----------+----> VREF
    | ctat_weak       |  | ctat_strong  |  (sinks a1 I1 under MC)|
-   | M4 = 256 units  |  | M4 = 1 unit  |                   R3 fixed, 259 u
+   | M4 = 256 units  |  | M4 = 1 unit  |                   R3 fixed, 266 u
    | weak inversion  |  | strong inv.  |                       |  RT
    +-----+-----------+  +------+-------+                   trim_ladder
          | SR1                 | SR2                      6 bits, 1..32 u,
-       R1, 274 u             R2, 243 u                   half segment 1/2 u
+       R1, 274 u             R2, 245 u                   half segment 1/2 u
          |                     |                         29 pF on VREF
    -----+---------------------+-----------------------------+----- VSS
 
@@ -71,13 +71,28 @@ Figures from `signoff run signoff/gayvar.toml` in the CI run of this landing on 
 
 The same run prints, with no limit, the supply rejection at 1, 10 and 100 kHz, R3, the output resistance and pole, the rms noise from 0.1 to 10 Hz and from 10 Hz to 100 kHz, and the EN-low supply current; the datasheet gives them.
 
-The TC rows are met with a wide margin but miss our own aim of 15 ppm/C at every corner. With M4 of the weak generator at 256 units its V_G curves by about -1.6 uV/C2, which the 2 by 3 strong stack does not cancel, and the weight K that nulls the slope at tt leaves fast with a slope of its own, since K moves with the resistor corner (doc/k_sweep.rst, "Weak generator in weak inversion").
+The TC rows are met with a wide margin but miss our own aim of 15 ppm/C at tt and slow and 25 at fast. With the mirror exact, what is left is the curvature of K V_G2 - V_G1 and the move of the least-TC K between corners. Bench tc finds the extractors' own least-TC K from V(SR1) and V(SR2) of its sweep: @KL@ at tt, slow and fast in the CI run, so no single K suits all three. K = a2 R1 N1 / (a1 R2 N2) = 3.5 x 274 / (1.5 x 245) = 2.610 sits between slow's and fast's least-TC K, which balances the two outer corners, and the curvature left at tt is about +0.5 ppm/C2 (a quadratic fit of the same sweep). The design table's corner map, solved from exact-mirror figures, chose the single-unit strong M4: every stack of the unit and every other weak M4 count gave a higher worst-corner TC or broke the headroom or weak-inversion limits. Each attempt and its figures are in the design table and in the closing record of this landing below.
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, high resistors and capacitors) and fast (ff, 1.8 V, 85 C, low resistors and capacitors). A row with its own temperature or supply runs there at each of its corners. Two circuit faults are planted in signoff/gayvar.toml. The weak generator without its kick turns the startup row into a failing one (1149 us, the run length, at slow). The trim ladder's 2^4 segment one unit short fails ladder_dnl at 1.02 LSB in the model bench. A logic fault in signoff/gayvar_trim.toml inverts the comparator's sense in a copy of gayvar_trim, and its logic bench then reads 1217 failed checks. signoff's fault check passes on all three.
 
 The model bench also prints the model's error at the other supply end (at most 0.56 mV, at 1.4 V at fast) and over a 10 us supply ramp, where the model settles 1.1 to 5.0 us before the transistors. doc/model.rst describes the model and its fit, and doc/records.rst holds the long records made with it: TC at all 64 codes, VREF over temperature and supply, and the trim transfer curve.
 
 Outside CI, on the sizes of the previous landing (R3's fixed part at 247 units and no half segment, otherwise as now) with the four drawn cells extracted: `signoff sim signoff/gayvar.toml trim --corner tt --samples 200 --at temp=40` gives a sigma/mean of 0.628 %, and the sensitivity sum of every transistor's V_T mismatch is 0.625 % (doc/sigma_attempts.rst). Bench tc with 30 mismatch samples (`signoff sim signoff/gayvar.toml tc --corner tt,slow,fast --samples 30`) gives 17.2 to 45.8 ppm/C at tt, 11.3 to 36.4 at slow and 29.1 to 43.5 at fast. The start-up rows, judged on 10 samples, were run with 200: `signoff sim signoff/gayvar.toml startup --corner slow --samples 200 --at temp=-40,85` reads 160.1 to 163.7 us at -40 C (mean 161.9, sigma 0.62) and 153.0 to 154.5 us at 85 C (mean 153.7, sigma 0.26), and `signoff sim signoff/crossings.toml startup --corner fs_hot --samples 200` reads 138.7 to 152.8 us (mean 146.3, sigma 2.4). Each mean lies at least 22 sigma below the 200 us limit.
+
+### TC attempts
+
+Each attempt below changed the sizes and was judged by bench tc. "V(SR) map" means the box TC of K V(SR2) - V(SR1) from one tc run, swept over K in Python, which predicts VREF's TC well at tt and slow and reads about 7 ppm/C low at fast.
+
+| Attempt | Strong M4, R1 / R2 / R3 fixed | Netlists | TC tt / slow / fast (ppm/C) |
+| --- | --- | --- | --- |
+| 1. Exact mirror, K kept at 2.76 | 2 in series by 3, 261 / 221 / 246 | ctat and res_array extracted, mirror_sub schematic | 150.4 / 160.6 / 118.8 |
+| 1a. The same, best common K by the V(SR) map | as 1 | as 1 | 35.7 / 41.5 / 41.6 (map) |
+| 2. Single-unit strong M4 from the corner map | 1 unit, 261 / 225 / 231 | all four cells extracted | 19.1 / 29.5 / 32.4 |
+| 3. Resistors 5 % up for IQ, K re-set | 1 unit, 274 / 243 / 259 | all four extracted (CI run, stopped in bench trim) | 25.7 / 35.5 / 26.1 |
+| 4. K re-set on attempt 3's tc run | 1 unit, 274 / 247 / 266 | all four extracted (CI run, stopped after bench trim) | 18.9 / 26.8 / 33.4 |
+| 5. K re-set on attempt 4's tc run, allowing for the map's offset at fast | 1 unit, 274 / 245 / 266 | all four extracted (CI run) | @TC@ |
+
+Other strong M4 shapes were tried on the V(SR) map with the schematic ctat_strong: 1 in series by 2 gave 45.0 / 48.7 / 48.8, 2 by 2 gave 20.4 / 29.4 / 29.4 and 2 by 1 put VREF above the trim range at every corner (578 mV at code 0, fast) with a least-TC K outside the searched 1.5 to 3.5. The aim of 15 / 15 / 25 is missed at slow (and at fast by the map's offset) after these attempts, because the least-TC K moves by about 4.5 % from slow to fast, a resistor-corner and process effect that one K can only split.
 
 ### Crossings and blocks
 
@@ -215,7 +230,7 @@ make               # netlists, then the start-up bench at typical, which prints 
 make model-check   # Verilator's lint of the model and of gayvar_trim, and Yosys's synthesis of the start-up timer and gayvar_trim
 make logic-bench logic-reset logic-flow   # the search logic's Icarus bench, reset test and stock flow, in build/logic
 make layout        # build/layout/*.mag from the Magic scripts
-make design        # doc/design_table.rst: ACM fits, curvature null, Pelgrom shares and headroom, about a minute
+make design        # doc/design_table.rst: ACM fits, the corner map of curvature and K, Pelgrom shares and headroom, under a minute
 make plot-runs     # the line and noise runs behind the plots, in build/plots
 make plots         # the curve plots in doc/plots, from the last sign-off run and build/plots
 make datasheet     # the electrical table of doc/datasheet.md, from the last run of each configuration

@@ -10,7 +10,7 @@ Gayvar gives a 500 mV reference for a radio SoC from a 1.4 to 1.8 V supply, from
        ┌─────────┴──┐  kick     ┌─────────────┐  ┌───┴──────────────┐
  EN ──►│ startup    ├──────────►│ ctat_weak   │◄►│ mirror_sub       │
        │ EN buffer, │  power-   │ I1, weak    │  │ pfet_01v8_lvt,   │  a2 I2 - a1 I1
-       │ kicks      ├──down────►│ ctat_strong │◄►│ cascoded outputs ├─────────────┬──────┬──► VREF
+       │ kicks      ├──down────►│ ctat_strong │◄►│ exact outputs    ├─────────────┬──────┬──► VREF
        └─────────┬──┘           │ I2, strong  │  └───┬──────────────┘             │      │
                  │              └──────┬──────┘      │                    R3, res_array  │
                  │               R1, R2, res_array   │                            │   ┌──┴───────┐
