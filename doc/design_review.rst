@@ -425,7 +425,8 @@ filter and are not built yet).
      - A follower per generator holds each output finger's drain at its loop
        diode's gate, and MCa/MCb hold both flip devices at one V_DS. K was
        re-set from bench tc's own least-TC K.
-     - mirror_drift on the extracted mirror_sub: @DRIFT@ at tt,
+     - mirror_drift on the extracted mirror_sub: 0.011, 0.012 and
+       0.033 % at tt,
        slow and fast, against 0.25 %. k_agreement and the tc rows.
    * - 33
      - The documents said K nulled the slope at tt and M4 sat at the
@@ -474,22 +475,22 @@ filter and are not built yet).
      - serious
      - The output fingers' drains follow the loop diodes' gates instead.
      - Bench mirror prints V_SG(PA) beside V_SD(PO) at -40, 27 and 85 C:
-       within @VSD@ at every corner on the extracted cell.
+       within 6 mV at every corner on the extracted cell.
    * - 41
      - A cascode bias taken from I1 had a zero-current state of its own.
      - serious
      - The followers' tail runs from BN, the start-up cell's bias stack,
        which runs whenever EN is high and needs neither generator.
      - zero_state: both generators off and VC1, VC2 at VDD, then at VSS,
-       @ZERO@ at tt, slow and fast.
+       117, 186 and 94 us at tt, slow and fast.
    * - 46
      - PC into S has too little gate room for a cascode.
      - minor
      - PC keeps its drain, stated beside it in mirror_sub.cell.
-     - headroom_margin, @HEAD@ at slow.
+     - headroom_margin, 81.3 mV (headroom configuration) at slow.
    * - 47
      - The curvatures behind the TC aim included the mirror's drift.
      - minor
      - The design table maps the corners from exact-mirror figures and gives
        each point's tt-to-fast slope spread (+13.5 uV/C at the chosen point).
-     - tc rows: @TC@ ppm/C at tt, slow and fast.
+     - tc rows: 21.1, 29.3 and 30.3 ppm/C at tt, slow and fast.

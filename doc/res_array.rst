@@ -82,9 +82,9 @@ unit (0.38 %).
      - Status
    * - resistor_ratio, extracted (%)
      - at most 0.1
-     - 5.9e-10
-     - 3.1e-10
-     - 2.5e-10
+     - 4.2e-10
+     - 2.7e-10
+     - 2.6e-10
      - met
    * - DRC, KLayout deck and Magic's full rules
      - no error

@@ -44,6 +44,7 @@ Figures from `signoff run signoff/gayvar.toml` in the CI run of this landing on 
 | --- | --- | --- | --- | --- | --- |
 | tc, box TC -40 to 85 C after trim at 40 C (ppm/C) | at most 175 | 30.31 | 20.72 | 33.99 | met |
 | tc_typical (stretch, ppm/C) | at most 50 | 30.31 | | | met |
+| k_agreement, bench tc's least-TC K against the design table's 2.5367 (our own row) | 2.486 to 2.587 | 0.0000 | | | met |
 | sigma, untrimmed VREF sigma/mean, 40 samples, 40 C | at most 0.015 | 0.0062 | | | met |
 | trim_reach, error at the best code, 20 samples, 40 C (%) | at most 0.25 | 0.169 | 0.177 | 0.164 | met |
 | trim_step, largest step, 20 samples, 40 C (%) | at most 0.5 | 0.408 | 0.407 | 0.408 | met |
@@ -51,6 +52,7 @@ Figures from `signoff run signoff/gayvar.toml` in the CI run of this landing on 
 | line, 1.4 to 1.8 V, worst of -40 and 85 C (mV/V) | at most 50 | 1.44 | 1.57 | 1.14 | met |
 | iq, 1.8 V, 27 C (uA) | at most 8 | 3.89 | | | met |
 | startup, settling after the supply ramp, -40 and 85 C, 10 samples each (us) | at most 200 | | 162.6 | | met |
+| zero_state, settling from both generators off with VC1 and VC2 at either rail (us, our own row) | at most 200 | 0.0 | 0.0 | 0.0 | met |
 | function_typical, untrimmed VREF at 40 C (mV) | 490 to 510 | 499.5 | | | met |
 | function_corners, untrimmed VREF (mV) | 430 to 570 | 499.7 | 506.8 | 498.2 | met |
 | stability_weak, phase margin (deg) | at least 45 | 63.5 | 64.2 | 65.4 | met |
@@ -71,7 +73,7 @@ Figures from `signoff run signoff/gayvar.toml` in the CI run of this landing on 
 
 The same run prints, with no limit, the supply rejection at 1, 10 and 100 kHz, R3, the output resistance and pole, the rms noise from 0.1 to 10 Hz and from 10 Hz to 100 kHz, and the EN-low supply current; the datasheet gives them.
 
-The TC rows are met with a wide margin but miss our own aim of 15 ppm/C at tt and slow and 25 at fast. With the mirror exact, what is left is the curvature of K V_G2 - V_G1 and the move of the least-TC K between corners. Bench tc finds the extractors' own least-TC K from V(SR1) and V(SR2) of its sweep: @KL@ at tt, slow and fast in the CI run, so no single K suits all three. K = a2 R1 N1 / (a1 R2 N2) = 3.5 x 274 / (1.5 x 245) = 2.610 sits between slow's and fast's least-TC K, which balances the two outer corners, and the curvature left at tt is about +0.5 ppm/C2 (a quadratic fit of the same sweep). The design table's corner map, solved from exact-mirror figures, chose the single-unit strong M4: every stack of the unit and every other weak M4 count gave a higher worst-corner TC or broke the headroom or weak-inversion limits. Each attempt and its figures are in the design table and in the closing record of this landing below.
+The TC rows are met with a wide margin but miss our own aim of 15 ppm/C at tt and slow and 25 at fast. With the mirror exact, what is left is the curvature of K V_G2 - V_G1 and the move of the least-TC K between corners. Bench tc finds the extractors' own least-TC K from V(SR1) and V(SR2) of its sweep: 2.575, 2.540 and 2.658 at tt, slow and fast in the CI run, so no single K suits all three. K = a2 R1 N1 / (a1 R2 N2) = 3.5 x 274 / (1.5 x 245) = 2.610 sits between slow's and fast's least-TC K, which balances the two outer corners, and the curvature left at tt is about +0.5 ppm/C2 (a quadratic fit of the same sweep). The design table's corner map, solved from exact-mirror figures, chose the single-unit strong M4: every stack of the unit and every other weak M4 count gave a higher worst-corner TC or broke the headroom or weak-inversion limits. Each attempt and its figures are in "TC attempts" below.
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, high resistors and capacitors) and fast (ff, 1.8 V, 85 C, low resistors and capacitors). A row with its own temperature or supply runs there at each of its corners. Two circuit faults are planted in signoff/gayvar.toml. The weak generator without its kick turns the startup row into a failing one (1149 us, the run length, at slow). The trim ladder's 2^4 segment one unit short fails ladder_dnl at 1.02 LSB in the model bench. A logic fault in signoff/gayvar_trim.toml inverts the comparator's sense in a copy of gayvar_trim, and its logic bench then reads 1217 failed checks. signoff's fault check passes on all three.
 
@@ -90,7 +92,7 @@ Each attempt below changed the sizes and was judged by bench tc. "V(SR) map" mea
 | 2. Single-unit strong M4 from the corner map | 1 unit, 261 / 225 / 231 | all four cells extracted | 19.1 / 29.5 / 32.4 |
 | 3. Resistors 5 % up for IQ, K re-set | 1 unit, 274 / 243 / 259 | all four extracted (CI run, stopped in bench trim) | 25.7 / 35.5 / 26.1 |
 | 4. K re-set on attempt 3's tc run | 1 unit, 274 / 247 / 266 | all four extracted (CI run, stopped after bench trim) | 18.9 / 26.8 / 33.4 |
-| 5. K re-set on attempt 4's tc run, allowing for the map's offset at fast | 1 unit, 274 / 245 / 266 | all four extracted (CI run) | @TC@ |
+| 5. K re-set on attempt 4's tc run, allowing for the map's offset at fast | 1 unit, 274 / 245 / 266 | all four extracted (CI run) | 21.1 / 29.3 / 30.3 |
 
 Other strong M4 shapes were tried on the V(SR) map with the schematic ctat_strong: 1 in series by 2 gave 45.0 / 48.7 / 48.8, 2 by 2 gave 20.4 / 29.4 / 29.4 and 2 by 1 put VREF above the trim range at every corner (578 mV at code 0, fast) with a least-TC K outside the searched 1.5 to 3.5. The aim of 15 / 15 / 25 is missed at slow (and at fast by the map's offset) after these attempts, because the least-TC K moves by about 4.5 % from slow to fast, a resistor-corner and process effect that one K can only split.
 
@@ -100,11 +102,11 @@ Other strong M4 shapes were tried on the V(SR) map with the schematic ctat_stron
 
 | Configuration | Row | Corner | Limit | Figure | Status |
 | --- | --- | --- | --- | --- | --- |
-| crossings | startup_fs_hot, 10 samples (us) | fs, 1.4 V, 85 C | at most 200 | 150.0 | met |
-| crossings | line_kick_floor (mV/V) | sf, 1.8 V, 85 C and ff with high resistors, 1.8 V, 85 C | at most 50 | 0.42 | met |
-| headroom | headroom_margin, least V_DS past V_DSsat = U_T (sqrt(1 + i_f) + 3) (mV) | slow | at least 50 | 95.2 (BSIM4 vdsat: 155.1) | met |
-| headroom | headroom_droop, VREF from 1.8 to 1.3 V (%) | slow | at most 1 | 0.25 | met |
-| headroom | weak_inversion, g_m/I_D of weak M4 over the weak-inversion plateau, -40 and 85 C | tt, slow and fast | at least 0.83 | 0.852 | met |
+| crossings | startup_fs_hot, 10 samples (us) | fs, 1.4 V, 85 C | at most 200 | 159.4 | met |
+| crossings | line_kick_floor (mV/V) | sf, 1.8 V, 85 C and ff with high resistors, 1.8 V, 85 C | at most 50 | 0.44 | met |
+| headroom | headroom_margin, least V_DS past V_DSsat = U_T (sqrt(1 + i_f) + 3) (mV) | slow | at least 50 | 81.3 | met |
+| headroom | headroom_droop, VREF from 1.8 to 1.3 V (%) | slow | at most 1 | 0.24 | met |
+| headroom | weak_inversion, g_m/I_D of weak M4 over the weak-inversion plateau, -40 and 85 C | tt, slow and fast | at least 0.83 | 0.855 | met |
 
 The other crossings were run once with benches startup, line and loop and met every limit on the schematic core: ss at 85 C, ff at -40 and 85 C at 1.4 V, sf and fs at both ends at 1.4 V, ss with low resistors and ff with high resistors at both ends. The worst were 146 us of settling (ss, 85 C), 2.2 mV/V of line regulation (ss, low resistors, -40 C) and 67 deg of phase margin.
 
@@ -112,10 +114,11 @@ Each drawn cell also signs off alone, on its extracted layout, with zero DRC err
 
 | Configuration | Row | tt | slow | fast |
 | --- | --- | --- | --- | --- |
-| signoff/ctat_weak.toml | extractor.error_mv, V(SR) against a replica M4 (mV, -0.5 to 0.5) | -0.0008 | -0.0003 | -0.0226 |
-| signoff/ctat_strong.toml | extractor.error_mv (mV, -0.5 to 0.5) | -0.0114 | -0.0106 | -0.0245 |
-| signoff/res_array.toml | resistor_ratio, worst R2/R1 and R3/R1 error (%, at most 0.1) | 5.9e-10 | 3.1e-10 | 2.5e-10 |
-| signoff/mirror_sub.toml | output_matching, sigma/mean of a2 I2 - a1 I1 over 40 samples (at most 0.01); 0.0042 over 200 samples outside CI | 0.0046 | | |
+| signoff/ctat_weak.toml | extractor.error_mv, V(SR) against a replica M4 (mV, -0.5 to 0.5) | -0.0008 | -0.0003 | -0.0239 |
+| signoff/ctat_strong.toml | extractor.error_mv (mV, -0.5 to 0.5) | -0.0138 | -0.0128 | -0.0296 |
+| signoff/res_array.toml | resistor_ratio, worst R2/R1 and R3/R1 error (%, at most 0.1) | 4.2e-10 | 2.7e-10 | 2.6e-10 |
+| signoff/mirror_sub.toml | output_matching, sigma/mean of a2 I2 - a1 I1 over 40 samples (at most 0.01) | 0.0046 | | |
+| signoff/mirror_sub.toml | mirror_drift, the output error's spread over -40, 27 and 85 C with the currents held (%, at most 0.25, our own row) | 0.011 | 0.012 | 0.033 |
 
 The search logic signs off in signoff/gayvar_trim.toml, on its RTL and on the block that the kit's stock OpenROAD flow routes on sky130_fd_sc_hd:
 
@@ -243,3 +246,5 @@ A whole sign-off is `signoff run signoff/NAME.toml` from the project's root for 
 ## Not built, and not run
 
 Every row, cell and fault of the specification is built, and so is the production trim search. The low-noise output filter follows in later work, as the specification says. trim_ladder, startup and cmp_trim are not drawn yet. Yosys does not synthesise the model's real-valued module, since its front end takes no run-time real; it synthesises the model's start-up timer, and Verilator's lint elaborates the whole file (doc/model.rst). The datasheet lists what is not characterised.
+
+Three aims of our own are not reached on this landing. The TC aim of 15, 15 and 25 ppm/C is missed at slow and fast (see "TC attempts"). Start-up at slow, -40 C and 1.4 V takes about 181 us (bench startup, schematic mirror_sub, two samples), within the 200 us limit but over our aim of 170 us, because the cascoded flip and the followers settle after the generators (failure note "Start-up slowed by the flip and the followers"). The CI run takes far longer than its 30-minute aim, because every point of the trim and TC sweeps falls back to gmin stepping with the followers in (failure note "DC sweeps four times slower with the followers"); KLU halves each solve but the fallbacks stay. The 30-sample TC run outside CI was started on these sizes and stopped to give the CI run the machine, so the mismatch spread of TC after trim is not known for this landing.
