@@ -38,38 +38,38 @@ ctat_weak, ctat_strong, mirror_sub and res_array are drawn in Magic Tcl and ever
 
 ## Results
 
-Figures from `signoff run signoff/gayvar.toml` in the CI run of this landing on a clean clone. Its benches simulate the extracted core (ctat_weak, ctat_strong, mirror_sub and res_array from their layouts, capacitance only) with trim_ladder, startup and cmp_trim as schematic netlists. signoff's own table calls every figure of a configuration of kind models "met on the schematic", whatever the cells. The model rows compare the SystemVerilog model, fitted at each corner, with that extracted core. Where a row takes mismatch samples, the worst sample of that corner is given. The datasheet, doc/datasheet.md, gives min, typ and max with each figure's source.
+Figures from `signoff run signoff/gayvar.toml` in the CI run of commit 29ea322 on a clean clone (3987 s, far over our 30-minute aim). Its benches simulate the extracted core (ctat_weak, ctat_strong, mirror_sub and res_array from their layouts, capacitance only) with trim_ladder, startup and cmp_trim as schematic netlists. signoff's own table calls every figure of a configuration of kind models "met on the schematic", whatever the cells. The model rows compare the SystemVerilog model, fitted at each corner, with that extracted core. Where a row takes mismatch samples, the worst sample of that corner is given. The datasheet, doc/datasheet.md, gives min, typ and max with each figure's source.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| tc, box TC -40 to 85 C after trim at 40 C (ppm/C) | at most 175 | 30.31 | 20.72 | 33.99 | met |
-| tc_typical (stretch, ppm/C) | at most 50 | 30.31 | | | met |
-| k_agreement, bench tc's least-TC K against the design table's 2.5367 (our own row) | 2.486 to 2.587 | 0.0000 | | | met |
-| sigma, untrimmed VREF sigma/mean, 40 samples, 40 C | at most 0.015 | 0.0062 | | | met |
-| trim_reach, error at the best code, 20 samples, 40 C (%) | at most 0.25 | 0.169 | 0.177 | 0.164 | met |
-| trim_step, largest step, 20 samples, 40 C (%) | at most 0.5 | 0.408 | 0.407 | 0.408 | met |
+| tc, box TC -40 to 85 C after trim at 40 C (ppm/C) | at most 175 | 21.08 | 29.30 | 30.31 | met |
+| tc_typical (stretch, ppm/C) | at most 50 | 21.08 | | | met |
+| k_agreement, bench tc's least-TC K against the design table's 2.5367 (our own row) | 2.486 to 2.587 | 2.5750 | | | met |
+| sigma, untrimmed VREF sigma/mean, 40 samples, 40 C | at most 0.015 | 0.0067 | | | met |
+| trim_reach, error at the best code, 20 samples, 40 C (%) | at most 0.25 | 0.160 | 0.171 | 0.165 | met |
+| trim_step, largest step, 20 samples, 40 C (%) | at most 0.5 | 0.385 | 0.385 | 0.385 | met |
 | trim_switch, worst RON over one step (LSB) | at most 0.25 | | 0.086 | | met |
-| line, 1.4 to 1.8 V, worst of -40 and 85 C (mV/V) | at most 50 | 1.44 | 1.57 | 1.14 | met |
-| iq, 1.8 V, 27 C (uA) | at most 8 | 3.89 | | | met |
-| startup, settling after the supply ramp, -40 and 85 C, 10 samples each (us) | at most 200 | | 162.6 | | met |
-| zero_state, settling from both generators off with VC1 and VC2 at either rail (us, our own row) | at most 200 | 0.0 | 0.0 | 0.0 | met |
-| function_typical, untrimmed VREF at 40 C (mV) | 490 to 510 | 499.5 | | | met |
-| function_corners, untrimmed VREF (mV) | 430 to 570 | 499.7 | 506.8 | 498.2 | met |
-| stability_weak, phase margin (deg) | at least 45 | 63.5 | 64.2 | 65.4 | met |
-| stability_strong, phase margin (deg) | at least 45 | 75.6 | 77.6 | 76.1 | met |
-| model_agreement, model against the extracted core over -40 to 85 C at the trimmed code (mV) | at most 2 | 0.265 | 0.243 | 0.322 | met |
-| ladder_dnl, one code step of R3 against one unit, model bench (LSB, our own row) | at most 0.5 | 0.004 | 0.012 | 0.003 | met |
+| line, 1.4 to 1.8 V, worst of -40 and 85 C (mV/V) | at most 50 | 0.73 | 0.90 | 0.44 | met |
+| iq, 1.8 V, 27 C (uA) | at most 8 | 3.78 | | | met |
+| startup, settling after the supply ramp, -40 and 85 C, 10 samples each (us) | at most 200 | | 183.6 | | met |
+| zero_state, settling from both generators off with VC1 and VC2 at either rail (us, our own row) | at most 200 | 117.3 | 186.1 | 93.8 | met |
+| function_typical, untrimmed VREF at 40 C (mV) | 490 to 510 | 501.6 | | | met |
+| function_corners, untrimmed VREF (mV) | 430 to 570 | 501.6 | 510.6 | 499.0 | met |
+| stability_weak, phase margin (deg) | at least 45 | 64.8 | 65.7 | 71.8 | met |
+| stability_strong, phase margin (deg) | at least 45 | 72.1 | 72.2 | 70.4 | met |
+| model_agreement, model against the extracted core over -40 to 85 C at the trimmed code (mV) | at most 2 | 0.230 | 0.208 | 0.217 | met |
+| ladder_dnl, one code step of R3 against one unit, model bench (LSB, our own row) | at most 0.5 | 0.004 | 0.011 | 0.003 | met |
 | noise (stretch), at 10 kHz (uV/rtHz) | at most 1 | 0.39 | | | met |
-| psrr_low, supply rejection at 100 Hz (dB, our own row) | at least 26 | 62.0 | 50.1 | 66.9 | met |
-| min_supply, lowest supply for VREF within 1 % of its 1.8 V value, worst of -40 and 85 C (V, our own row) | at most 1.4 | 1.19 | 1.24 | 1.15 | met |
-| search_error, VREF after the trim search against 500 mV with 3 sigma of VREF's noise, 4 samples, 40 C (%, our own row) | at most 0.3 | 0.222 | 0.148 | 0.186 | met |
-| search_time, SEARCH to DONE at 1 MHz, 4 samples, 40 C (us, our own row) | at most 2500 | 1647.1 | 1647.0 | 1646.8 | met |
+| psrr_low, supply rejection at 100 Hz (dB, our own row) | at least 26 | 74.0 | 49.9 | 73.8 | met |
+| min_supply, lowest supply for VREF within 1 % of its 1.8 V value, worst of -40 and 85 C (V, our own row) | at most 1.4 | 1.20 | 1.25 | 1.17 | met |
+| search_error, VREF after the trim search against 500 mV with 3 sigma of VREF's noise, 4 samples, 40 C (%, our own row) | at most 0.3 | 0.205 | 0.170 | 0.189 | met |
+| search_time, SEARCH to DONE at 1 MHz, 4 samples, 40 C (us, our own row) | at most 2500 | 1647.0 | 1647.2 | 1647.0 | met |
 | half_step, the half segment's step against half a unit, trim_ladder alone (LSB, our own row) | at most 0.05 | 0.00004 | 0.00013 | 0.00006 | met |
 | cmp_offset, cmp_trim's residual offset, mean and 3 sigma of 40 samples (uV, our own row) | -250 to 250 | -28.0 to 2.9 | -32.3 to -7.2 | | met |
 | cmp_decision, wrong decisions at 0.1 mV of overdrive (our own row) | 0 | 0 | 0 | 0 | met |
 | cmp_level, OUT's departure from its rail (mV, our own row) | at most 50 | 0.25 | 0.08 | 0.27 | met |
 | cmp_off_current, cmp_trim with EN_CMP low and VTRIM floating (nA, our own row) | at most 20 | 0.13 | 0.09 | 2.23 | met |
-| cmp_kick, VREF at a strobe against idle (uV, our own row) | at most 100 | 15.8 | 7.9 | 16.9 | met |
+| cmp_kick, VREF at a strobe against idle (uV, our own row) | at most 100 | 13.9 | 7.1 | 15.2 | met |
 
 The same run prints, with no limit, the supply rejection at 1, 10 and 100 kHz, R3, the output resistance and pole, the rms noise from 0.1 to 10 Hz and from 10 Hz to 100 kHz, and the EN-low supply current; the datasheet gives them.
 

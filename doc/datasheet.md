@@ -69,48 +69,50 @@ Written by scripts/datasheet.py from the values.csv that `signoff run` left in b
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Output voltage, untrimmed | middle code, 40 C, tt | 499.5 | 499.5 | 499.5 | mV | extracted core, bench startup |
-| Output voltage, untrimmed | middle code, each corner's supply and temperature, tt, slow and fast | 498.2 | 499.7 | 506.8 | mV | extracted core, bench startup |
-| Output spread, untrimmed | middle code, 40 C, tt, sigma/mean of 40 samples | 0.6244 | 0.6244 | 0.6244 | % | extracted core, bench trim |
-| Error from 500 mV after trim | best code, 40 C, tt, slow and fast, 20 samples each | 0.002867 | 0.07732 | 0.1766 | % | extracted core, bench trim |
-| Trim step, largest | adjacent codes, relative to VREF, 40 C, tt, slow and fast, 20 samples each | 0.4004 | 0.4041 | 0.4084 | % | extracted core, bench trim |
+| Output voltage, untrimmed | middle code, 40 C, tt | 501.6 | 501.6 | 501.6 | mV | extracted core, bench startup |
+| Output voltage, untrimmed | middle code, each corner's supply and temperature, tt, slow and fast | 499 | 501.6 | 510.6 | mV | extracted core, bench startup |
+| Output spread, untrimmed | middle code, 40 C, tt, sigma/mean of 40 samples | 0.6656 | 0.6656 | 0.6656 | % | extracted core, bench trim |
+| Error from 500 mV after trim | best code, 40 C, tt, slow and fast, 20 samples each | 0.005711 | 0.07722 | 0.1706 | % | extracted core, bench trim |
+| Trim step, largest | adjacent codes, relative to VREF, 40 C, tt, slow and fast, 20 samples each | 0.3737 | 0.3789 | 0.3854 | % | extracted core, bench trim |
 | Trim switch resistance over one step | worst switch, slow | 0.0857 |  | 0.0857 | LSB | trim_ladder schematic alone, bench ladder |
-| Temperature coefficient, box | -40 to 85 C, trimmed at 40 C, tt, slow and fast | 20.72 | 30.31 | 33.99 | ppm/C | extracted core, bench tc |
-| Temperature coefficient, box, stretch goal | -40 to 85 C, trimmed at 40 C, tt | 30.31 | 30.31 | 30.31 | ppm/C | extracted core, bench tc |
-| Line regulation | VDD 1.4 to 1.8 V, middle code, -40 C, tt, slow and fast | 1.143 | 1.44 | 1.574 | mV/V | extracted core, bench line |
-| Line regulation | VDD 1.4 to 1.8 V, middle code, 85 C, tt, slow and fast | 0.2569 | 0.4078 | 0.4545 | mV/V | extracted core, bench line |
-| Lowest supply for VREF within 1 % of its 1.8 V value | middle code, -40 C, tt, slow and fast | 1.149 | 1.187 | 1.243 | V | extracted core, bench line |
-| Lowest supply for VREF within 1 % of its 1.8 V value | middle code, 85 C, tt, slow and fast | 1 | 1.011 | 1.043 | V | extracted core, bench line |
-| Supply rejection | 100 Hz, middle code, tt, slow and fast | 50.09 | 62.01 | 66.86 | dB | extracted core, bench output |
-| Supply rejection | 1 kHz, middle code, tt, slow and fast | 48.04 | 54.13 | 56.3 | dB | extracted core, bench output |
-| Supply rejection | 10 kHz, middle code, tt, slow and fast | 37.6 | 39.12 | 39.47 | dB | extracted core, bench output |
-| Supply rejection | 100 kHz, middle code, tt, slow and fast | 34.37 | 35.41 | 35.71 | dB | extracted core, bench output |
-| Supply current | enabled, 27 C, 1.8 V, tt | 3.885 | 3.885 | 3.885 | uA | extracted core, bench startup |
-| Supply current, EN low | EN held low, each corner's supply and temperature, tt, slow and fast | 0.2206 | 0.6545 | 86.58 | nA | extracted core, bench output |
-| Start-up time to within 1 % | 10 us supply ramp, -40 C, 1.4 V, slow, 10 samples | 161.2 |  | 162.6 | us | extracted core, bench startup |
-| Start-up time to within 1 % | 10 us supply ramp, 85 C, 1.4 V, slow, 10 samples | 153.3 |  | 153.9 | us | extracted core, bench startup |
-| Phase margin, weak generator loop | middle code, tt, slow and fast | 63.45 | 63.45 | 65.4 | deg | extracted core, bench loop |
-| Phase margin, strong generator loop | middle code, tt, slow and fast | 75.6 | 75.6 | 77.57 | deg | extracted core, bench loop |
-| Output resistor R3 | middle code, VREF over the output current, tt, slow and fast | 639.3 | 720.1 | 791.5 | kohm | extracted core, bench output |
-| Output resistance | 1 Hz, middle code, tt, slow and fast | 634.8 | 712 | 777.7 | kohm | extracted core, bench output |
-| Output pole | middle code, 29 pF filter and the bench load, tt, slow and fast | 6.096 | 7.432 | 9.376 | kHz | extracted core, bench output |
-| Output noise density | 10 kHz, middle code, tt | 0.3926 | 0.3926 | 0.3926 | uV/rtHz | extracted core, bench noise |
-| Output noise, rms | 0.1 to 10 Hz, middle code, tt, slow and fast | 15.84 | 15.9 | 16.53 | uV | extracted core, bench noise |
-| Output noise, rms | 10 Hz to 100 kHz, middle code, tt, slow and fast | 62.28 | 72.11 | 82.15 | uV | extracted core, bench noise |
-| Model error, trimmed VREF(T) | -40 to 85 C, tt, slow and fast | 0.2426 | 0.2653 | 0.3221 | mV | model against the extracted core, bench model |
-| Trim step error | one code step of R3 against one unit, tt, slow and fast | 0.003 | 0.0038 | 0.012 | LSB | trim_ladder schematic with the extracted res_array, bench model |
-| Error from 500 mV after the trim search | searched code, 3 sigma of VREF's noise added, 40 C, tt, slow and fast, 4 samples each | 0.07289 | 0.1634 | 0.2224 | % | extracted core, bench search |
-| Error from 500 mV after the trim search, noiseless transient | searched code, 40 C, tt, slow and fast, 4 samples each | 0.02978 | 0.1182 | 0.1775 | % | extracted core, bench search |
-| Error from 500 mV after the trim search, with comparator noise | searched code, 3 sigma of VREF's and cmp_trim's noise added, 40 C, tt, slow and fast, 4 samples each | 0.1349 | 0.2272 | 0.2762 | % | extracted core, bench search |
-| Searched code against the nearest code | sweep of all 64 codes, 40 C, tt, slow and fast, 4 samples each | 0 | 0.25 | 1 | codes | extracted core, bench search |
-| Trim search time | SEARCH high to DONE, 1 MHz clock, 40 C, tt, slow and fast, 4 samples each | 1646 | 1647 | 1647 | us | extracted core, bench search |
+| Temperature coefficient, box | -40 to 85 C, trimmed at 40 C, tt, slow and fast | 21.08 | 21.08 | 30.31 | ppm/C | extracted core, bench tc |
+| Least-TC K of the extractors | from V(SR1) and V(SR2) over -40 to 85 C, tt | 2.575 | 2.575 | 2.575 | - | extracted core, bench tc |
+| Temperature coefficient, box, stretch goal | -40 to 85 C, trimmed at 40 C, tt | 21.08 | 21.08 | 21.08 | ppm/C | extracted core, bench tc |
+| Line regulation | VDD 1.4 to 1.8 V, middle code, -40 C, tt, slow and fast | 0.4432 | 0.7305 | 0.9048 | mV/V | extracted core, bench line |
+| Line regulation | VDD 1.4 to 1.8 V, middle code, 85 C, tt, slow and fast | 0.02363 | 0.04477 | 0.391 | mV/V | extracted core, bench line |
+| Lowest supply for VREF within 1 % of its 1.8 V value | middle code, -40 C, tt, slow and fast | 1.173 | 1.197 | 1.249 | V | extracted core, bench line |
+| Lowest supply for VREF within 1 % of its 1.8 V value | middle code, 85 C, tt, slow and fast | 1 | 1.036 | 1.066 | V | extracted core, bench line |
+| Supply rejection | 100 Hz, middle code, tt, slow and fast | 49.9 | 73.99 | 73.99 | dB | extracted core, bench output |
+| Supply rejection | 1 kHz, middle code, tt, slow and fast | 47.03 | 59.41 | 61.25 | dB | extracted core, bench output |
+| Supply rejection | 10 kHz, middle code, tt, slow and fast | 35.82 | 44.1 | 44.1 | dB | extracted core, bench output |
+| Supply rejection | 100 kHz, middle code, tt, slow and fast | 31.57 | 44.15 | 44.15 | dB | extracted core, bench output |
+| Supply current | enabled, 27 C, 1.8 V, tt | 3.778 | 3.778 | 3.778 | uA | extracted core, bench startup |
+| Supply current, EN low | EN held low, each corner's supply and temperature, tt, slow and fast | 0.1771 | 0.5813 | 73.84 | nA | extracted core, bench output |
+| Start-up time to within 1 % | 10 us supply ramp, -40 C, 1.4 V, slow, 10 samples | 178.6 |  | 183.6 | us | extracted core, bench startup |
+| Start-up time to within 1 % | 10 us supply ramp, 85 C, 1.4 V, slow, 10 samples | 163.6 |  | 164.1 | us | extracted core, bench startup |
+| Start-up time to within 1 % from the zero-current state | supply up, output cascode gates at VDD, then at VSS, tt, slow and fast | 93.83 | 117.3 | 186.1 | us | extracted core, bench zero_state |
+| Phase margin, weak generator loop | middle code, tt, slow and fast | 64.83 | 64.83 | 71.76 | deg | extracted core, bench loop |
+| Phase margin, strong generator loop | middle code, tt, slow and fast | 70.44 | 72.14 | 72.22 | deg | extracted core, bench loop |
+| Output resistor R3 | middle code, a replica held at 500 mV, tt, slow and fast | 685.1 | 771.7 | 848.3 | kohm | extracted core, bench output |
+| Output resistance | 1 Hz, middle code, tt, slow and fast | 685 | 771.5 | 846.9 | kohm | extracted core, bench output |
+| Output pole | middle code, 29 pF filter and the bench load, tt, slow and fast | 5.442 | 6.809 | 8.657 | kHz | extracted core, bench output |
+| Output noise density | 10 kHz, middle code, tt | 0.391 | 0.391 | 0.391 | uV/rtHz | extracted core, bench noise |
+| Output noise, rms | 0.1 to 10 Hz, middle code, tt, slow and fast | 17.61 | 18.31 | 19.36 | uV | extracted core, bench noise |
+| Output noise, rms | 10 Hz to 100 kHz, middle code, tt, slow and fast | 61.89 | 72.02 | 81.77 | uV | extracted core, bench noise |
+| Model error, trimmed VREF(T) | -40 to 85 C, tt, slow and fast | 0.2084 | 0.23 | 0.23 | mV | model against the extracted core, bench model |
+| Trim step error | one code step of R3 against one unit, tt, slow and fast | 0.0028 | 0.0036 | 0.0111 | LSB | trim_ladder schematic with the extracted res_array, bench model |
+| Error from 500 mV after the trim search | searched code, 3 sigma of VREF's noise added, 40 C, tt, slow and fast, 4 samples each | 0.07949 | 0.1299 | 0.2051 | % | extracted core, bench search |
+| Error from 500 mV after the trim search, noiseless transient | searched code, 40 C, tt, slow and fast, 4 samples each | 0.03637 | 0.08465 | 0.1601 | % | extracted core, bench search |
+| Error from 500 mV after the trim search, with comparator noise | searched code, 3 sigma of VREF's and cmp_trim's noise added, 40 C, tt, slow and fast, 4 samples each | 0.1287 | 0.1937 | 0.2972 | % | extracted core, bench search |
+| Searched code against the nearest code | sweep of all 64 codes, 40 C, tt, slow and fast, 4 samples each | 0 | 0 | 0 | codes | extracted core, bench search |
+| Trim search time | SEARCH high to DONE, 1 MHz clock, 40 C, tt, slow and fast, 4 samples each | 1647 | 1647 | 1647 | us | extracted core, bench search |
 | Half segment error | its step against half a unit, tt, slow and fast | 4.345e-05 | 4.345e-05 | 0.0001311 | LSB | trim_ladder schematic alone, bench ladder |
 | Comparator residual offset | after auto-zero, VTRIM trip point, tt and slow, 3sigma of 40 samples | -32.34 | -12.55 | 2.947 | uV | cmp_trim schematic alone, bench cmp_offset |
 | Comparator wrong decisions | 0.1 mV of overdrive, both signs, in the search's timing, tt, slow and fast | 0 | 0 | 0 | decisions | cmp_trim schematic alone, bench cmp_decision |
 | Comparator output, departure from its rail | held between STROBEs, tt, slow and fast | 0.07691 | 0.2499 | 0.266 | mV | cmp_trim schematic alone, bench cmp_decision |
 | Comparator supply current, off | EN_CMP low, VTRIM floating, tt, slow and fast | 0.08515 | 0.1304 | 2.226 | nA | cmp_trim schematic alone, bench cmp_decision |
 | Comparator supply current, searching | over one 274 us decision, tt, slow and fast | 1.719 | 3.425 | 3.425 | uA | cmp_trim schematic alone, bench cmp_decision |
-| Disturbance of VREF by the comparator | at each strobe, VTRIM at VREF's own value, tt, slow and fast | 7.945 | 15.79 | 16.92 | uV | extracted core, bench cmp_kick |
+| Disturbance of VREF by the comparator | at each strobe, VTRIM at VREF's own value, tt, slow and fast | 7.143 | 13.9 | 15.24 | uV | extracted core, bench cmp_kick |
 | Search logic, failed checks | against the model, comparator offset 0.25 mV | 0 | 0 | 0 | checks | gayvar_trim RTL in Icarus, bench trim_logic |
 | Search logic, checks run | every target code, aborts and resets | 6.794e+05 | 6.794e+05 | 6.794e+05 | checks | gayvar_trim RTL in Icarus, bench trim_logic |
 | Search logic, unknown output bits | after RST_N, CLK held and running | 0 | 0 | 0 | bits | gayvar_trim RTL in Icarus, bench trim_reset |
@@ -126,16 +128,17 @@ Written by scripts/datasheet.py from the values.csv that `signoff run` left in b
 | Search logic, antenna pins |  | 0 | 0 | 0 | pins | gayvar_trim routed by the stock flow, OpenROAD timing, bench trim_flow |
 | Search logic, standard cells | taps and buffers included, fill excluded | 335 | 335 | 335 | cells | gayvar_trim routed by the stock flow, OpenROAD timing, bench trim_flow |
 | Search logic, cell area |  | 2556 | 2556 | 2556 | um2 | gayvar_trim routed by the stock flow, OpenROAD timing, bench trim_flow |
-| Start-up time to within 1 % | 10 us supply ramp, fs_hot, 10 samples | 141.3 |  | 150 | us | extracted core, bench startup |
-| Line regulation | VDD 1.4 to 1.8 V, middle code, sf_hot_high and ff_hot_highres | 0.3938 |  | 0.4199 | mV/V | extracted core, bench line |
-| Least V_DS past V_DSsat in the core | devices not diode-connected, V_DSsat = U_T (sqrt(1 + i_f) + 3), slow | 95.17 |  | 95.17 | mV | schematic, bench headroom |
-| Fall of VREF from 1.8 to 1.3 V | middle code, slow | 0.2474 |  | 0.2474 | % | schematic, bench headroom |
-| ctat_weak extractor error | V(SR) against a replica M4, tt, slow and fast | -0.02263 | -0.0007713 | -0.0003207 | mV | drawn cell alone, extracted, bench extractor |
-| ctat_strong extractor error | V(SR) against a replica M4, tt, slow and fast | -0.02452 | -0.01137 | -0.01061 | mV | drawn cell alone, extracted, bench extractor |
-| Weak M4 g_m/I_D, share of its weak-inversion plateau | in the reference, against one M4 unit at 1 pA, -40 C, tt, slow and fast | 85.19 | 85.69 | 86.03 | % | schematic, bench inversion |
-| Weak M4 g_m/I_D, share of its weak-inversion plateau | in the reference, against one M4 unit at 1 pA, 85 C, tt, slow and fast | 93.64 | 93.71 | 93.73 | % | schematic, bench inversion |
-| Resistor ratio, wiring check | R2/R1 and R3/R1 against their unit counts, tt, slow and fast | 2.465e-10 | 5.921e-10 | 5.921e-10 | % | drawn cell alone, extracted, bench res_array_ratio |
-| mirror_sub output current spread | a2 I2 - a1 I1 into 500 mV, the generators' tt currents, tt, sigma/mean of 40 samples | 0.4566 | 0.4566 | 0.4566 | % | drawn cell alone, extracted, bench mirror |
+| Start-up time to within 1 % | 10 us supply ramp, fs_hot, 10 samples | 151 |  | 159.4 | us | extracted core, bench startup |
+| Line regulation | VDD 1.4 to 1.8 V, middle code, sf_hot_high and ff_hot_highres | 0.005248 |  | 0.4369 | mV/V | extracted core, bench line |
+| Least V_DS past V_DSsat in the core | devices not diode-connected, V_DSsat = U_T (sqrt(1 + i_f) + 3), slow | 81.26 |  | 81.26 | mV | schematic, bench headroom |
+| Fall of VREF from 1.8 to 1.3 V | middle code, slow | 0.2368 |  | 0.2368 | % | schematic, bench headroom |
+| ctat_weak extractor error | V(SR) against a replica M4, tt, slow and fast | -0.02393 | -0.0008125 | -0.0003261 | mV | drawn cell alone, extracted, bench extractor |
+| ctat_strong extractor error | V(SR) against a replica M4, tt, slow and fast | -0.02963 | -0.0138 | -0.01276 | mV | drawn cell alone, extracted, bench extractor |
+| Weak M4 g_m/I_D, share of its weak-inversion plateau | in the reference, against one M4 unit at 1 pA, -40 C, tt, slow and fast | 85.47 | 85.97 | 86.3 | % | schematic, bench inversion |
+| Weak M4 g_m/I_D, share of its weak-inversion plateau | in the reference, against one M4 unit at 1 pA, 85 C, tt, slow and fast | 93.8 | 93.87 | 93.9 | % | schematic, bench inversion |
+| Resistor ratio, wiring check | R2/R1 and R3/R1 against their unit counts, tt, slow and fast | 2.635e-10 | 4.188e-10 | 4.188e-10 | % | drawn cell alone, extracted, bench res_array_ratio |
+| mirror_sub output current spread | a2 I2 - a1 I1 into 500 mV, the generators' tt currents, tt, sigma/mean of 40 samples | 0.4569 | 0.4569 | 0.4569 | % | drawn cell alone, extracted, bench mirror |
+| mirror_sub output error, change over temperature | -40, 27 and 85 C, the generators' tt currents held, tt, slow and fast | 0.01124 | 0.01124 | 0.03297 | % | drawn cell alone, extracted, bench mirror |
 
 <!-- end table -->
 
