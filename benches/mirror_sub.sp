@@ -21,9 +21,13 @@ VA2 da2 drain_a2 0
 IA2 drain_a2 0 977n
 IB2 db2 0 233n
 
-* M2a of each generator on NB, and S held at its loop voltage
-XM2A1 nb1 nb1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=2 m=2
-XM2A2 nb2 nb2 0 0 sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=4 m=4
+* M2a of each generator on NB, one instance a unit so that each unit draws its own mismatch, and S held at its loop voltage
+XM2A1_1 nb1 nb1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+XM2A1_2 nb1 nb1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+XM2A2_1 nb2 nb2 0 0 sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XM2A2_2 nb2 nb2 0 0 sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XM2A2_3 nb2 nb2 0 0 sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XM2A2_4 nb2 nb2 0 0 sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 VS1 hold1 0 0.645
 RS1 s1 hold1 1k
 VS2 hold2 0 0.994

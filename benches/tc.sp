@@ -119,6 +119,9 @@ if (k_least le 1.5005) or (k_least ge 3.4995)
   echo "note: the least-TC K lies at an end of the search"
   let k_least = 0
 end
+if failed > 0
+  let k_least = 0
+end
 let tc_code = $code
 let vref_cold_mv = vrefs[0]*1000
 let vref_hot_mv = vrefs[length(vrefs) - 1]*1000
