@@ -494,3 +494,10 @@ filter and are not built yet).
      - The design table maps the corners from exact-mirror figures and gives
        each point's tt-to-fast slope spread (+13.5 uV/C at the chosen point).
      - tc rows: 21.1, 29.3 and 30.3 ppm/C at tt, slow and fast.
+   * - -
+     - The datasheet's notes kept an earlier landing's R3, pole, supply
+       rejection and search figures, and claimed EN-low VREF below 50 mV at
+       fs_hot.
+     - minor
+     - Notes and search budget follow the electrical table's run.
+     - output and search benches.

@@ -90,7 +90,7 @@ starts at 100000 and EN_CMP rises. Each decision then takes 274 cycles:
      - What happens
    * - settle
      - 256
-     - VREF settles with R3 and the 29 pF filter, about 8 time constants at slow
+     - VREF settles with R3 and the 29 pF filter, 8.7 time constants at slow
    * - auto-zero
      - 8
      - AZ high: cmp_trim nulls its offset with both inputs on VREF
@@ -139,23 +139,23 @@ largest step, plus what moves the decision. The table lists each term at 40 C.
      - Figure, and its run
    * - half the largest step
      - 0.205 %
-     - 0.204 %, from the largest step of 0.408 % (bench trim, 20 samples at each corner, fast sample 14)
+     - 0.193 %, from the largest step of 0.385 % (bench trim, 20 samples at each corner, fast sample 3)
    * - comparator residual offset, 3 sigma
      - 0.05 %
      - 0.0065 %, from -32.3 uV, the mean less 3 sigma of 40 samples at slow (bench cmp_offset); no sample of 200 outside CI went past -34.2 uV
    * - VREF's own noise, 3 sigma
      - 0.06 %
-     - 0.043 to 0.048 %, from 71.4 to 79.9 uV rms from 0.1 Hz to 100 kHz (bench search's .noise at the middle code, 12 samples)
+     - 0.043 to 0.048 %, from 71.9 to 80.3 uV rms from 0.1 Hz to 100 kHz (bench search's .noise at the middle code, 12 samples)
    * - the half segment's error
      - 0.01 %
      - 0.00005 %, from 0.00013 LSB at slow (bench ladder)
    * - settling after 256 cycles
      - 0.01 %
-     - under 0.001 %: the output pole of 6.10 kHz at slow (bench output) is a time constant of 26 us, so 256 us is 9.8 of them, and a change of 32 steps (12.8 %) leaves 0.0007 %
+     - 0.002 %: the output pole of 5.44 kHz at slow (bench output) is a time constant of 29 us, so 256 us is 8.7 of them, and a change of 32 steps (12.8 %) leaves 0.002 %
 
 The row search_error is judged on four samples a corner, so its margin comes
 from this sum rather than from the draw. Added in full, not by root-sum-square,
-the terms give at most 0.204 + 0.007 + 0.048 + 0.001 = 0.26 %, where the
+the terms give at most 0.193 + 0.007 + 0.048 + 0.002 = 0.25 %, where the
 largest step is the worst of 60 samples of bench trim and the offset the worst
 of 200 samples of bench cmp_offset, so no sample of the same corners can miss
 0.3 % through these terms. The comparator's noise, below, is outside this sum.
@@ -173,9 +173,9 @@ noise by root-sum-square in a stretch row (search_error_both_noises), but it
 gates nothing. Over the 12 samples below it reads 136 to 248 uV rms, and the
 holds' kT/C would add about 30 uV by hand (64 uV on each 1 pF hold, a third
 of it at the input, two holds). With both noises the worst error is
-0.276 % (tt, sample 1), against 0.222 % with VREF's noise alone and 0.177 %
-noiseless. The comparator's noise is then the largest random term, about
-twice VREF's, and a narrower bandwidth in its gain stages would cut it.
+0.297 % (fast, sample 2), against 0.189 % with VREF's noise alone and 0.141 %
+noiseless. The comparator's noise is then the largest random term, two to
+three times VREF's, and a narrower bandwidth in its gain stages would cut it.
 
 Results
 -------
@@ -183,7 +183,7 @@ Results
 The figures come from bench search in the CI run of this landing: 40 C,
 mismatch samples 1 to 4 at tt, slow and fast, with ctat_weak, ctat_strong,
 mirror_sub and res_array extracted and trim_ladder, startup and cmp_trim as
-schematics. Every search ended with DONE 1646.5 to 1647.1 us after SEARCH
+schematics. Every search ended with DONE 1646.5 to 1647.2 us after SEARCH
 rose, with FAIL and RANGE low, and the reference inside its window.
 
 .. list-table::
@@ -197,95 +197,92 @@ rose, with FAIL and RANGE low, and the reference inside its window.
      - With both noises (%)
      - cmp_trim noise estimate (uV rms)
    * - tt, 1
-     - 32
-     - 31
-     - 0.177
-     - 0.222
-     - 0.276
+     - 35
+     - 35
+     - 0.160
+     - 0.205
+     - 0.259
      - 147
    * - tt, 2
-     - 30
-     - 30
-     - 0.121
-     - 0.167
-     - 0.249
+     - 29
+     - 29
+     - 0.037
+     - 0.082
+     - 0.165
      - 199
    * - tt, 3
-     - 34
-     - 34
-     - 0.064
-     - 0.109
-     - 0.175
+     - 32
+     - 32
+     - 0.104
+     - 0.149
+     - 0.215
      - 169
    * - tt, 4
-     - 30
-     - 30
-     - 0.110
-     - 0.155
-     - 0.209
+     - 32
+     - 32
+     - 0.038
+     - 0.083
+     - 0.136
      - 146
    * - slow, 1
-     - 28
-     - 28
-     - 0.047
-     - 0.090
-     - 0.139
+     - 30
+     - 30
+     - 0.036
+     - 0.079
+     - 0.129
      - 136
    * - slow, 2
-     - 27
-     - 27
-     - 0.030
-     - 0.073
-     - 0.135
+     - 25
+     - 25
+     - 0.046
+     - 0.090
+     - 0.151
      - 160
    * - slow, 3
-     - 31
-     - 31
-     - 0.096
-     - 0.139
-     - 0.195
+     - 27
+     - 27
+     - 0.127
+     - 0.170
+     - 0.226
      - 149
    * - slow, 4
-     - 26
-     - 26
-     - 0.105
-     - 0.148
-     - 0.199
+     - 28
+     - 28
+     - 0.070
+     - 0.114
+     - 0.164
      - 138
    * - fast, 1
-     - 33
-     - 33
-     - 0.139
-     - 0.186
-     - 0.250
+     - 37
+     - 37
+     - 0.042
+     - 0.090
+     - 0.153
      - 167
    * - fast, 2
      - 32
      - 32
-     - 0.082
-     - 0.130
-     - 0.238
+     - 0.141
+     - 0.189
+     - 0.297
      - 248
    * - fast, 3
-     - 36
-     - 36
-     - 0.057
-     - 0.105
-     - 0.191
+     - 34
+     - 34
+     - 0.087
+     - 0.135
+     - 0.221
      - 208
    * - fast, 4
-     - 32
-     - 32
-     - 0.120
-     - 0.168
-     - 0.230
+     - 35
+     - 35
+     - 0.104
+     - 0.152
+     - 0.214
      - 165
 
-In 11 of the 12 samples the search found the code that the sweep of all 64
-codes gives as nearest. In tt sample 1 codes 31 and 32 lay 0.169 % and
-0.177 % from 500 mV, 40 uV apart in VREF, and the search took 32; the
-comparator's offset at tt is -13 uV on average, and a tie that close is
-decided by its offset and noise either way. Either code is within budget.
+In each of the 12 samples the search found the code that the sweep of all 64
+codes gives as nearest.
 
 How the search is checked
 -------------------------

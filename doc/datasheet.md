@@ -189,9 +189,9 @@ The code is found once, at production test, by the on-chip search. The test proc
 4. Wait for DONE, 1.65 ms after SEARCH at 1 MHz (1.92 ms where the result is code 0), and read CODE5..0. Read FAIL and RANGE too: FAIL means that EN fell during the search, and RANGE that the part needs a code beyond the ladder's reach.
 5. Store CODE where TRIM_IN reads it (fuses or a register) and drop SEARCH. TRIM follows TRIM_IN at once, HALF falls, and VREF settles to the stored code within about 300 us.
 
-On transistors (bench search, 40 C, mismatch samples 1 to 4 at tt, slow and fast, extracted core with trim_ladder, startup and cmp_trim as schematics and gayvar_trim's RTL in the loop) every search ended 1646.5 to 1647.1 us after SEARCH rose, and VREF at the found code in normal use lay 0.030 to 0.177 % from 500 mV in the noiseless transient. With three times VREF's rms noise (71 to 80 uV from 0.1 Hz to 100 kHz, .noise) added in full, the error is 0.073 to 0.222 %, against our own limit of 0.3 %; with cmp_trim's estimated noise as well it is at most 0.276 %. In 11 of the 12 samples the search found the code that a sweep of all 64 codes gives as nearest, and in the twelfth it took the neighbour of a near-tie, 0.008 % farther from 500 mV. doc/trim_search.rst gives each sample.
+On transistors (bench search, 40 C, mismatch samples 1 to 4 at tt, slow and fast, extracted core with trim_ladder, startup and cmp_trim as schematics and gayvar_trim's RTL in the loop) every search ended 1646.5 to 1647.2 us after SEARCH rose, and VREF at the found code in normal use lay 0.036 to 0.160 % from 500 mV in the noiseless transient. With three times VREF's rms noise (72 to 80 uV from 0.1 Hz to 100 kHz, .noise) added in full, the error is 0.079 to 0.205 %, against our own limit of 0.3 %; with cmp_trim's estimated noise as well it is at most 0.297 %. In each of the 12 samples the search found the code that a sweep of all 64 codes gives as nearest. doc/trim_search.rst gives each sample.
 
-During the search the ladder's half segment is bypassed, so VREF sits half a step below its normal value, and the search's floor code is the code nearest 500 mV in normal use. Each code adds one unit to the 246 units of R3 and its half unit. The code is static in normal use. Hold it in fuses or a register that is set before EN rises; a code that changes while the reference runs was not simulated outside the search.
+During the search the ladder's half segment is bypassed, so VREF sits half a step below its normal value, and the search's floor code is the code nearest 500 mV in normal use. Each code adds one unit to the 266 units of R3's fixed part and its half unit. The code is static in normal use. Hold it in fuses or a register that is set before EN rises; a code that changes while the reference runs was not simulated outside the search.
 
 ![Trim search on transistors at tt, 40 C, mismatch sample 1: VREF against VTRIM, the trial code, the search pins, and the first decision; bench search, extracted core with trim_ladder, startup and cmp_trim as schematics and gayvar_trim's RTL in Icarus](plots/search.png)
 
@@ -199,17 +199,17 @@ During the search the ladder's half segment is bypassed, so VREF sits half a ste
 
 ### EN and power-up
 
-VREF is within 1 % of its final value 200 us after EN is high and VDD has reached 1.4 V, at every corner, temperature and mismatch sample that was simulated. The typical start takes about 100 us (the model bench's EN-edge run at tt, extracted core). A supply ramp with EN already high needs no EN edge. With EN low the generators, the mirror and the start-up kicks are off, VREF falls toward 0 through R3 (below 50 mV at every corner, which bench output checks), and the supply current is leakage only: 0.65 nA at tt, 0.22 nA at slow and 86.6 nA at fast, cmp_trim included (bench output, a settled transient with EN held low, extracted core), and about 0.27 uA at fs, 1.4 V and 85 C (bench startup of the crossings, 99 us after EN falls, extracted core, in the previous landing's run). With EN high and no search, cmp_trim adds 0.13 nA at tt, 0.09 nA at slow and 2.2 nA at fast (bench cmp_decision, EN_CMP low and VTRIM floating). Every EN rising edge restarts the reference through its kicks, and a pulse of EN low as short as 2 us is followed by a full restart.
+VREF is within 1 % of its final value 200 us after EN is high and VDD has reached 1.4 V, at every corner, temperature and mismatch sample that was simulated. The typical start takes about 100 us (the model bench's EN-edge run at tt, extracted core). A supply ramp with EN already high needs no EN edge. With EN low the generators, the mirror and the start-up kicks are off, VREF falls toward 0 through R3 (below 50 mV at tt, slow and fast, which bench output checks; at fs, 1.4 V and 85 C the lvt mirror's leakage into R3 holds it above 50 mV), and the supply current is leakage only: 0.58 nA at tt, 0.18 nA at slow and 73.8 nA at fast, cmp_trim included (bench output, a settled transient with EN held low, extracted core), and about 0.26 uA at fs, 1.4 V and 85 C (bench startup of the crossings, 99 us after EN falls, 10 samples, extracted core). With EN high and no search, cmp_trim adds 0.13 nA at tt, 0.09 nA at slow and 2.2 nA at fast (bench cmp_decision, EN_CMP low and VTRIM floating). Every EN rising edge restarts the reference through its kicks, and a pulse of EN low as short as 2 us is followed by a full restart.
 
 ### Load
 
-VREF comes from a current into R3, which is 639 kohm at fast, 720 kohm at tt and 792 kohm at slow at the middle code (VREF over the output current, 0.78, 0.69 and 0.64 uA). The output devices' own resistance lies across it, so the output resistance that a load sees is about 1 % lower: 635, 712 and 778 kohm at 1 Hz. VREF is designed for a MOSFET gate load, such as the nfet_01v8 input pair of the bias generator or ADC with up to about 100 fF of wire, as in every bench. Any DC load current shifts VREF by the current times the output resistance: 1 nA is 0.64 to 0.78 mV, or up to 0.16 %. A resistive or leaky load needs a buffer.
+VREF comes from a current into R3, which is 685 kohm at fast, 772 kohm at tt and 848 kohm at slow at the middle code (a replica of res_array and trim_ladder at that code, held at 500 mV). The output current is VREF over R3: 0.73, 0.65 and 0.60 uA, with VREF at 499.0, 501.6 and 510.7 mV. The output devices' own resistance lies across R3, so the output resistance that a load sees is at most 0.2 % lower: 685, 772 and 847 kohm at 1 Hz. VREF is designed for a MOSFET gate load, such as the nfet_01v8 input pair of the bias generator or ADC with up to about 100 fF of wire, as in every bench. Any DC load current shifts VREF by the current times the output resistance: 1 nA is 0.69 to 0.85 mV, or up to 0.17 %. A resistive or leaky load needs a buffer.
 
-The 29 pF filter capacitor, as the kit models it at each corner, the bench load and the wiring put 26.7 pF on VREF at fast, 30.1 pF at tt and 33.6 pF at slow. With the output resistance they set the output pole at 9.38 kHz, 7.43 kHz and 6.10 kHz, and a load capacitance adds to them and lowers the pole. These figures come from bench output at each corner on the extracted core (ctat_weak, ctat_strong, mirror_sub and res_array extracted, trim_ladder, startup and cmp_trim as schematics).
+The 29 pF filter capacitor, as the kit models it at each corner, the bench load and the wiring put 26.8 pF on VREF at fast, 30.3 pF at tt and 34.5 pF at slow. With the output resistance they set the output pole at 8.66 kHz, 6.81 kHz and 5.44 kHz, and a load capacitance adds to them and lowers the pole. These figures come from bench output at each corner on the extracted core (ctat_weak, ctat_strong, mirror_sub and res_array extracted, trim_ladder, startup and cmp_trim as schematics), the capacitance from the output resistance and the pole of the same run.
 
 ### Supply
 
-VREF stays within 1 % of its 1.8 V value down to 1.24 V at slow and -40 C, the worst case, and down to 1.00 to 1.19 V at the other corners and temperature ends (bench line, extracted core). Its supply rejection at the middle code is 50.1 to 66.9 dB at 100 Hz, 48.0 to 56.3 dB at 1 kHz, 37.6 to 39.5 dB at 10 kHz and 34.4 to 35.7 dB at 100 kHz over tt, slow and fast (bench output, extracted core). Up to 10 kHz it is lowest at slow, where the supply is 1.4 V.
+VREF stays within 1 % of its 1.8 V value down to 1.25 V at slow and -40 C, the worst case, and down to 1.00 to 1.20 V at the other corners and temperature ends (bench line, extracted core). Its supply rejection at the middle code is 49.9 to 74.0 dB at 100 Hz, 47.0 to 61.3 dB at 1 kHz, 35.8 to 44.1 dB at 10 kHz and 31.6 to 44.1 dB at 100 kHz over tt, slow and fast (bench output, extracted core). At each of these frequencies it is lowest at slow, where the supply is 1.4 V.
 
 ## Not characterised
 
