@@ -27,6 +27,15 @@ Xload vref 0 vref_load
 + v(xdut.xcore.da1)={start_da1} v(xdut.xcore.db1)={start_db1} v(xdut.xcore.nb1)={start_nb1}
 + v(xdut.xcore.sr1)={start_sr1} v(xdut.xcore.da2)={start_da2} v(xdut.xcore.db2)={start_db2}
 + v(xdut.xcore.nb2)={start_nb2} v(xdut.xcore.sr2)={start_sr2}
+* the mirror's own nodes, its cascode drains, follower amplifiers and flip, without which
+* every code falls back to gmin stepping
+.param start_mp1=0 start_mp2=0 start_mvc1=0 start_mvc2=0 start_mf=0 start_mza=0 start_mzb=0 start_mu1=0
++ start_mw1=0 start_mx1=0 start_mt1=0 start_mu2=0 start_mw2=0 start_mx2=0 start_mt2=0
+.nodeset v(xdut.xcore.xmirror.p1)={start_mp1} v(xdut.xcore.xmirror.p2)={start_mp2} v(xdut.xcore.xmirror.vc1)={start_mvc1}
++ v(xdut.xcore.xmirror.vc2)={start_mvc2} v(xdut.xcore.xmirror.f)={start_mf} v(xdut.xcore.xmirror.za)={start_mza}
++ v(xdut.xcore.xmirror.zb)={start_mzb} v(xdut.xcore.xmirror.u1)={start_mu1} v(xdut.xcore.xmirror.w1)={start_mw1}
++ v(xdut.xcore.xmirror.x1)={start_mx1} v(xdut.xcore.xmirror.t1)={start_mt1} v(xdut.xcore.xmirror.u2)={start_mu2}
++ v(xdut.xcore.xmirror.w2)={start_mw2} v(xdut.xcore.xmirror.x2)={start_mx2} v(xdut.xcore.xmirror.t2)={start_mt2}
 
 .control
 set num_threads=1
@@ -57,6 +66,10 @@ let start_nb2 = v(xdut.xcore.nb2)
 alterparam start_nb2 = $&start_nb2
 let start_sr2 = v(xdut.xcore.sr2)
 alterparam start_sr2 = $&start_sr2
+foreach node p1 p2 vc1 vc2 f za zb u1 w1 x1 t1 u2 w2 x2 t2
+  let node_v = v(xdut.xcore.xmirror.$node)
+  alterparam start_m$node = $&node_v
+end
 set start = "$&start_vref"
 reset
 option klu

@@ -501,3 +501,10 @@ filter and are not built yet).
      - minor
      - Notes and search budget follow the electrical table's run.
      - output and search benches.
+   * - -
+     - In CI the search's sweep deck ran past the scripts' own 20-minute
+       limit: with the followers, every code fell back to gmin stepping.
+     - serious
+     - Nodesets on the mirror's own nodes; the scripts limit no run by
+       seconds.
+     - trim, tc and search benches at tt.

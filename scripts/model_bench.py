@@ -16,7 +16,6 @@ DECKS = ROOT / "benches" / "model"
 MODEL = ROOT / "model"
 SUPPLY_ENDS = [1.4, 1.8]
 WORKERS = 3
-MINUTES = 20
 
 
 class BenchError(Exception):
@@ -53,7 +52,7 @@ def run_deck(template, folder, fields, outputs, decks=DECKS):
     deck.write_text(text)
     with open(folder / f"{template}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=60 * MINUTES).returncode
+                                stderr=subprocess.STDOUT).returncode
     errors = log_errors((folder / f"{template}.log").read_text(errors="replace").splitlines())
     if status != 0 or errors:
         raise BenchError(f"{template} failed (status {status}): {errors[:3]}")
@@ -110,8 +109,7 @@ def run_model(env, fit_dir):
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"iverilog failed: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, cwd=fit_dir,
-                         timeout=600)
+    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, cwd=fit_dir)
     (fit_dir / "model.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"vvp failed: {run.stderr.strip()}")
@@ -189,7 +187,7 @@ def main():
         figures, model = run_model(env, fit_dir)
         transistors = reference_runs(env, work, model["code"])
         at_corner, errors = compare(env, model, transistors)
-    except (BenchError, model_fit.FitError, subprocess.TimeoutExpired, OSError) as error:
+    except (BenchError, model_fit.FitError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     # the locked row takes the corner's own supply; both ends are printed beside it

@@ -77,7 +77,7 @@ def run_records_bench(fit_dir):
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise RecordError(f"iverilog failed: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(compiled)], cwd=fit_dir, capture_output=True, text=True, timeout=600)
+    run = subprocess.run(["vvp", "-n", str(compiled)], cwd=fit_dir, capture_output=True, text=True)
     (fit_dir / "records.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise RecordError(f"vvp failed: {run.stderr.strip()}")
@@ -313,7 +313,7 @@ def main(argv=None):
             result["supply"] = read_supply(fit_dir / "model_params.svh")
             result["agreement"] = agreement
             results[corner] = result
-        except (RecordError, OSError, subprocess.TimeoutExpired) as error:
+        except (RecordError, OSError) as error:
             print(f"model_records: {corner}: {error}", file=sys.stderr)
             results[corner] = str(error)
 

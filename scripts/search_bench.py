@@ -1,7 +1,6 @@
 """Search bench at one corner and sample: gayvar_trim's search on transistors against every code."""
 
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -153,7 +152,7 @@ def main():
         sweep = model_fit.read_columns(folders["sweep"] / "sweep.dat", ["v(vref)", "quiet", "alive"], CODES)
         result = figures(read_search(folders["search"] / "search.dat"), sweep,
                          printed(log, "code0_mv") / 1e3, printed(log, "vn_search_uv"), cmp_noise_uv)
-    except (SearchError, model_bench.BenchError, model_fit.FitError, subprocess.TimeoutExpired, OSError) as error:
+    except (SearchError, model_bench.BenchError, model_fit.FitError, OSError) as error:
         print(f"search bench: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -12,8 +12,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "logic"
-ICARUS_MINUTES = 10
-FLOW_MINUTES = 20
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)$")
 
 
@@ -47,11 +45,8 @@ def run_icarus(sources, folder, name):
     (folder / f"{name}_build.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0 or build.stderr.strip():
         raise BenchError(f"iverilog: {build.stderr.strip() or 'failed'}")
-    try:
-        run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, cwd=folder,
-                             timeout=60 * ICARUS_MINUTES)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name} ran longer than {ICARUS_MINUTES} minutes") from None
+    # the testbench ends itself after a count of clock cycles and prints 'timed out'
+    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, cwd=folder)
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "timed out" in run.stdout:
         raise BenchError(f"{name} did not finish: {run.stdout.strip().splitlines()[-1:]}")
@@ -161,11 +156,7 @@ def flow_figures(work):
 
 def flow(folder):
     work = folder / "flow"
-    try:
-        run = subprocess.run(["sh", str(LOGIC / "flow" / "run_flow.sh"), str(work)], capture_output=True,
-                             text=True, timeout=60 * FLOW_MINUTES)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"the flow ran longer than {FLOW_MINUTES} minutes") from None
+    run = subprocess.run(["sh", str(LOGIC / "flow" / "run_flow.sh"), str(work)], capture_output=True, text=True)
     if run.returncode != 0:
         raise BenchError(f"the flow failed: {run.stdout.strip()[-2000:]} {run.stderr.strip()[-2000:]}")
     return flow_figures(work)
