@@ -31,8 +31,10 @@ Fix
   tail T of each) and the flip (F, ZA, ZB), from the same first operating
   point, by one ``foreach`` loop of ``alterparam``.
 - The scripts set no time limit of their own. A run that never ends is
-  still stopped, and fails, at signoff's limit for each bench run; the
-  Icarus testbench ends itself after a fixed simulated time.
+  still stopped, and fails, at signoff's limit for each bench run, which
+  the model and search benches raise from 30 to 60 minutes, since their
+  runs took 15 and 18 minutes at most in 767c44d's CI run here. The Icarus
+  testbench ends itself after a fixed simulated time.
 
 Runs, one thread each, on this machine with little else running, against
 the CI run on this machine (loaded, eight configurations side by side):
