@@ -45,7 +45,7 @@ def run_icarus(sources, folder, name):
     (folder / f"{name}_build.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0 or build.stderr.strip():
         raise BenchError(f"iverilog: {build.stderr.strip() or 'failed'}")
-    # the testbench ends itself after a count of clock cycles and prints 'timed out'
+    # each testbench ends itself after a fixed simulated time, printing 'timed out'
     run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, cwd=folder)
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "timed out" in run.stdout:

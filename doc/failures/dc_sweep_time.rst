@@ -20,7 +20,7 @@ Fix
 
 The configurations run ngspice with the KLU solver, which halves the time of
 each solve on the extracted netlists (4 codes of bench trim: 43.9 against
-21.4 s) and gives the same figures to the printed digit. The fallbacks stayed until the
-decks took nodesets on the mirror's own nodes as well, its cascode drains,
-follower amplifiers and flip; then one trim sample steps once (failure note
-"Search bench stopped by its own time limit in CI").
+21.4 s) and gives the same figures to the printed digit. The fallbacks
+stayed until the decks took nodesets on the mirror's own nodes as well, its
+cascode drains, follower amplifiers and flip; then one trim sample steps
+once (failure note "Search bench stopped by its own time limit in CI").

@@ -247,4 +247,4 @@ A whole sign-off is `signoff run signoff/NAME.toml` from the project's root for 
 
 Every row, cell and fault of the specification is built, and so is the production trim search. The low-noise output filter follows in later work, as the specification says. trim_ladder, startup and cmp_trim are not drawn yet. Yosys does not synthesise the model's real-valued module, since its front end takes no run-time real; it synthesises the model's start-up timer, and Verilator's lint elaborates the whole file (doc/model.rst). The datasheet lists what is not characterised.
 
-Three aims of our own are not reached on this landing. The TC aim of 15, 15 and 25 ppm/C is missed at slow and fast (see "TC attempts"). Start-up at slow and 1.4 V takes up to 183.6 us over 10 samples at -40 and 85 C (CI run), within the 200 us limit but over our aim of 170 us, because the cascoded flip and the followers settle after the generators (failure note "Start-up slowed by the flip and the followers"). The CI run takes longer than its 30-minute aim. Nodesets on the mirror's own nodes now start each code of the trim, TC and search sweeps near its answer, so that a trim sample at tt takes 26 to 40 s (`signoff sim` of bench trim, four samples side by side) where it took 166 to 311 s in the CI run of 767c44d, by gmin stepping at every code (failure note "Search bench stopped by its own time limit in CI"); the TC bench's temperature sweep, the model bench's and each search transient still take minutes a run, and .ci/run prints its own run time. The 30-sample TC run outside CI was started on these sizes and stopped to give the CI run the machine, so the mismatch spread of TC after trim is not known for this landing.
+Three aims of our own are not reached on this landing. The TC aim of 15, 15 and 25 ppm/C is missed at slow and fast (see "TC attempts"). Start-up at slow and 1.4 V takes up to 183.6 us over 10 samples at -40 and 85 C (CI run), within the 200 us limit but over our aim of 170 us, because the cascoded flip and the followers settle after the generators (failure note "Start-up slowed by the flip and the followers"). The CI run takes longer than its 30-minute aim. Nodesets on the mirror's own nodes now start each code of the trim, TC and search sweeps near its answer, so that a trim sample at tt takes 26 to 40 s (`signoff sim` of bench trim, four samples side by side) where it took 166 to 311 s in the CI run of 767c44d, by gmin stepping at every code (failure note "Search bench stopped by its own time limit in CI"); the TC bench's temperature sweep, the model bench's decks and each search transient still take minutes a run. The CI run of a29c4ef on a clean clone took 3493 s on this machine, against 5464 s for 767c44d, and .ci/run prints its own run time. The 30-sample TC run outside CI was started on these sizes and stopped to give the CI run the machine, so the mismatch spread of TC after trim is not known for this landing.
