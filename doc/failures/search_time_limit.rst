@@ -29,7 +29,9 @@ Fix
 - The trim, TC and sweep decks take nodesets on the mirror's own nodes as
   well: each cascode drain (P1, P2), follower amplifier (VC, U, W, X and the
   tail T of each) and the flip (F, ZA, ZB), from the same first operating
-  point, by one ``foreach`` loop of ``alterparam``.
+  point. One include, ``spice/sweep_start.spice``, now holds every nodeset of
+  the three decks, which each deck had repeated, and each deck sets them by
+  ``foreach`` loops of ``alterparam``.
 - The scripts set no time limit of their own. A run that never ends is
   still stopped, and fails, at signoff's limit for each bench run, which
   the model and search benches raise from 30 to 60 minutes, since their

@@ -170,7 +170,7 @@ gayvar_trim (logic/gayvar_trim.sv) has CLK, RST_N, EN, SEARCH, CMP and TRIM_IN[5
 | `cells/src/*.cell` | device list of each leaf cell, with the reason for each size beside it (hand-written) |
 | `cells/*.sch`, `cells/*.sym` | xschem schematics and symbols, generated from the device lists by `scripts/mkschem.py` |
 | `spice/gayvar.spice` | hand-written top: `gayvar_core` with the seven leaves and named wire loads between blocks, and `gayvar`, which joins S to G of each generator |
-| `spice/bench_load.spice`, `spice/trim_code.spice`, `spice/extractor_fixture.spice` | stimulus and loads of the benches: an nfet_01v8 input pair with its wire on VREF, the trim pins driven from a code through 1 kohm, the search pins held low as gayvar_trim leaves them outside a search, and the PMOS load and replicas of the extractor benches |
+| `spice/bench_load.spice`, `spice/trim_code.spice`, `spice/extractor_fixture.spice`, `spice/sweep_start.spice` | stimulus and loads of the benches: an nfet_01v8 input pair with its wire on VREF, the trim pins driven from a code through 1 kohm, the search pins held low as gayvar_trim leaves them outside a search, the PMOS load and replicas of the extractor benches, and the nodesets from which the code sweeps start |
 | `benches/` | ngspice benches, one a figure group, and the resistor-type decks; `benches/model/` holds the model bench's block decks and `benches/search/` the search bench's decks and its clock wrapper of gayvar_trim |
 | `logic/` | gayvar_trim in SystemVerilog, its self-checking Icarus bench and reset test, and its stock OpenROAD flow (`logic/flow/`) |
 | `model/` | the real-number SystemVerilog model (`gayvar_model.sv`), its Icarus bench and the records bench |
